@@ -1,0 +1,316 @@
+#!/usr/bin/env python3
+"""Figures of the whole-macro benches (sine, codes, step, startup) from their wrdata records."""
+import inspect
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.write_decks import CLOCK_START_NS, PERIOD_NS, TAIL, WARMUP, sine_codes, step_codes, walk_codes  # noqa: E402
+from model.measure import (crossings, line_error_lsb, read_wrdata, settling_time,  # noqa: E402
+                           worst_settling)
+
+NS = 1e-9
+US = 1e-6
+PERIOD = PERIOD_NS * NS
+CLOCK_START = CLOCK_START_NS * NS
+FULL_CODE = 255
+SAMPLE_LEAD = 0.5 * NS
+
+# step finals and the 10% point of each step
+FINAL_WINDOW = (1.0 * NS, 0.2 * NS)
+START_FRACTION = 0.1
+
+# startup: code 255 must have been reached, and the output must have stopped drifting
+STARTUP_FINAL_WINDOW = 0.5 * US
+STARTUP_QUIET_WINDOW = 1.0 * US
+STARTUP_MIN_FINAL = 0.3
+
+
+# clocked records
+
+def deck_codes(codes):
+    """The code list as the deck applies it, with the warm-up and tail copies."""
+    return [codes[0]] * WARMUP + list(codes) + [codes[-1]] * TAIL
+
+
+def clock_falls(t, clk, vddd, count):
+    """The first count falling 50% crossings of the CLK pin, checked against the deck's timing."""
+    falls = crossings(t, clk, vddd / 2, "fall")
+    falls = falls[falls > CLOCK_START]
+    if falls.size < count:
+        raise ValueError(f"v(clk) has {falls.size} falling edges, {count} are needed")
+    falls = falls[:count]
+
+    # Fall k is expected near the clock start plus (k + 1) periods, half a period after the
+    # rise. A lost or extra edge would shift every later sample by a period, so we refuse it.
+    expected = CLOCK_START + (np.arange(count) + 1) * PERIOD
+    late = np.abs(falls - expected)
+    if np.any(late > PERIOD / 4):
+        k = int(np.argmax(late))
+        raise ValueError(f"falling clock edge {k} is at {falls[k] / NS:.3f} ns, "
+                         f"not near {expected[k] / NS:g} ns")
+    return falls
+
+
+def check_covered(t, *times):
+    if min(times) < t[0] or max(times) > t[-1]:
+        raise ValueError(f"the record ({t[0] / NS:.3f} to {t[-1] / NS:.3f} ns) "
+                         f"does not cover {min(times) / NS:.3f} to {max(times) / NS:.3f} ns")
+
+
+def sample(t, v, times):
+    times = np.asarray(times, dtype=float)
+    check_covered(t, times.min(), times.max())
+    return np.interp(times, t, v)
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v over [start, stop], trapezoidal on the record's own time steps."""
+    if not stop > start:
+        raise ValueError("an averaging window is empty")
+    check_covered(t, start, stop)
+    within = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[within], [stop]))
+    return float(trapezoid(np.interp(times, t, v), times) / (stop - start))
+
+
+def code_samples(t, falls, vdiff, count):
+    """Vdiff for each of count bench codes, 0.5 ns before the falling edge after the one that took it."""
+    times = falls[WARMUP + 1:WARMUP + 1 + count] - SAMPLE_LEAD
+    if times.size != count:
+        raise ValueError(f"the record holds {times.size} code samples, not {count}")
+    return times, sample(t, vdiff, times)
+
+
+def full_scale(codes, values):
+    slope = np.polyfit(np.asarray(codes, dtype=float), values, 1)[0]
+    return float(slope * FULL_CODE)
+
+
+# sine
+
+def sine_figures(t, clk, outp, outn, current_vdda, current_vddd, vdd, vddd):
+    codes = sine_codes()
+    falls = clock_falls(t, clk, vddd, WARMUP + len(codes) + 1)
+    _, values = code_samples(t, falls, outp - outn, len(codes))
+    error = line_error_lsb(codes, values)
+
+    # the supplies over exactly the sampled periods
+    start, stop = falls[WARMUP], falls[WARMUP + len(codes)]
+    power = -(vdd * window_mean(t, current_vdda, start, stop)
+              + vddd * window_mean(t, current_vddd, start, stop))
+    if power <= 0:
+        raise ValueError(f"the supplies deliver {power * 1e3:.4g} mW, so a current has the wrong sign")
+
+    return {"error_lsb": error, "full_scale_v": full_scale(codes, values), "power_mw": power * 1e3}
+
+
+# codes walk
+
+def codes_figures(t, clk, outp, outn, msb_common, lsb_common, vddd):
+    codes = walk_codes()
+    falls = clock_falls(t, clk, vddd, WARMUP + len(codes) + 1)
+    times, values = code_samples(t, falls, outp - outn, len(codes))
+    figures = {"error_lsb": line_error_lsb(codes, values), "full_scale_v": full_scale(codes, values)}
+
+    # first MSB cell on from code 16, first LSB cell on for a low nibble of 1 or more
+    codes = np.array(codes)
+    for name, common, on in (("common_node_v", msb_common, codes >= 16),
+                             ("lsb_common_node_v", lsb_common, (codes & 15) >= 1)):
+        if not np.any(on):
+            raise ValueError(f"no code turns on the cell behind {name}")
+        figures[name] = float(np.max(sample(t, common, times[on])))
+    return figures
+
+
+# step
+
+def step_parts(t, vdiff, cka, gates, launch, stop, old, new, band, vdd):
+    """Settling of one step from its launching clock edge, and the four parts it splits into.
+
+    gates is SWP - SWN of the last MSB driver, old and new the settled levels either side.
+    """
+    rising = new > old
+    edge = "rise" if rising else "fall"
+    step = new - old
+
+    # The output must still sit at the old code when the drivers are clocked, or the code
+    # was taken on the wrong edge and the parts below would mean nothing.
+    moved = (sample(t, vdiff, [launch])[0] - old) / step
+    if moved >= START_FRACTION:
+        raise ValueError(f"the output had moved {moved:.0%} of the step at the launching edge")
+
+    window = (t >= launch) & (t < stop)
+    settle = settling_time(t[window], vdiff[window], launch, new, band)
+
+    def first(values, level, direction, after, what):
+        times = crossings(t, values, level, direction)
+        times = times[(times > after) & (times < stop)]
+        if times.size == 0:
+            raise ValueError(f"no {what} between {after / NS:.3f} and {stop / NS:.3f} ns")
+        return times[0]
+
+    clock = first(cka, vdd / 2, "fall", launch, "falling CKA edge")
+    gate = first(gates, 0.0, "fall" if rising else "rise", clock, "switch gate crossing")
+    start = first(vdiff, old + START_FRACTION * step, edge, launch, "10% point of the output")
+    settled = launch + settle
+    return {
+        "settle_ns": settle / NS,
+        "clock_path_ns": (clock - launch) / NS,
+        "driver_ns": (gate - clock) / NS,
+        "switch_ns": (start - gate) / NS,
+        "output_ns": (settled - start) / NS,
+    }
+
+
+def step_figures(t, clk, outp, outn, cka, swp, swn, vlow, vdd, vddd):
+    codes = deck_codes([0] + step_codes())
+    rise_at = codes.index(FULL_CODE)
+    fall_at = codes.index(0, rise_at)
+    end_at = fall_at + 2
+    falls = clock_falls(t, clk, vddd, end_at + 1)
+    vdiff = outp - outn
+
+    # settled levels at the end of each code
+    high = window_mean(t, vdiff, falls[fall_at] - FINAL_WINDOW[0], falls[fall_at] - FINAL_WINDOW[1])
+    low = window_mean(t, vdiff, falls[end_at] - FINAL_WINDOW[0], falls[end_at] - FINAL_WINDOW[1])
+    scale = high - low
+    if scale <= 0:
+        raise ValueError(f"code 255 sits {scale * 1e3:.4g} mV from code 0, so the outputs are swapped or dead")
+    band = 0.5 * scale / FULL_CODE
+
+    gates = swp - swn
+    rise = step_parts(t, vdiff, cka, gates, falls[rise_at], falls[fall_at], low, high, band, vdd)
+    fall = step_parts(t, vdiff, cka, gates, falls[fall_at], falls[end_at], high, low, band, vdd)
+    worst = rise if rise["settle_ns"] >= fall["settle_ns"] else fall
+
+    figures = {"full_scale_v": scale, "settle_rise_ns": rise["settle_ns"],
+               "settle_fall_ns": fall["settle_ns"],
+               "settle_ns": worst_settling(rise["settle_ns"], fall["settle_ns"])}
+    for part in ("clock_path_ns", "driver_ns", "switch_ns", "output_ns"):
+        figures[part] = worst[part]
+        figures[part.replace("_ns", "_rise_ns")] = rise[part]
+        figures[part.replace("_ns", "_fall_ns")] = fall[part]
+
+    # VLOW against its level just before the first step
+    before = t < falls[rise_at]
+    if not np.any(before):
+        raise ValueError("the record starts after the rising step")
+    reference = vlow[before][-1]
+    during = (t >= falls[rise_at]) & (t < falls[end_at])
+    figures["vlow_excursion_mv"] = float(np.max(np.abs(vlow[during] - reference))) * 1e3
+    return figures
+
+
+# startup
+
+def startup_case(t, vdiff, start, what):
+    """Settling to code 255 from start, with 1 LSB taken as 2 * final / 255 about code 0 at -final."""
+    final = window_mean(t, vdiff, t[-1] - STARTUP_FINAL_WINDOW, t[-1])
+    if final <= STARTUP_MIN_FINAL:
+        raise ValueError(f"{what}: the output ends at {final:.4g} V, so code 255 was never reached")
+    band = 0.5 * 2 * final / FULL_CODE
+
+    quiet = t >= t[-1] - STARTUP_QUIET_WINDOW
+    drift = np.max(np.abs(vdiff[quiet] - final))
+    if drift > band:
+        raise ValueError(f"{what}: the output moves {drift * 1e3:.3g} mV in the last "
+                         f"{STARTUP_QUIET_WINDOW / US:g} us, more than the {band * 1e3:.3g} mV band")
+
+    # An output already inside the band at the start would time nothing.
+    if abs(sample(t, vdiff, [start])[0] - final) <= band:
+        raise ValueError(f"{what}: the output is already settled at {start / US:.3f} us")
+    after = t >= start
+    return final, settling_time(t[after], vdiff[after], start, final, band)
+
+
+def startup_figures(t, enable, outp_a, outn_a, vdda_b, outp_b, outn_b, vdd, vddd):
+    rises = crossings(t, enable, vddd / 2, "rise")
+    if rises.size == 0:
+        raise ValueError("EN never rises in case a")
+    final_a, settle_a = startup_case(t, outp_a - outn_a, rises[-1], "case a")
+
+    # case b times from t = 0, so VDDA must really start from zero
+    if vdda_b[0] > 0.1 * vdd or np.max(vdda_b) < 0.9 * vdd:
+        raise ValueError(f"VDDA of case b runs {vdda_b[0]:.3g} to {np.max(vdda_b):.3g} V, not a ramp from 0 to {vdd:g} V")
+    final_b, settle_b = startup_case(t, outp_b - outn_b, 0.0, "case b")
+
+    return {"final_a_v": final_a, "final_b_v": final_b, "settle_a_us": settle_a / US,
+            "settle_b_us": settle_b / US, "settle_us": worst_settling(settle_a, settle_b) / US}
+
+
+# command line
+
+BENCHES = {
+    "sine": (sine_figures, {"clk": "v(clk)", "outp": "v(outp)", "outn": "v(outn)",
+                            "current_vdda": "i(vvdda)", "current_vddd": "i(vvddd)"}),
+    "codes": (codes_figures, {"clk": "v(clk)", "outp": "v(outp)", "outn": "v(outn)",
+                              "msb_common": "v(xdut.xanalog.xcm00.xu00.com)",
+                              "lsb_common": "v(xdut.xanalog.xcl00.com)"}),
+    "step": (step_figures, {"clk": "v(clk)", "outp": "v(outp)", "outn": "v(outn)",
+                            "cka": "v(xdut.xanalog.cka)", "swp": "v(xdut.xanalog.swpm14)",
+                            "swn": "v(xdut.xanalog.swnm14)", "vlow": "v(xdut.xanalog.vlow)"}),
+    "startup": (startup_figures, {"enable": "v(en_a)", "outp_a": "v(outp_a)", "outn_a": "v(outn_a)",
+                                  "vdda_b": "v(vdda_b)", "outp_b": "v(outp_b)", "outn_b": "v(outn_b)"}),
+}
+SUPPLIES = {"vdd": "SIGNOFF_VDD", "vddd": "SIGNOFF_VDDD"}
+
+
+def environment_number(environ, name):
+    if name not in environ:
+        raise ValueError(f"{name} is not set")
+    try:
+        value = float(environ[name])
+    except ValueError:
+        raise ValueError(f"{name} is {environ[name]!r}, not a number") from None
+    if not value > 0:
+        raise ValueError(f"{name} is {value:g}, not a positive supply")
+    return value
+
+
+def bench_figures(bench, folder, environ):
+    function, columns = BENCHES[bench]
+    path = Path(folder) / f"{bench}.dat"
+    t, values, names = read_wrdata(path)
+    if names is None:
+        raise ValueError(f"{path} has no line of vector names")
+
+    arguments = {}
+    for argument, column in columns.items():
+        if column not in names:
+            raise ValueError(f"{path} has no column {column}")
+        arguments[argument] = values[:, names.index(column)]
+    parameters = inspect.signature(function).parameters
+    for argument, variable in SUPPLIES.items():
+        if argument in parameters:
+            arguments[argument] = environment_number(environ, variable)
+    return function(t, **arguments)
+
+
+def main(argv=None, environ=None):
+    argv = sys.argv[1:] if argv is None else argv
+    environ = os.environ if environ is None else environ
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: post.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    try:
+        if not environ.get("SIGNOFF_DIR"):
+            raise ValueError("SIGNOFF_DIR is not set")
+        figures = bench_figures(bench, environ["SIGNOFF_DIR"], environ)
+    except ValueError as error:
+        corner = environ.get("SIGNOFF_CORNER", "unknown corner")
+        print(f"post.py {bench} ({corner}): {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation against the
+kit's model cards. Each finding below was shown with a failing case, and the plan was changed
+before design started. No limit was eased. The last column names the test or run that now covers
+the case, or the pending row of the part that will bring it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Drivers clocked on the same rising edge that launches the code from the register. At
+       ff_cold the shortest data path (0.13 ns) beats the clock level shifter and buffer
+       (up to 1.5 ns), so some lines are caught a cycle early and mixed codes appear.
+     - blocks function, function_typ, settle
+     - The drivers take data on the falling edge, which leaves about 4 ns of setup and of hold.
+       Settling is timed from that edge.
+     - codes bench at four corners, sine bench at tt
+   * - 2
+     - After a VDDA ramp with the clock stopped the driver latches power up in a random or
+       metastable state, so the output never reaches code 255.
+     - blocks startup
+     - The startup bench clocks code 255 in for three cycles after the ramp. The datasheet
+       says the output is undefined until the first falling clock edge after VDDA is up.
+     - startup bench, case b, at four corners
+   * - 3
+     - A full-scale step dumps about 2 pC of switch gate charge into a 200 fF VLOW line, which
+       lifts VLOW above the switch common node for several ns.
+     - blocks settle
+     - Each driver pulls down through a PMOS clamp to VSSA with VLOW on its gate only, and VLOW
+       has 2 pF beside the drivers.
+     - step bench at ss_hot prints ``vlow_excursion_mv`` against 50 mV
+   * - 4
+     - The output term of the settling budget used 100 ohm and 2.9 pF. At ss_hot it is
+       111.5 ohm and 3.3 pF, so 6.23 tau is 2.3 ns.
+     - margin on settle
+     - Budget redone at ss_hot values, 4.7 ns of 6. Switch drains kept near 1 fF a unit.
+     - step bench prints clock path, driver, switch and output times apart
+   * - 5
+     - The codes walk only turned MSB cells on, so their clocked turn-off was never shown at
+       the cold corners.
+     - CI coverage
+     - Code 0 follows 255 at the end of the walk.
+     - codes bench at four corners
+   * - 6
+     - With the op-amp inputs swapped the balanced point is still a DC solution, and the Tian
+       probe's phase alone reads about 245 degrees of margin.
+     - a real swap would pass loop_pm
+     - The loop bench prints a margin only when the return ratio is positive at its lowest
+       frequency and the op-amp output is inside its range.
+     - loop bench, ``tests/cases/loop_swapped.sp`` in ``tests/test_loop_sign.py``, fault
+       ``opamp_inputs_swapped`` on loop_pm
+   * - 7
+     - A unit source at minimum length gives INL 0.54 and DNL 0.38 LSB, but a unit designed at
+       0.8% would leave INL under its limit, so the planted fault could escape.
+     - CI risk
+     - The unit-size fault puts the source at the kit's minimum width and length and is aimed
+       at dnl alone.
+     - pending: ``unit_size_fault`` and the linearity bench
+   * - 8
+     - Static full-scale benches with nodesets on the register and EN synchroniser can leave
+       the synchroniser in reset, which clears the register and fails the latch check.
+     - blocks fs_trimmed, model_fs
+     - The static benches drive the analog part below the logic through kit buffers and set and
+       check only the driver latches.
+     - fs_trim checks every driver latch at every point; model_fs pending
+   * - 9
+     - Trim slices of 0.40% switched in or out gave -5.8% to +6.6% instead of 6.2% each way.
+     - blocks fs_trimmed at the range ends
+     - A fixed 0.9416 W_M plus slices of 0.4016% W_M switched in on a 0 bit give exactly
+       6.2% each way, with code 16 as default.
+     - ``tests/test_trim.py``, fs_trim prints codes 0 and 31 at tt
+   * - 10
+     - The linearity budget quoted the DNL of one transition, not the 3 sigma figure over dies.
+     - margin
+     - The unit holds sigma(I)/I at or under 1.0% at its worst corner.
+     - pending: linearity bench (inl, dnl)
+   * - 11
+     - The CPU budget did not hold the codes walk or the startup bench's bounded time step.
+     - CI time
+     - Codes 9 min, startup 4 min, a clocked cycle at most 15 s of CPU.
+     - CI wall time and the cost of a clocked cycle, recorded with each landing
+   * - 12
+     - A single-ended output reads its second harmonic near -58 dB.
+     - blocks sfdr single-ended
+     - SFDR is taken on the differential output.
+     - pending: spectrum bench (sfdr)
+   * - 13
+     - Output impedance moves full scale by about 0.5%, half the model's allowance.
+     - margin on model_fs
+     - The model carries output impedance.
+     - pending: model_fs
+   * - 14
+     - An SFDR record of one settled sample per clock has no transitions in it. MSB cells that
+       switch 0.6 ns after the LSB cells put an error pulse on every update that can cost
+       several dB of SFDR while settle and codes still pass.
+     - sfdr could pass on a failing part
+     - The spectrum bench must build an oversampled record from separate MSB and LSB driver
+       and cell transitions, each with its own load and delay, and take SFDR from 0 to 50 MHz.
+     - pending: ``sfdr_switching_record`` with the spectrum bench

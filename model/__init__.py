@@ -1,0 +1,1 @@
+"""Behavioural model of the DAC, its measurements and its trim."""

@@ -1,0 +1,523 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import post
+from benches.write_decks import CLOCK_START_NS, sine_codes, walk_codes
+from model.measure import line_error_lsb
+
+NS = 1e-9
+US = 1e-6
+VDD = 3.3
+VDDD = 1.2
+CLOCK_DELAY = 0.08 * NS
+LOW, HIGH = -0.4, 0.4
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(autouse=True)
+def clock_from_zero(monkeypatch):
+    """The synthetic records clock from t = 0; the decks wait for the bias first."""
+    monkeypatch.setattr(post, "CLOCK_START", 0.0)
+
+
+def fall_time(k):
+    """50% point of the k-th falling CLK edge of the synthetic clock."""
+    return (10 * (k + 1) + 0.05) * NS + CLOCK_DELAY
+
+
+def time_grid(stop, breaks, seed=1, smallest=0.01 * NS, largest=0.09 * NS):
+    """Uneven time steps that hold every breakpoint, on a 0.1 ps raster so that no two coincide."""
+    steps = np.random.default_rng(seed).uniform(smallest, largest, int(2 * stop / smallest))
+    grid = np.concatenate(([0.0], np.cumsum(steps)))
+    grid = np.concatenate((grid[grid < stop], breaks, [stop]))
+    grid = grid[(grid >= 0) & (grid <= stop)]
+    return np.unique(np.round(grid * 1e13)) / 1e13
+
+
+def clock_points(periods, high, delay=0.0, start=5.0):
+    """Breakpoints of a clock rising at start + k periods and falling 5 ns later, 100 ps edges."""
+    times, values = [0.0], [0.0]
+    for k in range(periods):
+        rise = (start + 10 * k) * NS + delay
+        times += [rise, rise + 0.1 * NS, rise + 5 * NS, rise + 5.1 * NS]
+        values += [0.0, high, high, 0.0]
+    return np.array(times), np.array(values)
+
+
+def staircase(t, levels, delay, tau):
+    """First-order response to levels[k] launched at fall k plus delay."""
+    v = np.full_like(t, levels[0], dtype=float)
+    for k in range(1, len(levels)):
+        start = fall_time(k) + delay
+        after = t > start
+        v[after] += (levels[k] - levels[k - 1]) * -np.expm1(-(t[after] - start) / tau)
+    return v
+
+
+def bowed_levels(codes, error_lsb):
+    """Vdiff per sample on a 0.8 V full-scale line plus a bow orthogonal to it, largest error_lsb."""
+    codes = np.asarray(codes, dtype=float)
+    fraction = codes / 255
+    bow = fraction * (1 - fraction) + 0.3 * np.sin(np.arange(codes.size))
+    basis = np.column_stack((np.ones_like(codes), codes))
+    bow -= basis @ np.linalg.lstsq(basis, bow, rcond=None)[0]
+    lsb = (HIGH - LOW) / 255
+    return LOW + lsb * codes + bow / np.max(np.abs(bow)) * error_lsb * lsb
+
+
+def write_wrdata(path, t, columns):
+    header = " ".join(f"{name:<16}" for name in ["time", *columns])
+    np.savetxt(path, np.column_stack([t, *columns.values()]), fmt="% .8e", header=header, comments="")
+
+
+def figures_from(text):
+    figures = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+# clocked records
+
+def clocked_record(codes, error_lsb, stop_ns, tau=0.8 * NS, extra_breaks=()):
+    deck = post.deck_codes(codes)
+    clock_times, clock_values = clock_points(len(deck), VDDD, CLOCK_DELAY)
+    t = time_grid(stop_ns * NS, np.concatenate((clock_times, extra_breaks)))
+    levels = np.concatenate((np.full(post.WARMUP, LOW + 0.8 / 255 * codes[0]),
+                             bowed_levels(codes, error_lsb),
+                             np.full(post.TAIL, LOW + 0.8 / 255 * codes[-1])))
+    vdiff = staircase(t, levels, 0.3 * NS, tau)
+    return t, {"v(clk)": np.interp(t, clock_times, clock_values),
+               "v(outp)": 0.2 + vdiff / 2, "v(outn)": 0.2 - vdiff / 2}
+
+
+def supply_points(base, pulse, outside, stop):
+    """A current of base plus a 2 ns triangle of pulse each sampled period, and outside beyond them."""
+    first, last = fall_time(post.WARMUP), fall_time(post.WARMUP + 32)
+    times = [0.0, first - 1 * NS, first - 0.5 * NS]
+    values = [base + outside, base + outside, base]
+    for k in range(post.WARMUP, post.WARMUP + 32):
+        times += [fall_time(k) + 1 * NS, fall_time(k) + 2 * NS, fall_time(k) + 3 * NS]
+        values += [base, base + pulse, base]
+    times += [last + 0.5 * NS, last + 1 * NS, stop]
+    values += [base, base + outside, base + outside]
+    return np.array(times), np.array(values)
+
+
+def sine_record(error_lsb=0.3):
+    stop = 371 * NS
+    vdda_times, vdda_current = supply_points(5e-3, 10e-3, 50e-3, stop)
+    vddd_times, vddd_current = supply_points(1e-3, 10e-3, 50e-3, stop)
+    t, columns = clocked_record(sine_codes(), error_lsb, 371, extra_breaks=vdda_times)
+    columns["i(vvdda)"] = -np.interp(t, vdda_times, vdda_current)
+    columns["i(vvddd)"] = -np.interp(t, vddd_times, vddd_current)
+    return t, columns
+
+
+SINE_POWER_MW = VDD * 6.0 + VDDD * 2.0
+
+
+def run_sine(t, columns):
+    return post.sine_figures(t, columns["v(clk)"], columns["v(outp)"], columns["v(outn)"],
+                             columns["i(vvdda)"], columns["i(vvddd)"], VDD, VDDD)
+
+
+@pytest.mark.parametrize("error_lsb", [0.1, 0.3, 0.7])
+def test_sine_reads_the_bow_full_scale_and_power(error_lsb):
+    figures = run_sine(*sine_record(error_lsb))
+    assert figures["error_lsb"] == pytest.approx(error_lsb, abs=0.01)
+    assert figures["full_scale_v"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["power_mw"] == pytest.approx(SINE_POWER_MW, rel=1e-6)
+
+
+def test_sine_with_swapped_outputs_fails():
+    t, columns = sine_record()
+    columns["v(outp)"], columns["v(outn)"] = columns["v(outn)"], columns["v(outp)"]
+    with pytest.raises(ValueError, match="negative"):
+        run_sine(t, columns)
+
+
+def test_sine_with_current_signs_swapped_fails():
+    t, columns = sine_record()
+    columns["i(vvdda)"] = -columns["i(vvdda)"]
+    columns["i(vvddd)"] = -columns["i(vvddd)"]
+    with pytest.raises(ValueError, match="sign"):
+        run_sine(t, columns)
+
+
+def test_sine_sampled_too_early_would_read_unsettled_codes():
+    # The same record sampled 5 ns early (on the rising edges) reads a large error,
+    # so the known answer above does pin the sampling edge.
+    t, columns = sine_record(0.1)
+    vdiff = columns["v(outp)"] - columns["v(outn)"]
+    early = np.array([fall_time(k) for k in range(4, 36)]) - 5.5 * NS
+    assert line_error_lsb(sine_codes(), np.interp(early, t, vdiff)) > 0.3
+
+
+def test_sine_short_record_fails():
+    t, columns = sine_record()
+    keep = t < 200 * NS
+    with pytest.raises(ValueError, match="falling edges"):
+        run_sine(t[keep], {name: values[keep] for name, values in columns.items()})
+
+
+def test_sine_with_a_lost_clock_pulse_fails():
+    t, columns = sine_record()
+    # clock held high through one low phase
+    lost = (t > fall_time(10) - 0.2 * NS) & (t < fall_time(10) + 5.2 * NS)
+    columns["v(clk)"][lost] = VDDD
+    with pytest.raises(ValueError, match="falling clock edge"):
+        run_sine(t, columns)
+
+
+# codes walk
+
+def common_levels(codes):
+    codes = np.array(codes)
+    msb = np.where(codes >= 16, 1.9 - 0.01 * (codes >> 4), 2.8)
+    lsb = np.where((codes & 15) >= 1, 1.7 + 0.01 * (codes & 15), 2.6)
+    return msb, lsb
+
+
+def codes_record(error_lsb=0.2):
+    codes = walk_codes()
+    t, columns = clocked_record(codes, error_lsb, 381)
+    msb, lsb = (np.array(post.deck_codes(list(levels))) for levels in common_levels(codes))
+    columns["v(xdut.xanalog.xcm00.xu00.com)"] = staircase(t, msb, 1.0 * NS, 0.3 * NS)
+    columns["v(xdut.xanalog.xcl00.com)"] = staircase(t, lsb, 1.0 * NS, 0.3 * NS)
+    return t, columns
+
+
+def run_codes(t, columns):
+    return post.codes_figures(t, columns["v(clk)"], columns["v(outp)"], columns["v(outn)"],
+                              columns["v(xdut.xanalog.xcm00.xu00.com)"],
+                              columns["v(xdut.xanalog.xcl00.com)"], VDDD)
+
+
+@pytest.mark.parametrize("error_lsb", [0.2, 0.45])
+def test_codes_reads_the_bow_and_the_common_nodes_where_the_cells_are_on(error_lsb):
+    figures = run_codes(*codes_record(error_lsb))
+    assert figures["error_lsb"] == pytest.approx(error_lsb, abs=0.01)
+    assert figures["full_scale_v"] == pytest.approx(0.8, rel=1e-3)
+    # highest on-level: MSB cell 0 at codes 16 to 31, LSB cell 0 at a low nibble of 15
+    assert figures["common_node_v"] == pytest.approx(1.89, abs=1e-4)
+    assert figures["lsb_common_node_v"] == pytest.approx(1.85, abs=1e-4)
+
+
+def test_codes_with_swapped_outputs_fails():
+    t, columns = codes_record()
+    columns["v(outp)"], columns["v(outn)"] = columns["v(outn)"], columns["v(outp)"]
+    with pytest.raises(ValueError, match="negative"):
+        run_codes(t, columns)
+
+
+def test_codes_with_one_code_caught_a_cycle_late_reads_large_error():
+    t, columns = codes_record(0.1)
+    late = (t > fall_time(20)) & (t < fall_time(21) + 1 * NS)
+    vdiff = columns["v(outp)"] - columns["v(outn)"]
+    vdiff[late] = np.interp(fall_time(20) - 0.5 * NS, t, vdiff)
+    columns["v(outp)"], columns["v(outn)"] = 0.2 + vdiff / 2, 0.2 - vdiff / 2
+    assert run_codes(t, columns)["error_lsb"] > 5
+
+
+# step
+
+STEP_CLOCK_PATH = 1.1 * NS
+STEP_DRIVER = 0.6 * NS
+STEP_SWITCH_DELAY = 0.2 * NS
+RISE_AT, FALL_AT, END_AT = 4, 6, 8
+
+
+def step_record(tau_rise, tau_fall, vlow_rise=0.035, vlow_fall=-0.020, early=0.0):
+    deck = post.deck_codes([0] + post.step_codes())
+    clock_times, clock_values = clock_points(len(deck), VDDD, CLOCK_DELAY)
+    cka_times, cka_values = clock_points(len(deck), VDD, CLOCK_DELAY + STEP_CLOCK_PATH)
+    rise_gate = fall_time(RISE_AT) + STEP_CLOCK_PATH + STEP_DRIVER
+    fall_gate = fall_time(FALL_AT) + STEP_CLOCK_PATH + STEP_DRIVER
+    gate_times = np.array([0, rise_gate - 0.1 * NS, rise_gate + 0.1 * NS,
+                           fall_gate - 0.1 * NS, fall_gate + 0.1 * NS, 101 * NS])
+    swp_values = np.array([VDD, VDD, 1.0, 1.0, VDD, VDD])
+    vlow_times = np.array([0, 45, 50.13, 52.13, 56.13, 70.13, 72.13, 76.13, 95, 96, 97, 101]) * NS
+    vlow_values = 0.9 + np.array([0.1, 0, 0, vlow_rise, 0, 0, vlow_fall, 0, 0, 0.2, 0, 0])
+    t = time_grid(101 * NS, np.concatenate((clock_times, cka_times, gate_times, vlow_times)),
+                  smallest=0.01 * NS, largest=0.03 * NS)
+
+    vdiff = np.full_like(t, LOW)
+    for start, tau, change in ((rise_gate + STEP_SWITCH_DELAY - early, tau_rise, HIGH - LOW),
+                               (fall_gate + STEP_SWITCH_DELAY - early, tau_fall, LOW - HIGH)):
+        after = t > start
+        vdiff[after] += change * -np.expm1(-(t[after] - start) / tau)
+    columns = {"v(clk)": np.interp(t, clock_times, clock_values), "v(outp)": 0.2 + vdiff / 2,
+               "v(outn)": 0.2 - vdiff / 2, "v(xdut.xanalog.cka)": np.interp(t, cka_times, cka_values),
+               "v(xdut.xanalog.swpm14)": np.interp(t, gate_times, swp_values),
+               "v(xdut.xanalog.swnm14)": np.interp(t, gate_times, VDD + 1.0 - swp_values),
+               "v(xdut.xanalog.vlow)": np.interp(t, vlow_times, vlow_values)}
+    return t, columns
+
+
+def run_step(t, columns):
+    return post.step_figures(t, columns["v(clk)"], columns["v(outp)"], columns["v(outn)"],
+                             columns["v(xdut.xanalog.cka)"], columns["v(xdut.xanalog.swpm14)"],
+                             columns["v(xdut.xanalog.swnm14)"], columns["v(xdut.xanalog.vlow)"],
+                             VDD, VDDD)
+
+
+def expected_parts(tau):
+    start = tau * math.log(1 / 0.9)
+    return {"clock_path_ns": 1.1, "driver_ns": 0.6, "switch_ns": 0.2 + start / NS,
+            "output_ns": tau * math.log(510) / NS - start / NS,
+            "settle_ns": 1.9 + tau * math.log(510) / NS}
+
+
+@pytest.mark.parametrize("tau_rise, tau_fall", [(0.4 * NS, 0.6 * NS), (0.6 * NS, 0.3 * NS)])
+def test_step_settling_and_its_parts_in_both_orders(tau_rise, tau_fall):
+    figures = run_step(*step_record(tau_rise, tau_fall))
+    rise, fall = expected_parts(tau_rise), expected_parts(tau_fall)
+    worst = rise if tau_rise > tau_fall else fall
+
+    assert figures["full_scale_v"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["settle_rise_ns"] == pytest.approx(rise["settle_ns"], abs=0.01)
+    assert figures["settle_fall_ns"] == pytest.approx(fall["settle_ns"], abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(worst["settle_ns"], abs=0.01)
+    for part in ("clock_path_ns", "driver_ns", "switch_ns", "output_ns"):
+        assert figures[part.replace("_ns", "_rise_ns")] == pytest.approx(rise[part], abs=0.01)
+        assert figures[part.replace("_ns", "_fall_ns")] == pytest.approx(fall[part], abs=0.01)
+        assert figures[part] == pytest.approx(worst[part], abs=0.01)
+
+    # the four parts make up the settling time
+    total = sum(figures[part] for part in ("clock_path_ns", "driver_ns", "switch_ns", "output_ns"))
+    assert total == pytest.approx(figures["settle_ns"], abs=1e-9)
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(0.035, -0.020, 35.0), (0.020, -0.050, 50.0)])
+def test_step_vlow_excursion_in_both_orders(rise, fall, expected):
+    figures = run_step(*step_record(0.4 * NS, 0.5 * NS, vlow_rise=rise, vlow_fall=fall))
+    assert figures["vlow_excursion_mv"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_step_with_swapped_outputs_fails():
+    t, columns = step_record(0.4 * NS, 0.5 * NS)
+    columns["v(outp)"], columns["v(outn)"] = columns["v(outn)"], columns["v(outp)"]
+    with pytest.raises(ValueError, match="swapped"):
+        run_step(t, columns)
+
+
+def test_step_that_moves_before_its_clock_edge_fails():
+    t, columns = step_record(0.4 * NS, 0.5 * NS, early=5 * NS)
+    with pytest.raises(ValueError, match="launching edge"):
+        run_step(t, columns)
+
+
+def test_step_still_moving_at_the_next_edge_fails():
+    t, columns = step_record(6 * NS, 0.5 * NS)
+    with pytest.raises(ValueError, match="outside the band"):
+        run_step(t, columns)
+
+
+def test_step_without_a_gate_crossing_fails():
+    t, columns = step_record(0.4 * NS, 0.5 * NS)
+    columns["v(xdut.xanalog.swnm14)"] = columns["v(xdut.xanalog.swpm14)"] + 0.5
+    with pytest.raises(ValueError, match="switch gate crossing"):
+        run_step(t, columns)
+
+
+def test_step_parts_take_the_falling_cka_edge():
+    # With CKA inverted, its first falling edge after the launch comes after the gates have crossed.
+    t, columns = step_record(0.4 * NS, 0.5 * NS)
+    columns["v(xdut.xanalog.cka)"] = VDD - columns["v(xdut.xanalog.cka)"]
+    with pytest.raises(ValueError, match="switch gate crossing"):
+        run_step(t, columns)
+
+
+# startup
+
+STARTUP_FINAL = 0.41
+EN_RISE = 2000.05 * NS
+
+
+def startup_record(tau_a, tau_b, final_a=STARTUP_FINAL, final_b=0.405, drift=0.0, ignore_enable=False):
+    en_times = np.array([0, 200, 200.1, 2000, 2000.1, 8000]) * 1e-9
+    en_values = np.array([VDDD, VDDD, 0, 0, VDDD, VDDD])
+    ramp_times, ramp_values = np.array([0, 1 * US, 8 * US]), np.array([0, VDD, VDD])
+    t = time_grid(8 * US, np.concatenate((en_times, ramp_times)), smallest=5 * NS, largest=15 * NS)
+
+    vdiff_a = np.where(t < 200.1 * NS, final_a, final_a * np.exp(-(t - 200.1 * NS) / (50 * NS)))
+    start_a = 2.3 * US
+    after = t > start_a
+    vdiff_a[after] = final_a * -np.expm1(-(t[after] - start_a) / tau_a)
+    if ignore_enable:
+        vdiff_a = np.full_like(t, final_a)
+    vdiff_a += drift * np.clip(t - 6.5 * US, 0, None) / US
+
+    start_b = 1.52 * US
+    vdiff_b = np.where(t > start_b, final_b * -np.expm1(-(t - start_b) / tau_b), 0.0)
+    columns = {"v(en_a)": np.interp(t, en_times, en_values), "v(outp_a)": 0.2 + vdiff_a / 2,
+               "v(outn_a)": 0.2 - vdiff_a / 2, "v(vdda_b)": np.interp(t, ramp_times, ramp_values),
+               "v(outp_b)": 0.2 + vdiff_b / 2, "v(outn_b)": 0.2 - vdiff_b / 2}
+    return t, columns
+
+
+def run_startup(t, columns):
+    return post.startup_figures(t, columns["v(en_a)"], columns["v(outp_a)"], columns["v(outn_a)"],
+                                columns["v(vdda_b)"], columns["v(outp_b)"], columns["v(outn_b)"],
+                                VDD, VDDD)
+
+
+@pytest.mark.parametrize("tau_a, tau_b", [(0.5 * US, 0.2 * US), (0.2 * US, 0.5 * US), (0.4 * US, 0.3 * US)])
+def test_startup_settling_in_both_orders(tau_a, tau_b):
+    figures = run_startup(*startup_record(tau_a, tau_b))
+    # from 0 V to a final F within F / 255
+    settle_a = (2.3 * US - EN_RISE + tau_a * math.log(255)) / US
+    settle_b = (1.52 * US + tau_b * math.log(255)) / US
+    assert figures["final_a_v"] == pytest.approx(STARTUP_FINAL, rel=1e-4)
+    assert figures["final_b_v"] == pytest.approx(0.405, rel=1e-4)
+    assert figures["settle_a_us"] == pytest.approx(settle_a, abs=0.01)
+    assert figures["settle_b_us"] == pytest.approx(settle_b, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(max(settle_a, settle_b), abs=0.01)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"final_a": 0.25}, "never reached"),
+    ({"final_b": -0.41}, "never reached"),
+    ({"drift": 0.003}, "last 1 us"),
+    ({"ignore_enable": True}, "already settled"),
+])
+def test_startup_failures(options, message):
+    with pytest.raises(ValueError, match=message):
+        run_startup(*startup_record(0.5 * US, 0.3 * US, **options))
+
+
+def test_startup_with_swapped_outputs_fails():
+    t, columns = startup_record(0.5 * US, 0.3 * US)
+    columns["v(outp_a)"], columns["v(outn_a)"] = columns["v(outn_a)"], columns["v(outp_a)"]
+    with pytest.raises(ValueError, match="never reached"):
+        run_startup(t, columns)
+
+
+def test_startup_without_enable_rise_fails():
+    t, columns = startup_record(0.5 * US, 0.3 * US)
+    columns["v(en_a)"] = np.full_like(t, VDDD)
+    with pytest.raises(ValueError, match="EN never rises"):
+        run_startup(t, columns)
+
+
+def test_startup_without_supply_ramp_fails():
+    t, columns = startup_record(0.5 * US, 0.3 * US)
+    columns["v(vdda_b)"] = np.full_like(t, VDD)
+    with pytest.raises(ValueError, match="not a ramp"):
+        run_startup(t, columns)
+
+
+# helpers
+
+def test_window_mean_on_uneven_steps():
+    t = np.array([0.0, 1.0, 1.5, 4.0, 10.0])
+    v = 2.0 * t
+    assert post.window_mean(t, v, 0.5, 5.0) == pytest.approx(5.5)
+    with pytest.raises(ValueError):
+        post.window_mean(t, v, 5.0, 11.0)
+
+
+def test_deck_codes_match_the_generator():
+    assert post.deck_codes([0] + post.step_codes()) == [0, 0, 0, 0, 255, 255, 0, 0, 0, 0]
+    assert len(post.deck_codes(sine_codes())) == 37
+
+
+# command line
+
+def environment(folder, **changes):
+    env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD), "SIGNOFF_VDDD": str(VDDD),
+           "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"}
+    env.update(changes)
+    return {name: value for name, value in env.items() if value is not None}
+
+
+def test_main_prints_the_sine_figures(tmp_path, capsys):
+    t, columns = sine_record(0.3)
+    write_wrdata(tmp_path / "sine.dat", t, columns)
+    assert post.main(["sine"], environment(tmp_path)) == 0
+    figures = figures_from(capsys.readouterr().out)
+    assert set(figures) == {"error_lsb", "full_scale_v", "power_mw"}
+    assert figures["error_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(SINE_POWER_MW, rel=1e-5)
+
+
+def test_main_prints_the_startup_figures(tmp_path, capsys):
+    write_wrdata(tmp_path / "startup.dat", *startup_record(0.5 * US, 0.3 * US))
+    assert post.main(["startup"], environment(tmp_path)) == 0
+    figures = figures_from(capsys.readouterr().out)
+    assert figures["settle_us"] == pytest.approx(figures["settle_b_us"])
+
+
+def test_script_runs_from_the_project_root(tmp_path):
+    # the script runs with the decks' own clock start, so the record waits that long
+    t, columns = step_record(0.4 * NS, 0.5 * NS)
+    start = CLOCK_START_NS * NS
+    t = np.concatenate(([0.0], t + start))
+    columns = {name: np.concatenate(([values[0]], values)) for name, values in columns.items()}
+    write_wrdata(tmp_path / "step.dat", t, columns)
+    result = subprocess.run([sys.executable, "benches/post.py", "step"], cwd=ROOT, capture_output=True,
+                            text=True, env=environment(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures_from(result.stdout)["settle_ns"] == pytest.approx(expected_parts(0.5 * NS)["settle_ns"], abs=0.01)
+
+
+def test_script_fails_on_a_missing_file(tmp_path):
+    result = subprocess.run([sys.executable, "benches/post.py", "codes"], cwd=ROOT, capture_output=True,
+                            text=True, env=environment(tmp_path))
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+    assert result.stdout == ""
+
+
+def garble(path):
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def drop_names(path):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[1:]) + "\n")
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("garbled", "not numeric"),
+    ("missing column", "no column v(xdut.xanalog.cka)"),
+    ("no names", "no line of vector names"),
+    ("no vdd", "SIGNOFF_VDD is not set"),
+    ("bad vddd", "SIGNOFF_VDDD"),
+    ("no folder", "SIGNOFF_DIR"),
+])
+def test_main_fails_on_damaged_input(tmp_path, capsys, damage, message):
+    t, columns = step_record(0.4 * NS, 0.5 * NS)
+    changes = {}
+    if damage == "missing column":
+        del columns["v(xdut.xanalog.cka)"]
+    write_wrdata(tmp_path / "step.dat", t, columns)
+    if damage == "garbled":
+        garble(tmp_path / "step.dat")
+    elif damage == "no names":
+        drop_names(tmp_path / "step.dat")
+    elif damage == "no vdd":
+        changes["SIGNOFF_VDD"] = None
+    elif damage == "bad vddd":
+        changes["SIGNOFF_VDDD"] = "1.2V"
+    elif damage == "no folder":
+        changes["SIGNOFF_DIR"] = None
+
+    assert post.main(["step"], environment(tmp_path, **changes)) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert message in output.err
+
+
+def test_main_refuses_an_unknown_bench(tmp_path, capsys):
+    assert post.main(["ramp"], environment(tmp_path)) == 2
+    assert "usage" in capsys.readouterr().err
