@@ -15,8 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MSB = LSB = 15
 
-# driver latch that holds the code while CKA is held high, and its true node
+# With CKA held high the master follows D and the slave latch holds the code.
 LATCH = "slave_q"
+LATCH_COMPLEMENT = "slave_qb"
 LATCH_TOLERANCE = 0.2
 
 
@@ -52,7 +53,8 @@ def deck(header, cells, code, trim):
               "CNP outp 0 0.5p", "CNN outn 0 0.5p", "", "* hold the code on the driver latches"]
     states = driver_states(code)
     for driver, bit in states.items():
-        lines.append(f".nodeset v({driver}.{LATCH})={'{vdd}' if bit else '0'}")
+        high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
+        lines.append(f".nodeset v({driver}.{LATCH})={high} v({driver}.{LATCH_COMPLEMENT})={low}")
     probes = " ".join(f"v({driver}.{LATCH})" for driver in states)
     lines += ["", ".control", "set num_threads=1", "op",
               "let vdiff = v(outp) - v(outn)", 'echo "vdiff = $&vdiff"', 'echo "vdda = $&v(vdda)"',

@@ -107,7 +107,7 @@ def clock(suffix="", delay_ns=CLOCK_START_NS + 5.0, cycles=None):
     ]
 
 
-def control(stop_ns, step_ns, vectors, data):
+def control(stop_ns, step_ns, vectors, data, max_step_ns=1.0):
     return [
         "",
         "* KLU cuts the whole-macro transient by a third",
@@ -115,7 +115,7 @@ def control(stop_ns, step_ns, vectors, data):
         ".control",
         "set num_threads=1",
         f"save {' '.join(vectors)}",
-        f"tran {step_ns:g}n {stop_ns:g}n uic",
+        f"tran {step_ns:g}n {stop_ns:g}n 0 {max_step_ns:g}n uic",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data} {' '.join(vectors)}",
@@ -153,7 +153,7 @@ def startup_deck():
     lines += pin_sources([255] * 4, "_b")
     lines += macro("_b", vdda="vdda_b")
     vectors = ["v(en_a)", "v(outp_a)", "v(outn_a)", "v(vdda_b)", "v(outp_b)", "v(outn_b)"]
-    return lines + control(8000, 10, vectors, "startup.dat")
+    return lines + control(8000, 10, vectors, "startup.dat", max_step_ns=10)
 
 
 def main(folder):
@@ -171,7 +171,7 @@ def main(folder):
             [0] + step_codes(), "step.dat",
             extra_vectors=("v(xdut.xanalog.cka)", "v(xdut.xanalog.swpm14)", "v(xdut.xanalog.swnm14)",
                            "v(xdut.xanalog.vlow)"),
-            step_ns=0.02),
+            step_ns=0.05),
         "startup.sp": startup_deck(),
     }
     for name, lines in decks.items():

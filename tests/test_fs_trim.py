@@ -1,0 +1,92 @@
+import pytest
+
+from benches import fs_trim
+from benches.netlist import inline, typical_header
+
+HEADER = """* ss_hot vdd=3.0 vddd=1.08
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerMOShv.lib mos_ss_mismatch
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_wcs
+.lib /kit/models/cornerDIO.lib dio_ss
+.option seed=7
+.temp 125
+.param vdd=3.0
+.param vddd=1.08
+"""
+
+
+def test_thermometer_of_known_codes():
+    assert fs_trim.thermometer(0) == ([0] * 15, [0] * 15)
+    assert fs_trim.thermometer(255) == ([1] * 15, [1] * 15)
+    msb, lsb = fs_trim.thermometer(0x5A)
+    assert msb == [1] * 5 + [0] * 10
+    assert lsb == [1] * 10 + [0] * 5
+
+
+def test_driver_states_name_every_driver():
+    states = fs_trim.driver_states(0x10)
+    assert len(states) == 30
+    assert states["xa.xdrm00"] == 1 and states["xa.xdrm01"] == 0
+    assert not any(states[f"xa.xdrl{i:02d}"] for i in range(15))
+
+
+def latch_log(code, vdda=3.3, wrong=None):
+    lines = [f"vdda = {vdda}"]
+    for driver, bit in fs_trim.driver_states(code).items():
+        value = vdda if bit else 0.01
+        if driver == wrong:
+            value = vdda / 2
+        lines.append(f"v({driver}.slave_q) = {value}")
+    return "\n".join(lines) + "\n"
+
+
+def test_latches_that_hold_their_code_pass():
+    fs_trim.check_latches(latch_log(0xA7), 0xA7)
+
+
+def test_a_metastable_latch_fails():
+    with pytest.raises(RuntimeError, match="xdrl03"):
+        fs_trim.check_latches(latch_log(0xA7, wrong="xa.xdrl03"), 0xA7)
+
+
+def test_latches_read_against_the_wrong_code_fail():
+    with pytest.raises(RuntimeError, match="not holding"):
+        fs_trim.check_latches(latch_log(0xA7), 0x7A)
+
+
+def test_a_missing_latch_line_fails():
+    log = "\n".join(line for line in latch_log(255).splitlines() if "xdrm14" not in line)
+    with pytest.raises(RuntimeError, match="missing"):
+        fs_trim.check_latches(log, 255)
+
+
+def test_typical_header_swaps_sections_and_keeps_the_seed():
+    typical = typical_header(HEADER)
+    assert "cornerMOSlv.lib mos_tt\n" in typical
+    assert "cornerMOShv.lib mos_tt_mismatch\n" in typical
+    assert "res_typ" in typical and "cap_typ" in typical and "hbt_typ" in typical and "dio_tt" in typical
+    assert "wcs" not in typical and "mos_ss" not in typical
+    assert ".temp 27\n" in typical and ".param vdd=3.3\n" in typical and ".param vddd=1.2\n" in typical
+    assert ".option seed=7" in typical
+
+
+def test_typical_header_without_a_temperature_fails():
+    with pytest.raises(ValueError, match="temp"):
+        typical_header(HEADER.replace(".temp 125\n", ""))
+
+
+def test_inline_skips_cells_already_defined(tmp_path):
+    (tmp_path / "leaf.spice").write_text(".subckt leaf a b\nR1 a b 1k\n.ends leaf\n")
+    (tmp_path / "mid.spice").write_text(".subckt mid a b\nR1 a b 2k\n.ends mid\n")
+    (tmp_path / "top.spice").write_text(".include leaf.spice\n.include mid.spice\n.subckt top a b\nX1 a b leaf\nX2 a b mid\n.ends top\n")
+    text = inline(tmp_path / "top.spice", {"leaf"})
+    assert ".subckt leaf" not in text
+    assert ".subckt mid" in text and ".subckt top" in text
+
+
+def test_inline_of_a_missing_file_fails(tmp_path):
+    (tmp_path / "top.spice").write_text(".include gone.spice\n.subckt top a\n.ends top\n")
+    with pytest.raises(FileNotFoundError):
+        inline(tmp_path / "top.spice", set())
