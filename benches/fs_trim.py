@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MSB = LSB = 15
 
-# With CKA held high the master follows D and the slave latch holds the code.
-LATCH = "slave_q"
-LATCH_COMPLEMENT = "slave_qb"
+# With CKA held low the master latch holds the code. A solve that falls back to gmin stepping
+# drops nodesets, so every node of the driver's two states is set, not only the latch.
+LATCH = "master_q"
 LATCH_TOLERANCE = 0.2
 
 
@@ -31,6 +31,27 @@ def driver_states(code):
     return {f"xa.xdrm{i:02d}": bit for i, bit in enumerate(thm)} | {f"xa.xdrl{i:02d}": bit for i, bit in enumerate(thl)}
 
 
+def driver_nodesets(driver, bit):
+    """Node voltages of a driver holding bit with CKA low."""
+    high, low = "{vdd}", "0"
+    on, off = ("swp", "swn") if bit else ("swn", "swp")
+    true, false = (high, low) if bit else (low, high)
+    group, index = driver[-3], int(driver[-2:])
+    return [
+        (f"xa.{on}{group}{index}", "0.6"), (f"xa.{off}{group}{index}", high),
+        (f"{driver}.master_q", true), (f"{driver}.slave_q", true),
+        (f"{driver}.master_qb", false), (f"{driver}.slave_qb", false),
+        (f"{driver}.{on}_low", high), (f"{driver}.{off}_low", low),
+        (f"{driver}.{on}_clamp", "0.6"), (f"{driver}.{off}_clamp", "0.3"),
+        (f"{driver}.clock_b", high), (f"{driver}.clock_late", low),
+    ]
+
+
+def unit_cells():
+    msb = [f"xa.xcm{i:02d}.xu{unit:02d}" for i in range(MSB) for unit in range(16)]
+    return msb + [f"xa.xcl{i:02d}" for i in range(LSB)]
+
+
 def deck(header, cells, code, trim):
     thm, thl = thermometer(code)
     lines = ["fs_trim static point", header, cells, f".include {STDCELLS}", "",
@@ -39,8 +60,8 @@ def deck(header, cells, code, trim):
              "VVDDD vddd_src 0 {vddd}", "RVDDD vddd_src vddd 0.2",
              "RVSSA vssa 0 0.2", "VVDDB vddb 0 {vddd}",
              "VREF vref_src 0 1.2", "RREF vref_src vref 1k", "",
-             "* static pins through kit buffers, driver clock held high"]
-    pins = {"en": 1, "clk": 1}
+             "* static pins through kit buffers, driver clock held low"]
+    pins = {"en": 1, "clk": 0}
     pins |= {f"trim{bit}": (trim >> bit) & 1 for bit in range(5)}
     pins |= {f"thm{i}": bit for i, bit in enumerate(thm)} | {f"thl{i}": bit for i, bit in enumerate(thl)}
     for name, level in pins.items():
@@ -53,8 +74,15 @@ def deck(header, cells, code, trim):
               "CNP outp 0 0.5p", "CNN outn 0 0.5p", "", "* hold the code on the driver latches"]
     states = driver_states(code)
     for driver, bit in states.items():
-        high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
-        lines.append(f".nodeset v({driver}.{LATCH})={high} v({driver}.{LATCH_COMPLEMENT})={low}")
+        lines.append(".nodeset " + " ".join(f"v({node})={value}" for node, value in driver_nodesets(driver, bit)))
+    for cell in unit_cells():
+        lines.append(f".nodeset v({cell}.com)=1.7 v({cell}.src)=2.5")
+    high, low = ("outp", "outn") if code >= 128 else ("outn", "outp")
+    lines += [
+        "* bias loop near its balanced point, as in the loop bench",
+        ".nodeset v(xa.xbias.drive)=2.35 v(xa.xbias.gate)=2.35 v(xa.xbias.rbtop)=1.2 v(xa.vlow)=0.3",
+        f".nodeset v(xa.vbp)={{vdd-1.1}} v(xa.vbc)={{vdd-1.7}} v({high})={abs(code - 127.5) / 127.5 * 0.4:.3f} v({low})=0",
+    ]
     probes = " ".join(f"v({driver}.{LATCH})" for driver in states)
     lines += ["", ".control", "set num_threads=1", "op",
               "let vdiff = v(outp) - v(outn)", 'echo "vdiff = $&vdiff"', 'echo "vdda = $&v(vdda)"',

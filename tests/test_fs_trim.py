@@ -38,7 +38,7 @@ def latch_log(code, vdda=3.3, wrong=None):
         value = vdda if bit else 0.01
         if driver == wrong:
             value = vdda / 2
-        lines.append(f"v({driver}.slave_q) = {value}")
+        lines.append(f"v({driver}.master_q) = {value}")
     return "\n".join(lines) + "\n"
 
 
@@ -90,3 +90,17 @@ def test_inline_of_a_missing_file_fails(tmp_path):
     (tmp_path / "top.spice").write_text(".include gone.spice\n.subckt top a\n.ends top\n")
     with pytest.raises(FileNotFoundError):
         inline(tmp_path / "top.spice", set())
+
+
+def test_driver_nodesets_put_the_low_gate_on_the_side_of_the_bit():
+    one = dict(fs_trim.driver_nodesets("xa.xdrm07", 1))
+    zero = dict(fs_trim.driver_nodesets("xa.xdrl12", 0))
+    assert one["xa.swpm7"] == "0.6" and one["xa.swnm7"] == "{vdd}"
+    assert one["xa.xdrm07.master_q"] == "{vdd}" and one["xa.xdrm07.master_qb"] == "0"
+    assert zero["xa.swnl12"] == "0.6" and zero["xa.swpl12"] == "{vdd}"
+    assert zero["xa.xdrl12.master_q"] == "0" and zero["xa.xdrl12.slave_qb"] == "{vdd}"
+
+
+def test_unit_cells_cover_all_255_units():
+    cells = fs_trim.unit_cells()
+    assert len(cells) == len(set(cells)) == 255
