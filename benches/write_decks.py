@@ -144,7 +144,7 @@ def startup_deck():
     ]
     # case a: 255 clocked in, EN dropped, clock stopped, then EN rises at 2 us
     lines += ["", "* case a: clocked to 255, EN low from 0.2 us, EN rising at 2 us"]
-    lines += clock("_a", cycles=6)
+    lines += clock("_a", delay_ns=5.0, cycles=6)
     lines += pin_sources([255] * 4, "_a", en="PWL(0 {vddd} 200n {vddd} 200.1n 0 2u 0 2.0001u {vddd})")
     lines += macro("_a")
     # case b: VDDA ramps 0 to 1 us with EN high, three clock cycles from 1.5 us

@@ -1,0 +1,72 @@
+# daptrim
+
+daptrim is an 8-bit, 100 MS/s current-steering DAC macro on IHP SG13G2 for the analog video and test
+output of an image-sensor SoC. Each output drives its own on-chip 100 ohm termination and 2 pF, and a
+self-calibrating bias holds the differential full scale at 0.80 V from -40 to 125 C. An op-amp forces
+the 1.2 V reference onto a bias resistor built from the same rppd unit as the terminations, so the
+full scale is the reference times a resistor ratio times a transistor ratio, and the rppd spread
+cancels. A 5-bit static trim, picked once at typical, takes out what remains.
+
+```
+ D[7:0] --> input register --> 4-to-15 MSB decoder --+         VDDA domain (3.0 to 3.6 V)
+ CLK ---->  (VDDD, stdcells)   4-to-15 LSB decoder --+--> 30 level shifters --> 30 latched drivers --> 15 MSB cells (16 units)
+ EN ----->  EN synchroniser                          |         ^ CKA, VLOW                           15 LSB cells (1 unit)
+                                                     +-- CLK level shifter --> clock buffer --+             | VBP, VBC
+ TRIM[4:0], EN --> level shifters --+                                                                       |
+ VREF --> op-amp --> NMOS follower -+--> cascoded PMOS mirror master with trim slices ----------------------+
+            ^            |          |
+            +---- RB <---+   bias resistor, rppd array with the OUTP and OUTN terminations (100 ohm each)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| pin | domain | function |
+|---|---|---|
+| VDDA, VSSA | 3.0 to 3.6 V | bias, current array, drivers, level shifters, clock buffer |
+| VDDD, VSSD | 1.08 to 1.32 V | input register, decoders, EN synchroniser |
+| CLK | VDDD | 100 MHz sample clock; the code is taken on the rising edge and reaches the drivers on the falling edge |
+| D[7:0] | VDDD | offset binary code, 0 gives -0.40 V and 255 gives +0.40 V differential |
+| TRIM[4:0] | VDDD | static gain trim, default 10000 |
+| EN | VDDD | high enables; low powers the bias down, parks the array current at zero and resets the logic |
+| VREF | analog | 1.2 V reference, one op-amp gate, no DC current |
+| OUTP, OUTN | analog | 0 to 0.40 V each, into the macro's own 100 ohm and 2 pF |
+
+The output is undefined after VDDA comes up until the first falling CLK edge, because the driver
+latches power up in no particular state.
+
+## Set-up
+
+The project needs these tools on the PATH: ngspice (45), Yosys with read_slang, and `signoff`, the
+sign-off command of this design flow, which judges every bench against the locked limits. The IHP
+SG13G2 PDK must be under `$PDK_ROOT` (default `/opt/pdk`). Python 3 with numpy, scipy, pytest and
+matplotlib is installed by `make setup`.
+
+Run the whole macro at typical (synthesises the logic, then the full-scale sine through signoff):
+
+    make setup typical
+
+Run the tests (logic synthesis, deck generation check and pytest):
+
+    make setup test
+
+CI (`.ci/run`) installs its packages, runs `make setup test`, then `signoff run` on every
+configuration in `signoff/`, and prints `signoff/pending`. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`, with its reason.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block, and the top (`daptrim.spice`) |
+| rtl/ | the SystemVerilog logic |
+| logic/ | its synthesis script and the netlist writer |
+| benches/ | ngspice decks, the deck generator and the command and post scripts |
+| model/ | measurement code and the trim procedure |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest tests, own cases, planted faults |
+| doc/ | datasheet, design review, design notes |
