@@ -209,6 +209,23 @@ let low_v = max(low_msb_v, low_lsb_v)
 meas tran common_node_msb_v find v(xmsb.xu00.com) at=36.5n
 meas tran common_node_lsb_v find v(xlsb.com) at=36.5n
 
+* low level and common node 2 ns and 9 ns after the capture at 27 ns
+let early = cka_a + 2n
+let late = cka_a + 9n
+meas tran low_early_msb_v find v(swp_msb) at=$&early
+meas tran low_early_lsb_v find v(swp_lsb) at=$&early
+meas tran low_late_msb_v find v(swp_msb) at=$&late
+meas tran low_late_lsb_v find v(swp_lsb) at=$&late
+meas tran common_early_msb_v find v(xmsb.xu00.com) at=$&early
+meas tran common_early_lsb_v find v(xlsb.com) at=$&early
+meas tran common_late_msb_v find v(xmsb.xu00.com) at=$&late
+meas tran common_late_lsb_v find v(xlsb.com) at=$&late
+let low_2ns_v = max(low_early_msb_v, low_early_lsb_v)
+let low_9ns_v = max(low_late_msb_v, low_late_lsb_v)
+let low_drift_mv = max(abs(low_early_msb_v-low_late_msb_v), abs(low_early_lsb_v-low_late_lsb_v))*1e3
+let common_node_2ns_v = max(common_early_msb_v, common_early_lsb_v)
+let common_node_9ns_v = max(common_late_msb_v, common_late_lsb_v)
+
 * VLOW disturbance, peak to peak over the last two periods
 meas tran vlow_max max v(vlow) from=22n to=42n
 meas tran vlow_min min v(vlow) from=22n to=42n
@@ -244,6 +261,11 @@ echo "cross_v = $&cross_v"
 echo "low_v = $&low_v"
 echo "common_node_msb_v = $&common_node_msb_v"
 echo "common_node_lsb_v = $&common_node_lsb_v"
+echo "low_2ns_v = $&low_2ns_v"
+echo "low_9ns_v = $&low_9ns_v"
+echo "low_drift_mv = $&low_drift_mv"
+echo "common_node_2ns_v = $&common_node_2ns_v"
+echo "common_node_9ns_v = $&common_node_9ns_v"
 echo "vlow_excursion_mv = $&vlow_excursion_mv"
 echo "vdda_ma = $&vdda_ma"
 echo "vddd_ma = $&vddd_ma"

@@ -38,11 +38,15 @@ def driver_nodesets(driver, bit):
     true, false = (high, low) if bit else (low, high)
     group, index = driver[-3], int(driver[-2:])
     return [
-        (f"xa.{on}{group}{index}", "0.6"), (f"xa.{off}{group}{index}", high),
+        (f"xa.{on}{group}{index}", "1.05"), (f"xa.{off}{group}{index}", high),
         (f"{driver}.master_q", true), (f"{driver}.slave_q", true),
         (f"{driver}.master_qb", false), (f"{driver}.slave_qb", false),
-        (f"{driver}.{on}_low", high), (f"{driver}.{off}_low", low),
-        (f"{driver}.{on}_clamp", "0.6"), (f"{driver}.{off}_clamp", "0.3"),
+        (f"{driver}.{on}_clamp", "1.05"), (f"{driver}.{off}_clamp", "0.4"),
+        (f"{driver}.{on}_low", "{vdd-0.2}"), (f"{driver}.{off}_low", low),
+        (f"{driver}.{on}_stack", "0.17"), (f"{driver}.{off}_stack", low),
+        (f"{driver}.{on}_head", "{vdd-0.1}"), (f"{driver}.{off}_head", high),
+        (f"{driver}.{on}_fast", low), (f"{driver}.{off}_fast", high),
+        (f"{driver}.{on}_mirror", "0.6"), (f"{driver}.{off}_mirror", low),
         (f"{driver}.clock_b", high), (f"{driver}.clock_late", low),
     ]
 
@@ -98,6 +102,9 @@ def run(workdir, name, text):
     (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
         raise RuntimeError(f"ngspice failed on {path}")
+    # gmin stepping drops the nodesets, so such a solution holds no chosen code
+    if "gmin stepping" in log or "source stepping" in log:
+        raise RuntimeError(f"the static solve of {path.name} did not converge from its nodesets")
     return log
 
 

@@ -107,11 +107,12 @@ def clock(suffix="", delay_ns=CLOCK_START_NS + 5.0, cycles=None):
     ]
 
 
-def control(stop_ns, step_ns, vectors, data, max_step_ns=1.0):
+def control(stop_ns, step_ns, vectors, data, max_step_ns=1.0, reltol=None):
+    options = "method=gear klu" + (f" reltol={reltol:g}" if reltol else "")
     return [
         "",
         "* KLU cuts the whole-macro transient by a third",
-        ".option method=gear klu",
+        f".option {options}",
         ".control",
         "set num_threads=1",
         f"save {' '.join(vectors)}",
@@ -126,13 +127,13 @@ def control(stop_ns, step_ns, vectors, data, max_step_ns=1.0):
     ]
 
 
-def clocked_deck(title, codes, data, extra_vectors=(), step_ns=0.1):
+def clocked_deck(title, codes, data, extra_vectors=(), step_ns=0.1, max_step_ns=1.0, reltol=None):
     codes = [codes[0]] * WARMUP + codes + [codes[-1]] * TAIL
     stop = CLOCK_START_NS + len(codes) * PERIOD_NS + 1
     lines = header(title) + ["", "* 100 MHz clock after the bias has settled"] + clock()
     lines += pin_sources(codes) + macro()
     vectors = ["v(clk)", "v(outp)", "v(outn)", "i(vvdda)", "i(vvddd)", *extra_vectors]
-    return lines + control(stop, step_ns, vectors, data)
+    return lines + control(stop, step_ns, vectors, data, max_step_ns, reltol)
 
 
 def startup_deck():
@@ -171,7 +172,8 @@ def main(folder):
             [0] + step_codes(), "step.dat",
             extra_vectors=("v(xdut.xanalog.cka)", "v(xdut.xanalog.swpm14)", "v(xdut.xanalog.swnm14)",
                            "v(xdut.xanalog.vlow)"),
-            step_ns=0.05),
+            # a 0.5 LSB band is 1.6 mV, below the default tolerance on the 3 V nodes
+            step_ns=0.05, max_step_ns=0.2, reltol=1e-4),
         "startup.sp": startup_deck(),
     }
     for name, lines in decks.items():

@@ -23,15 +23,18 @@ XMKP2 master_qb master_q VDDA VDDA sg13_hv_pmos w=0.5u l=0.8u as=0.17p ad=0.17p 
 XMKN2 master_qb master_q VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * slave write, open while CKA is low
-* The high side is pulled up from the CKA head, which sets the capture delay, so the
-* head (10u) and its data pair (5u) are the widest devices of the latch. The low side
-* is pulled down from the clock_b tail and only needs to follow.
-XSCKP slave_head CKA VDDA VDDA sg13_hv_pmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XSWPD slave_q master_qb slave_head VDDA sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XSWPDB slave_qb master_q slave_head VDDA sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XSCKN slave_tail clock_b VSSA VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSWND slave_qb master_q slave_tail VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSWNDB slave_q master_qb slave_tail VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The clocked devices sit next to slave_q and slave_qb, with the data devices at the rails.
+* With a shared clocked head and tail, the head and tail nodes dumped their charge into the
+* held slave when the master took new data on the rising CKA edge, and the switch gates
+* glitched by up to 0.8 V half a period before capture.
+XSWPD slave_p_mid master_qb VDDA VDDA sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XSCKP slave_q CKA slave_p_mid VDDA sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XSWPDB slave_pb_mid master_q VDDA VDDA sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XSCKPB slave_qb CKA slave_pb_mid VDDA sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XSWNDB slave_n_mid master_qb VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSCKN slave_q clock_b slave_n_mid VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSWND slave_nb_mid master_q VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSCKNB slave_qb clock_b slave_nb_mid VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * slave keeper
 * 0.8u long on both sides so the write beats it
@@ -54,13 +57,17 @@ XDN1S swn_stack SWN VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.6
 * SWP output, low when slave_q is high
 * The fast pull-down (8u PMOS, 6u NMOS) takes most of the MSB gate charge straight to
 * VSSA. Its PMOS gate is swp_low, so it switches itself off about a threshold above
-* swp_low, near 1.3 V. The clamp (2u NMOS, 4u PMOS) then finishes the swing and sets
-* the low level at VLOW plus a threshold. It is kept small because its gate couples
-* into VLOW.
+* swp_low, near 1.3 V. The clamp then finishes the swing and sets the low level at VLOW
+* plus its VSG. Only the small clamp PMOS has its gate on VLOW. Its drain current is
+* mirrored four times (1u to 4u NMOS) back onto swp_clamp, so the pair pulls down
+* about like a 20u clamp while VLOW sees the gate of a 4u one, and the charge goes to
+* VSSA.
 XFAP SWP swp_low swp_fast SWP sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XFBP swp_fast slave_q VSSA VSSA sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPDP SWP slave_q swp_clamp VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCLP swp_clamp VLOW VSSA swp_clamp sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPDP SWP slave_q swp_clamp VSSA sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCLP swp_clamp VLOW swp_mirror swp_clamp sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMDP swp_mirror swp_mirror VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOP swp_clamp swp_mirror VSSA VSSA sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * The pull-up waits for SWN to fall, so the gates cross low. The 10u gated device
 * still lifts an MSB gate load in about 0.2 ns once SWN is down.
 XPUP swp_head slave_q VDDA VDDA sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -69,10 +76,20 @@ XPUPG SWP SWN swp_head VDDA sg13_hv_pmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u 
 * SWN output, low when slave_qb is high
 XFAN SWN swn_low swn_fast SWN sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XFBN swn_fast slave_qb VSSA VSSA sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPDN SWN slave_qb swn_clamp VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCLN swn_clamp VLOW VSSA swn_clamp sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPDN SWN slave_qb swn_clamp VSSA sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCLN swn_clamp VLOW swn_mirror swn_clamp sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMDN swn_mirror swn_mirror VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMON swn_clamp swn_mirror VSSA VSSA sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPUN swn_head slave_qb VDDA VDDA sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPUNG SWN SWP swn_head VDDA sg13_hv_pmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* low-level bleed
+* A weak always-on pull-up keeps a standing current in the clamp and its mirror while
+* an output is low, so the low level has a DC point and settles with the clamp's gm
+* instead of creeping down on leakage. The high output has no drop across it and draws
+* nothing. 1u/5u gives about 10 uA at tt, so 30 drivers add about 1 mW.
+XBLP SWP VSSA VDDA VDDA sg13_hv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBLN SWN VSSA VDDA VDDA sg13_hv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads to the switch gates
 CSWP SWP VSSA 10f

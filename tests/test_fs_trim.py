@@ -95,12 +95,33 @@ def test_inline_of_a_missing_file_fails(tmp_path):
 def test_driver_nodesets_put_the_low_gate_on_the_side_of_the_bit():
     one = dict(fs_trim.driver_nodesets("xa.xdrm07", 1))
     zero = dict(fs_trim.driver_nodesets("xa.xdrl12", 0))
-    assert one["xa.swpm7"] == "0.6" and one["xa.swnm7"] == "{vdd}"
+    assert one["xa.swpm7"] == "1.05" and one["xa.swnm7"] == "{vdd}"
     assert one["xa.xdrm07.master_q"] == "{vdd}" and one["xa.xdrm07.master_qb"] == "0"
-    assert zero["xa.swnl12"] == "0.6" and zero["xa.swpl12"] == "{vdd}"
+    assert zero["xa.swnl12"] == "1.05" and zero["xa.swpl12"] == "{vdd}"
     assert zero["xa.xdrl12.master_q"] == "0" and zero["xa.xdrl12.slave_qb"] == "{vdd}"
 
 
 def test_unit_cells_cover_all_255_units():
     cells = fs_trim.unit_cells()
     assert len(cells) == len(set(cells)) == 255
+
+
+def test_a_solve_that_needed_gmin_stepping_fails(tmp_path, monkeypatch):
+    class Result:
+        returncode = 0
+        stdout = "vdiff = 0.4\n"
+        stderr = "Note: Starting dynamic gmin stepping\n"
+
+    monkeypatch.setattr(fs_trim.subprocess, "run", lambda *args, **kwargs: Result())
+    with pytest.raises(RuntimeError, match="did not converge"):
+        fs_trim.run(tmp_path, "point", "deck")
+
+
+def test_a_clean_solve_returns_its_log(tmp_path, monkeypatch):
+    class Result:
+        returncode = 0
+        stdout = "vdiff = 0.4\n"
+        stderr = ""
+
+    monkeypatch.setattr(fs_trim.subprocess, "run", lambda *args, **kwargs: Result())
+    assert "vdiff = 0.4" in fs_trim.run(tmp_path, "point", "deck")

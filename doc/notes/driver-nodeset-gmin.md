@@ -12,15 +12,25 @@ Nodeset every driver node whose level is known from the state, and the unit cell
 |---|---|---|
 | xdrv.master_q, xdrv.slave_q | VDDA | 0 |
 | xdrv.master_qb, xdrv.slave_qb | 0 | VDDA |
-| SWP | 0.6 | VDDA |
-| SWN | VDDA | 0.6 |
-| xdrv.swp_low | VDDA | 0 |
-| xdrv.swn_low | 0 | VDDA |
-| xdrv.swp_clamp | 0.6 | 0.3 |
-| xdrv.swn_clamp | 0.3 | 0.6 |
+| SWP | 1.05 | VDDA |
+| SWN | VDDA | 1.05 |
+| xdrv.swp_clamp | 1.05 | 0.4 |
+| xdrv.swn_clamp | 0.4 | 1.05 |
+| xdrv.swp_mirror | 0.6 | 0 |
+| xdrv.swn_mirror | 0 | 0.6 |
+| xdrv.swp_low | VDDA - 0.2 | 0 |
+| xdrv.swn_low | 0 | VDDA - 0.2 |
+| xdrv.swp_stack | 0.17 | 0 |
+| xdrv.swn_stack | 0 | 0.17 |
+| xdrv.swp_head | VDDA - 0.1 | VDDA |
+| xdrv.swn_head | VDDA | VDDA - 0.1 |
+| xdrv.swp_fast | 0 | VDDA |
+| xdrv.swn_fast | VDDA | 0 |
 | xdrv.clock_b | VDDA | VDDA |
 | xdrv.clock_late | 0 | 0 |
 | xcell.com (each unit) | 1.7 | 1.7 |
 | xcell.src (each unit) | 2.5 | 2.5 |
 
-The master holds the state, so the check after the solve reads `master_q` and `master_qb`. They settle within 1 uV of the rails. A solve that needed gmin stepping ("Starting dynamic gmin stepping" in the log) must be treated as failed even when the check passes. Note that the static low level is set by leakage alone (about 0.35 V at tt, 0.39 V at ss and -40 C, 0.53 V at ff and -40 C), well below the 0.8 V to 0.95 V seen half a period after a transition.
+The levels of the low output follow the bleed and clamp mirror described in the note on the low level. With an earlier version of the fix (bleed without the mirror), a single driver on an MSB cell converged directly at tt and at ss, -40 C with these driver nodes set, but not at ff, -40 C. This has not been repeated for the final driver. Note that the whole analog part still falls back to gmin stepping at tt with this table, and every master then lands at 0 whatever the code. Leaving out the unit cells' nodesets does not change that, so the cause is still open.
+
+The master holds the state, so the check after the solve reads `master_q` and `master_qb`. They settle within 1 uV of the rails. A solve that needed gmin stepping ("Starting dynamic gmin stepping" in the log) must be treated as failed even when the check passes. 
