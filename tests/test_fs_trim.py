@@ -106,22 +106,21 @@ def test_unit_cells_cover_all_255_units():
     assert len(cells) == len(set(cells)) == 255
 
 
-def test_a_solve_that_needed_gmin_stepping_fails(tmp_path, monkeypatch):
+def fake_ngspice(monkeypatch, stderr):
     class Result:
         returncode = 0
         stdout = "vdiff = 0.4\n"
-        stderr = "Note: Starting dynamic gmin stepping\n"
 
+    Result.stderr = stderr
     monkeypatch.setattr(fs_trim.subprocess, "run", lambda *args, **kwargs: Result())
+
+
+def test_a_solve_that_needed_gmin_stepping_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "Note: Starting dynamic gmin stepping\n")
     with pytest.raises(RuntimeError, match="did not converge"):
         fs_trim.run(tmp_path, "point", "deck")
 
 
 def test_a_clean_solve_returns_its_log(tmp_path, monkeypatch):
-    class Result:
-        returncode = 0
-        stdout = "vdiff = 0.4\n"
-        stderr = ""
-
-    monkeypatch.setattr(fs_trim.subprocess, "run", lambda *args, **kwargs: Result())
+    fake_ngspice(monkeypatch, "")
     assert "vdiff = 0.4" in fs_trim.run(tmp_path, "point", "deck")

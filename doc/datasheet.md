@@ -1,0 +1,55 @@
+# daptrim datasheet
+
+daptrim is an 8-bit, 100 MS/s current-steering DAC on IHP SG13G2. It turns an offset binary code
+into a differential current of 0 to 4.0 mA a side, which flows into the macro's own 100 ohm
+terminations and 2 pF, for 0.80 V differential full scale. A self-calibrating bias holds the full
+scale over process and temperature, and a 5-bit trim picked once at typical takes out what is left.
+
+## Operation
+
+The code is taken by the input register on the rising CLK edge. Two 4-to-15 thermometer decoders
+turn it into 15 MSB lines, each steering a cell of 16 unit sources, and 15 LSB lines, each steering
+one unit. The lines are level-shifted to VDDA and taken by latched switch drivers on the following
+falling CLK edge, so the output moves half a period plus the clock path and driver delay after the
+edge that took the code. Taking the data on the falling edge leaves about 4 ns of setup and hold on
+every path, whatever the clock path delay.
+
+Each unit is a cascoded PMOS source of 15.69 uA with a differential PMOS switch pair. Its driver
+swings the switch gates between VDDA and a reduced low level, VLOW plus a clamp VSG, and the
+falling gate leads so that the switches never turn off together.
+
+The bias core is the heart of the macro. An op-amp forces VREF onto RB, seventeen 500 ohm rppd
+units in series, through an NMOS follower. The follower current, IB = VREF/RB, feeds the
+low-voltage-cascode mirror master, and every unit copies it in the ratio of widths. Each
+termination is five of the same units in parallel, laid out with RB in one array, so
+
+    VFS = 2 * 255 * VREF * (W_U / W_M) * (RT / RB) = 0.80 V
+
+and the sheet resistance of rppd, which moves by about 10% over corners, drops out.
+
+## Trim
+
+The master width is W_M (1.0661 - 0.004016 k) for trim code k, with slices of 0.4016% of W_M switched
+in when their bit is 0. The gain runs from -6.2% at code 0 to +6.2% at code 31, in steps of 0.38% to
+0.43%. Code 16 (10000) is the default. Production picks the code at typical and 27 C by measuring
+codes 0 and 255 at the default, predicting the code from the slice ratios, measuring again and
+moving one step if that comes closer (`model/trim.py`).
+
+## Power-up and enable
+
+EN low powers the bias down, parks the array current at zero (VBP and VBC go to VDDA) and resets
+the logic. After EN rises the bias restarts by itself, because the op-amp's tail is set by its own
+resistor and has no zero-current state.
+
+The driver latches hold no defined state after VDDA comes up. The output is undefined until the
+first falling CLK edge after VDDA is up, and a code must be clocked in after power-up.
+
+## Specifications
+
+RESULTS_TABLE
+
+## Curves
+
+![Full-scale sine code at tt](img/sine_tt.png)
+
+![Full-scale steps at ss_hot](img/step_ss_hot.png)
