@@ -235,10 +235,11 @@ def startup_figures(t, enable, outp_a, outn_a, vdda_b, outp_b, outn_b, vdd, vddd
         raise ValueError("EN never rises in case a")
     final_a, settle_a = startup_case(t, outp_a - outn_a, rises[-1], "case a")
 
-    # case b times from t = 0, so VDDA must really start from zero
+    # Case b times from the start of the record, where the VDDA ramp starts. ngspice may put
+    # its first saved point a little after t = 0, so we take that point, not zero.
     if vdda_b[0] > 0.1 * vdd or np.max(vdda_b) < 0.9 * vdd:
         raise ValueError(f"VDDA of case b runs {vdda_b[0]:.3g} to {np.max(vdda_b):.3g} V, not a ramp from 0 to {vdd:g} V")
-    final_b, settle_b = startup_case(t, outp_b - outn_b, 0.0, "case b")
+    final_b, settle_b = startup_case(t, outp_b - outn_b, t[0], "case b")
 
     return {"final_a_v": final_a, "final_b_v": final_b, "settle_a_us": settle_a / US,
             "settle_b_us": settle_b / US, "settle_us": worst_settling(settle_a, settle_b) / US}
