@@ -20,7 +20,18 @@ cancels. A 5-bit static trim, picked once at typical, takes out what remains.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/daptrim.toml` on 2026-12-22 (work tree at commit daf390a), all on the schematic; startup figures are that run's records read again by the corrected `benches/post.py`. Rows not built yet stand in `signoff/pending`.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|
+| function_typ, sine error (LSB) | at most 0.5 | 0.026 | | | | met |
+| power, sine code (mW) | at most 36 | 21.3 | | | | met |
+| function, codes walk error (LSB) | at most 0.5 | 0.040 | run stopped at t = 0 | 0.017 | not finished in that run | pending |
+| loop_pm, bias loop (deg) | at least 55 | 81.4 | 80.8 | 81.8 | 81.6 | met |
+| startup (us) | at most 10 | 1.53 | 1.53 | 1.53 | 1.53 | met |
+| settle, full-scale step (ns) | at most 6 | | 17.96 | | | pending |
+| fs_trimmed, fs_untrimmed | 0.784 to 0.816 V | static solve does not converge | | | | pending |
+| full scale from the sine and codes fits (V) | 0.80 nominal | 0.800 | 0.802 (step) | 0.800 | | information |
 
 ## Pins
 
