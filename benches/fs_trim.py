@@ -9,15 +9,24 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.netlist import defined_subckts, inline, typical_header  # noqa: E402
+from benches.write_decks import unit_nodesets  # noqa: E402
 from model.trim import DEFAULT_CODE, pick_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MSB = LSB = 15
 
-# With CKA held low the master latch holds the code. A solve that falls back to gmin stepping
-# drops nodesets, so every node of the driver's two states is set, not only the latch.
-LATCH = "master_q"
+# One deck writes code 255 on a falling clock edge and code 0 on the next, from an operating
+# point solved with the clock high, where every master follows its data line.
+FIRST_FALL_NS = 2.0
+RISE_NS = 8.5
+DATA_CHANGE_NS = 9.0
+SECOND_FALL_NS = 13.0
+READ_AFTER_NS = 6.0
+STOP_NS = SECOND_FALL_NS + READ_AFTER_NS + 0.5
+EDGE_NS = 0.1
+CODES = (255, 0)
+LATCH = "slave_q"
 LATCH_TOLERANCE = 0.2
 
 
@@ -31,66 +40,60 @@ def driver_states(code):
     return {f"xa.xdrm{i:02d}": bit for i, bit in enumerate(thm)} | {f"xa.xdrl{i:02d}": bit for i, bit in enumerate(thl)}
 
 
-def driver_nodesets(driver, bit):
-    """Node voltages of a driver holding bit with CKA low."""
-    high, low = "{vdd}", "0"
-    on, off = ("swp", "swn") if bit else ("swn", "swp")
-    true, false = (high, low) if bit else (low, high)
-    group, index = driver[-3], int(driver[-2:])
-    return [
-        (f"xa.{on}{group}{index}", "1.05"), (f"xa.{off}{group}{index}", high),
-        (f"{driver}.master_q", true), (f"{driver}.slave_q", true),
-        (f"{driver}.master_qb", false), (f"{driver}.slave_qb", false),
-        (f"{driver}.{on}_clamp", "1.05"), (f"{driver}.{off}_clamp", "0.4"),
-        (f"{driver}.{on}_low", "{vdd-0.2}"), (f"{driver}.{off}_low", low),
-        (f"{driver}.{on}_stack", "0.17"), (f"{driver}.{off}_stack", low),
-        (f"{driver}.{on}_head", "{vdd-0.1}"), (f"{driver}.{off}_head", high),
-        (f"{driver}.{on}_fast", low), (f"{driver}.{off}_fast", high),
-        (f"{driver}.{on}_mirror", "0.6"), (f"{driver}.{off}_mirror", low),
-        (f"{driver}.clock_b", high), (f"{driver}.clock_late", low),
-    ]
+def level(bit):
+    return "{vddd}" if bit else "0"
 
 
-def unit_cells():
-    msb = [f"xa.xcm{i:02d}.xu{unit:02d}" for i in range(MSB) for unit in range(16)]
-    return msb + [f"xa.xcl{i:02d}" for i in range(LSB)]
+def data_source(name, first, second):
+    if first == second:
+        return f"V{name} {name}_src 0 {level(first)}"
+    return (f"V{name} {name}_src 0 PWL(0 {level(first)} {DATA_CHANGE_NS:g}n {level(first)} "
+            f"{DATA_CHANGE_NS + EDGE_NS:g}n {level(second)})")
 
 
-def deck(header, cells, code, trim):
-    thm, thl = thermometer(code)
-    lines = ["fs_trim static point", header, cells, f".include {STDCELLS}", "",
+def deck(header, cells, trim):
+    """Codes 255 then 0 written on two falling clock edges, Vdiff and every slave read after each."""
+    first, second = (thermometer(code) for code in CODES)
+    lines = ["fs_trim full-scale point", header, cells, f".include {STDCELLS}", "",
              "* supplies through 0.2 ohm",
              "VVDDA vdda_src 0 {vdd}", "RVDDA vdda_src vdda 0.2",
              "VVDDD vddd_src 0 {vddd}", "RVDDD vddd_src vddd 0.2",
              "RVSSA vssa 0 0.2", "VVDDB vddb 0 {vddd}",
              "VREF vref_src 0 1.2", "RREF vref_src vref 1k", "",
-             "* static pins through kit buffers, driver clock held low"]
-    pins = {"en": 1, "clk": 0}
-    pins |= {f"trim{bit}": (trim >> bit) & 1 for bit in range(5)}
-    pins |= {f"thm{i}": bit for i, bit in enumerate(thm)} | {f"thl{i}": bit for i, bit in enumerate(thl)}
-    for name, level in pins.items():
-        lines.append(f"V{name} {name}_src 0 {'{vddd}' if level else '0'}")
+             "* pins through kit buffers, clock high at the operating point"]
+    clock = (f"PWL(0 {{vddd}} {FIRST_FALL_NS:g}n {{vddd}} {FIRST_FALL_NS + EDGE_NS:g}n 0 "
+             f"{RISE_NS:g}n 0 {RISE_NS + EDGE_NS:g}n {{vddd}} "
+             f"{SECOND_FALL_NS:g}n {{vddd}} {SECOND_FALL_NS + EDGE_NS:g}n 0)")
+    sources = {"clk": f"Vclk clk_src 0 {clock}", "en": data_source("en", 1, 1)}
+    sources |= {f"trim{bit}": data_source(f"trim{bit}", (trim >> bit) & 1, (trim >> bit) & 1) for bit in range(5)}
+    for group, index in (("thm", 0), ("thl", 1)):
+        for i in range(MSB):
+            sources[f"{group}{i}"] = data_source(f"{group}{i}", first[index][i], second[index][i])
+    for name, source in sources.items():
+        lines.append(source)
         lines.append(f"XB{name} {name} {name}_src vddb 0 sg13g2_buf_2")
     trims = " ".join(f"trim{bit}" for bit in range(5))
     thms = " ".join(f"thm{i}" for i in range(MSB))
     thls = " ".join(f"thl{i}" for i in range(LSB))
     lines += ["", f"XA vdda vssa vddd vref en {trims} clk {thms} {thls} outp outn dac_analog",
-              "CNP outp 0 0.5p", "CNN outn 0 0.5p", "", "* hold the code on the driver latches"]
-    states = driver_states(code)
-    for driver, bit in states.items():
-        lines.append(".nodeset " + " ".join(f"v({node})={value}" for node, value in driver_nodesets(driver, bit)))
-    for cell in unit_cells():
-        lines.append(f".nodeset v({cell}.com)=1.7 v({cell}.src)=2.5")
-    high, low = ("outp", "outn") if code >= 128 else ("outn", "outp")
-    lines += [
-        "* bias loop near its balanced point, as in the loop bench",
-        ".nodeset v(xa.xbias.drive)=2.35 v(xa.xbias.gate)=2.35 v(xa.xbias.rbtop)=1.2 v(xa.vlow)=0.3",
-        f".nodeset v(xa.vbp)={{vdd-1.1}} v(xa.vbc)={{vdd-1.7}} v({high})={abs(code - 127.5) / 127.5 * 0.4:.3f} v({low})=0",
-    ]
-    probes = " ".join(f"v({driver}.{LATCH})" for driver in states)
-    lines += ["", ".control", "set num_threads=1", "op",
-              "let vdiff = v(outp) - v(outn)", 'echo "vdiff = $&vdiff"', 'echo "vdda = $&v(vdda)"',
-              f"print {probes}", ".endc", ".end", ""]
+              "CNP outp 0 0.5p", "CNN outn 0 0.5p", "",
+              "* operating point: bias near its balanced point, slaves held at code 0",
+              ".nodeset v(xa.drive)=2.35 v(xa.xbias.rbtop)=1.2 v(xa.voff)=1.3",
+              ".nodeset v(xa.vbp)={vdd-1.1} v(xa.vbc)={vdd-1.7}"] + unit_nodesets("xa")
+    for driver in driver_states(0):
+        lines.append(f".ic v({driver}.slave_q)=0 v({driver}.slave_qb)={{vdd}}")
+
+    reads = [FIRST_FALL_NS + READ_AFTER_NS, SECOND_FALL_NS + READ_AFTER_NS]
+    lines += ["", ".option method=gear klu reltol=1e-3", ".control", "set num_threads=1",
+              "save outp outn vdda " + " ".join(f"{driver}.{LATCH}" for driver in driver_states(0)),
+              f"tran 0.05n {STOP_NS:g}n 0 1n"]
+    for code, at in zip(CODES, reads):
+        lines.append(f"meas tran outp_{code} find v(outp) at={at:g}n")
+        lines.append(f"meas tran outn_{code} find v(outn) at={at:g}n")
+        lines.append(f"meas tran vdda_{code} find v(vdda) at={at:g}n")
+        for driver in driver_states(code):
+            lines.append(f"meas tran {driver.replace('.', '_')}_{code} find v({driver}.{LATCH}) at={at:g}n")
+    lines += ["rusage totaltime", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -102,38 +105,38 @@ def run(workdir, name, text):
     (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
         raise RuntimeError(f"ngspice failed on {path}")
-    # gmin stepping drops the nodesets, so such a solution holds no chosen code
-    if "gmin stepping" in log or "source stepping" in log:
-        raise RuntimeError(f"the static solve of {path.name} did not converge from its nodesets")
+    # The falling edges rewrite every slave, so a solve that needed gmin stepping still serves.
     return log
 
 
 def figure(log, name):
-    match = re.search(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
+    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
     if not match:
         raise RuntimeError(f"{name} missing from the ngspice output")
-    return float(match.group(1))
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise RuntimeError(f"{name} reads {match.group(1)!r}, not a number") from None
 
 
 def check_latches(log, code):
-    """Every driver latch must sit at the rail that its code asks for."""
-    vdda = figure(log, "vdda")
+    """Every driver slave must sit at the rail that its code asks for."""
+    vdda = figure(log, f"vdda_{code}")
     wrong = []
     for driver, bit in driver_states(code).items():
-        value = figure(log, rf"v\({re.escape(driver)}\.{LATCH}\)")
+        value = figure(log, f"{driver.replace('.', '_')}_{code}")
         expected = vdda if bit else 0.0
         if abs(value - expected) > LATCH_TOLERANCE * vdda:
             wrong.append(f"{driver} at {value:.3f} V")
     if wrong:
-        raise RuntimeError(f"code {code}: latches not holding: {', '.join(wrong)}")
+        raise RuntimeError(f"code {code}: slaves not holding: {', '.join(wrong)}")
 
 
 def full_scale(workdir, header, cells, trim, tag):
-    vdiff = {}
-    for code in (255, 0):
-        log = run(workdir, f"{tag}_trim{trim}_code{code}", deck(header, cells, code, trim))
+    log = run(workdir, f"{tag}_trim{trim}", deck(header, cells, trim))
+    for code in CODES:
         check_latches(log, code)
-        vdiff[code] = figure(log, "vdiff")
+    vdiff = {code: figure(log, f"outp_{code}") - figure(log, f"outn_{code}") for code in CODES}
     return vdiff[255] - vdiff[0]
 
 
@@ -154,9 +157,11 @@ def main():
     code, taken = pick_code(measure_typical)
     print(f"trim_code = {code}")
     print(f"fs_tt_v = {taken[code]:.6f}")
-    for edge in (0, 31):
-        value = taken[edge] if edge in taken else measure_typical(edge)
-        print(f"fs_code{edge}_tt_v = {value:.6f}")
+    # The trim range ends only need showing once, so they are measured where the run is typical.
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        for edge in (0, 31):
+            value = taken[edge] if edge in taken else measure_typical(edge)
+            print(f"fs_code{edge}_tt_v = {value:.6f}")
 
     print(f"fs_v = {full_scale(workdir, header, cells, code, 'corner'):.6f}")
     print(f"fs_default_v = {full_scale(workdir, header, cells, DEFAULT_CODE, 'corner'):.6f}")

@@ -1,5 +1,6 @@
 * daptrim bias loop, Tian probe at the follower gate
 .include $ROOT/cells/msb_cell.spice
+.include $ROOT/cells/voff_buffer.spice
 
 * supplies and reference
 VDD vdd_in 0 {vdd}
@@ -11,72 +12,70 @@ VREFIN vref_in 0 1.2
 RREF vref_in vref 1k
 
 * bias core, trim code 16
-XCORE vdda_core vssa vref vdda vdda vssa vssa vssa vssa vbp vbc vlow outp outn bias_core
+XCORE vdda_core vssa vref vdda vdda vssa vssa vssa vssa drive gate vbp vbc outp outn bias_core
 
-* array at code 255
-VSWP swp 0 0.9
-VSWN swn 0 {vdd}
-XM00 vdda vbp vbc swp swn outp outn msb_cell
-XM01 vdda vbp vbc swp swn outp outn msb_cell
-XM02 vdda vbp vbc swp swn outp outn msb_cell
-XM03 vdda vbp vbc swp swn outp outn msb_cell
-XM04 vdda vbp vbc swp swn outp outn msb_cell
-XM05 vdda vbp vbc swp swn outp outn msb_cell
-XM06 vdda vbp vbc swp swn outp outn msb_cell
-XM07 vdda vbp vbc swp swn outp outn msb_cell
-XM08 vdda vbp vbc swp swn outp outn msb_cell
-XM09 vdda vbp vbc swp swn outp outn msb_cell
-XM10 vdda vbp vbc swp swn outp outn msb_cell
-XM11 vdda vbp vbc swp swn outp outn msb_cell
-XM12 vdda vbp vbc swp swn outp outn msb_cell
-XM13 vdda vbp vbc swp swn outp outn msb_cell
-XM14 vdda vbp vbc swp swn outp outn msb_cell
-XL00 vdda vbp vbc swp swn outp outn unit_cell
-XL01 vdda vbp vbc swp swn outp outn unit_cell
-XL02 vdda vbp vbc swp swn outp outn unit_cell
-XL03 vdda vbp vbc swp swn outp outn unit_cell
-XL04 vdda vbp vbc swp swn outp outn unit_cell
-XL05 vdda vbp vbc swp swn outp outn unit_cell
-XL06 vdda vbp vbc swp swn outp outn unit_cell
-XL07 vdda vbp vbc swp swn outp outn unit_cell
-XL08 vdda vbp vbc swp swn outp outn unit_cell
-XL09 vdda vbp vbc swp swn outp outn unit_cell
-XL10 vdda vbp vbc swp swn outp outn unit_cell
-XL11 vdda vbp vbc swp swn outp outn unit_cell
-XL12 vdda vbp vbc swp swn outp outn unit_cell
-XL13 vdda vbp vbc swp swn outp outn unit_cell
-XL14 vdda vbp vbc swp swn outp outn unit_cell
+* array at code 255, off gates on VOFF from its own buffer
+XVOFF vdda vssa vbp voff voff_buffer
+XM00 vdda vbp vbc vssa voff outp outn msb_cell
+XM01 vdda vbp vbc vssa voff outp outn msb_cell
+XM02 vdda vbp vbc vssa voff outp outn msb_cell
+XM03 vdda vbp vbc vssa voff outp outn msb_cell
+XM04 vdda vbp vbc vssa voff outp outn msb_cell
+XM05 vdda vbp vbc vssa voff outp outn msb_cell
+XM06 vdda vbp vbc vssa voff outp outn msb_cell
+XM07 vdda vbp vbc vssa voff outp outn msb_cell
+XM08 vdda vbp vbc vssa voff outp outn msb_cell
+XM09 vdda vbp vbc vssa voff outp outn msb_cell
+XM10 vdda vbp vbc vssa voff outp outn msb_cell
+XM11 vdda vbp vbc vssa voff outp outn msb_cell
+XM12 vdda vbp vbc vssa voff outp outn msb_cell
+XM13 vdda vbp vbc vssa voff outp outn msb_cell
+XM14 vdda vbp vbc vssa voff outp outn msb_cell
+XL00 vdda vbp vbc vssa voff outp outn unit_cell
+XL01 vdda vbp vbc vssa voff outp outn unit_cell
+XL02 vdda vbp vbc vssa voff outp outn unit_cell
+XL03 vdda vbp vbc vssa voff outp outn unit_cell
+XL04 vdda vbp vbc vssa voff outp outn unit_cell
+XL05 vdda vbp vbc vssa voff outp outn unit_cell
+XL06 vdda vbp vbc vssa voff outp outn unit_cell
+XL07 vdda vbp vbc vssa voff outp outn unit_cell
+XL08 vdda vbp vbc vssa voff outp outn unit_cell
+XL09 vdda vbp vbc vssa voff outp outn unit_cell
+XL10 vdda vbp vbc vssa voff outp outn unit_cell
+XL11 vdda vbp vbc vssa voff outp outn unit_cell
+XL12 vdda vbp vbc vssa voff outp outn unit_cell
+XL13 vdda vbp vbc vssa voff outp outn unit_cell
+XL14 vdda vbp vbc vssa voff outp outn unit_cell
 COP outp vssa 2p
 CON outn vssa 2p
 CNP outp vssa 0.5p
 CNN outn vssa 0.5p
 
 * Tian probe between the op-amp output and the follower gate
-* Holding the core's cut gate high opens its pass device, so the probe carries the whole loop.
-VCUT xcore.loopcut 0 {vdd}
-VPROBE xcore.gate xcore.drive dc 0 ac 1
-IPROBE 0 xcore.drive dc 0 ac 0
+VPROBE gate drive dc 0 ac 1
+IPROBE 0 drive dc 0 ac 0
 
 * Starting guesses near the balanced point, with VBP and VBC set from the supply. Without
-* them the operating point stalls in a singular step in the VLOW resistor string.
-.nodeset v(xcore.drive)=2.35 v(xcore.gate)=2.35 v(xcore.rbtop)=1.2 v(vlow)=0.3
+* them the operating point stalled in a singular step in a resistor string.
+.nodeset v(drive)=2.35 v(gate)=2.35 v(xcore.rbtop)=1.2 v(voff)=1.3
 .nodeset v(vbp)={vdd-1.1} v(vbc)={vdd-1.7} v(outp)=0.4 v(outn)=0
 
 * one resistor unit, to read IB from the RB voltage
 VRU ru_in 0 1
 XRU ru_in 0 0 rppd w=4u l=7.445u
 
+.option reltol=1e-4
 .control
 set num_threads=1
-save vdda vssa vbp vbc vlow outp outn xcore.drive xcore.gate xcore.rbtop i(vcore) i(vru) i(vprobe)
+save vdda vssa vbp vbc voff outp outn drive gate xcore.rbtop i(vcore) i(vru) i(vprobe)
 op
 let vsupply = v(vdda) - v(vssa)
-let drive_v = v(xcore.drive) - v(vssa)
+let drive_v = v(drive) - v(vssa)
 let ib = (v(xcore.rbtop) - v(vssa)) * (-i(vru)) / 17
 let ib_ua = ib * 1e6
 let vbp_v = v(vbp) - v(vssa)
 let vbc_v = v(vbc) - v(vssa)
-let vlow_v = v(vlow) - v(vssa)
+let voff_v = v(voff) - v(vssa)
 let core_ma = i(vcore) * 1e3
 let vdiff_v = v(outp) - v(outn)
 let opamp_out_v = drive_v
@@ -88,7 +87,7 @@ set range_ok = "$&range_ok"
 set ib_ua = "$&ib_ua"
 set vbp_v = "$&vbp_v"
 set vbc_v = "$&vbc_v"
-set vlow_v = "$&vlow_v"
+set voff_v = "$&voff_v"
 set opamp_out_v = "$&opamp_out_v"
 set core_ma = "$&core_ma"
 set vdiff_v = "$&vdiff_v"
@@ -98,7 +97,7 @@ alter @vprobe[acmag]=0
 alter @iprobe[acmag]=1
 ac dec 20 1 10g
 
-let tv = -ac1.v(xcore.drive) / ac1.v(xcore.gate)
+let tv = -ac1.v(drive) / ac1.v(gate)
 let ti = (1 + ac2.i(vprobe)) / (-ac2.i(vprobe))
 let t = (tv * ti - 1) / (tv + ti + 2)
 let tdb = db(t)
@@ -128,7 +127,7 @@ echo "ugf_mhz = $&ugf_mhz"
 echo "ib_ua = $ib_ua"
 echo "vbp_v = $vbp_v"
 echo "vbc_v = $vbc_v"
-echo "vlow_v = $vlow_v"
+echo "voff_v = $voff_v"
 echo "opamp_out_v = $opamp_out_v"
 echo "core_ma = $core_ma"
 echo "vdiff_v = $vdiff_v"

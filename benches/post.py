@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the whole-macro benches (sine, codes, step, startup) from their wrdata records."""
+"""Figures of the whole-macro benches from their wrdata records."""
 import inspect
 import os
 import sys
@@ -10,7 +10,8 @@ from scipy.integrate import trapezoid
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.write_decks import CLOCK_START_NS, PERIOD_NS, TAIL, WARMUP, sine_codes, step_codes, walk_codes  # noqa: E402
+from benches.write_decks import (CLOCK_START_NS, PERIOD_NS, RAMP_CLOCK_END, TAIL, WARMUP,  # noqa: E402
+                                 sine_codes, step_codes, walk_codes)
 from model.measure import (crossings, line_error_lsb, read_wrdata, settling_time,  # noqa: E402
                            worst_settling)
 
@@ -24,6 +25,12 @@ SAMPLE_LEAD = 0.5 * NS
 # step finals and the 10% point of each step
 FINAL_WINDOW = (1.0 * NS, 0.2 * NS)
 START_FRACTION = 0.1
+
+# step: VOFF's slope is read 4 ns after the launching edge, over +-0.1 ns, and an on unit's
+# common node from 2 ns after its capturing edge
+SLOPE_AFTER = 4.0 * NS
+SLOPE_SPAN = 0.1 * NS
+COMMON_QUIET = 2.0 * NS
 
 # startup: code 255 must have been reached, and the output must have stopped drifting
 STARTUP_FINAL_WINDOW = 0.5 * US
@@ -41,19 +48,18 @@ def deck_codes(codes):
 def clock_falls(t, clk, vddd, count):
     """The first count falling 50% crossings of the CLK pin, checked against the deck's timing."""
     falls = crossings(t, clk, vddd / 2, "fall")
-    falls = falls[falls > CLOCK_START]
-    if falls.size < count:
-        raise ValueError(f"v(clk) has {falls.size} falling edges, {count} are needed")
-    falls = falls[:count]
+    falls = falls[falls > CLOCK_START][:count]
 
     # Fall k is expected near the clock start plus (k + 1) periods, half a period after the
     # rise. A lost or extra edge would shift every later sample by a period, so we refuse it.
-    expected = CLOCK_START + (np.arange(count) + 1) * PERIOD
+    expected = CLOCK_START + (np.arange(falls.size) + 1) * PERIOD
     late = np.abs(falls - expected)
     if np.any(late > PERIOD / 4):
         k = int(np.argmax(late))
         raise ValueError(f"falling clock edge {k} is at {falls[k] / NS:.3f} ns, "
                          f"not near {expected[k] / NS:g} ns")
+    if falls.size < count:
+        raise ValueError(f"v(clk) has {falls.size} falling edges, {count} are needed")
     return falls
 
 
@@ -168,7 +174,7 @@ def step_parts(t, vdiff, cka, gates, launch, stop, old, new, band, vdd):
     }
 
 
-def step_figures(t, clk, outp, outn, cka, swp, swn, vlow, vdd, vddd):
+def step_figures(t, clk, outp, outn, cka, swp, swn, common, voff, vdd, vddd):
     codes = deck_codes([0] + step_codes())
     rise_at = codes.index(FULL_CODE)
     fall_at = codes.index(0, rise_at)
@@ -197,13 +203,32 @@ def step_figures(t, clk, outp, outn, cka, swp, swn, vlow, vdd, vddd):
         figures[part.replace("_ns", "_rise_ns")] = rise[part]
         figures[part.replace("_ns", "_fall_ns")] = fall[part]
 
-    # VLOW against its level just before the first step
+    # VOFF against its level just before the first step
     before = t < falls[rise_at]
     if not np.any(before):
         raise ValueError("the record starts after the rising step")
-    reference = vlow[before][-1]
+    reference = voff[before][-1]
     during = (t >= falls[rise_at]) & (t < falls[end_at])
-    figures["vlow_excursion_mv"] = float(np.max(np.abs(vlow[during] - reference))) * 1e3
+    figures["voff_v"] = float(reference)
+    figures["voff_sag_mv"] = float(np.max(reference - voff[during])) * 1e3
+    slopes = [abs(float(np.gradient(sample(t, voff, [edge + SLOPE_AFTER - SLOPE_SPAN, edge + SLOPE_AFTER,
+                                                     edge + SLOPE_AFTER + SLOPE_SPAN]), SLOPE_SPAN)[1]))
+              for edge in (falls[rise_at], falls[fall_at])]
+    figures["voff_slope_mv_ns"] = max(slopes) * 1e3 * NS
+
+    # an on unit's common node, from 2 ns after each capturing CKA edge over the next period
+    moves = []
+    for launch, stop in ((falls[rise_at], falls[fall_at]), (falls[fall_at], falls[end_at])):
+        capture = crossings(t, cka, vdd / 2, "fall")
+        capture = capture[(capture > launch) & (capture < stop)]
+        if capture.size == 0:
+            raise ValueError(f"no falling CKA edge after {launch / NS:.3f} ns")
+        start, end = capture[0] + COMMON_QUIET, capture[0] + PERIOD
+        check_covered(t, start, end)
+        window = (t >= start) & (t <= end)
+        moves.append(float(np.ptp(common[window])))
+    figures["common_node_v"] = float(sample(t, common, [falls[fall_at] - FINAL_WINDOW[1]])[0])
+    figures["common_move_mv"] = max(moves) * 1e3
     return figures
 
 
@@ -229,20 +254,28 @@ def startup_case(t, vdiff, start, what):
     return final, settling_time(t[after], vdiff[after], start, final, band)
 
 
-def startup_figures(t, enable, outp_a, outn_a, vdda_b, outp_b, outn_b, vdd, vddd):
-    rises = crossings(t, enable, vddd / 2, "rise")
+def startup_figures(case_a, case_b, vdd, vddd):
+    """Figures of the two start-up cases, each a record (t, [enable or VDDA, OUTP, OUTN])."""
+    t_a, (enable, outp_a, outn_a) = case_a
+    t_b, (vdda_b, outp_b, outn_b) = case_b
+
+    rises = crossings(t_a, enable, vddd / 2, "rise")
     if rises.size == 0:
         raise ValueError("EN never rises in case a")
-    final_a, settle_a = startup_case(t, outp_a - outn_a, rises[-1], "case a")
+    final_a, settle_a = startup_case(t_a, outp_a - outn_a, rises[-1], "case a")
 
-    # Case b times from the start of the record, where the VDDA ramp starts. ngspice may put
-    # its first saved point a little after t = 0, so we take that point, not zero.
+    # Case b times from VDDA passing 90%, where its last clock edge writes the drivers.
     if vdda_b[0] > 0.1 * vdd or np.max(vdda_b) < 0.9 * vdd:
         raise ValueError(f"VDDA of case b runs {vdda_b[0]:.3g} to {np.max(vdda_b):.3g} V, not a ramp from 0 to {vdd:g} V")
-    final_b, settle_b = startup_case(t, outp_b - outn_b, t[0], "case b")
+    ramp = crossings(t_b, vdda_b, RAMP_CLOCK_END * vdd, "rise")[0]
+    final_b, settle_b = startup_case(t_b, outp_b - outn_b, ramp, "case b")
 
+    # largest and lowest single-ended output while IB starts
+    after_a = t_a >= rises[-1]
+    outputs = np.concatenate((outp_a[after_a], outn_a[after_a], outp_b, outn_b))
     return {"final_a_v": final_a, "final_b_v": final_b, "settle_a_us": settle_a / US,
-            "settle_b_us": settle_b / US, "settle_us": worst_settling(settle_a, settle_b) / US}
+            "settle_b_us": settle_b / US, "settle_us": worst_settling(settle_a, settle_b) / US,
+            "peak_output_v": float(np.max(outputs)), "lowest_output_v": float(np.min(outputs))}
 
 
 # command line
@@ -255,9 +288,8 @@ BENCHES = {
                               "lsb_common": "v(xdut.xanalog.xcl00.com)"}),
     "step": (step_figures, {"clk": "v(clk)", "outp": "v(outp)", "outn": "v(outn)",
                             "cka": "v(xdut.xanalog.cka)", "swp": "v(xdut.xanalog.swpm14)",
-                            "swn": "v(xdut.xanalog.swnm14)", "vlow": "v(xdut.xanalog.vlow)"}),
-    "startup": (startup_figures, {"enable": "v(en_a)", "outp_a": "v(outp_a)", "outn_a": "v(outn_a)",
-                                  "vdda_b": "v(vdda_b)", "outp_b": "v(outp_b)", "outn_b": "v(outn_b)"}),
+                            "swn": "v(xdut.xanalog.swnm14)", "common": "v(xdut.xanalog.xcm14.xu00.com)",
+                            "voff": "v(xdut.xanalog.voff)"}),
 }
 SUPPLIES = {"vdd": "SIGNOFF_VDD", "vddd": "SIGNOFF_VDDD"}
 

@@ -1,15 +1,11 @@
 * daptrim bias core
-.subckt bias_core VDDA VSSA VREF ENA TRIM4A TRIM3A TRIM2A TRIM1A TRIM0A VBP VBC VLOW OUTP OUTN
+.subckt bias_core VDDA VSSA VREF ENA TRIM4A TRIM3A TRIM2A TRIM1A TRIM0A DRIVE GATE VBP VBC OUTP OUTN
 
 * regulation loop
-XOA VDDA VSSA VREF rbtop drive ENA bias_opamp
-* Loop-break point. XMCUT is held on by its gate tie, and the loop testbench opens it by
-* pulling loopcut high, which leaves the series Tian probe as the only path to the follower gate.
-XMCUT gate loopcut drive VDDA sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* about 10 kohm tie, so the testbench can override it with 0.3 mA
-XRCUT loopcut VSSA VSSA rppd w=0.5u l=20u
+* The op-amp output (DRIVE) and the follower gate (GATE) are joined one level up.
+XOA VDDA VSSA VREF rbtop DRIVE ENA bias_opamp
 * follower, 40u/1u keeps its gate at 2.43 V at ss_cold and 3.0 V, so the op-amp output stage keeps 0.57 V
-XMF VBP gate rbtop VSSA sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMF VBP GATE rbtop VSSA sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * RB, 17 units in series (8.5 kohm)
 * The unit is 4u wide, and 7.445u long gives 500 ohm at tt (260 ohm/sq and 17.5 ohm of ends).
@@ -73,54 +69,29 @@ XMSC4 cas4 VBC mid4 VDDA sg13_hv_pmos w=6.9397u l=1u as=2.359p ad=2.359p ps=14.5
 XMSW4 VBP TRIM4A cas4 VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VBC generation
-* one unit copy of IB, without a cascode so that it cannot hold VBC high at start-up
-XMPC nbn VBP VDDA VDDA sg13_hv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMND nbn nbn VSSA VSSA sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNS VBC nbn VSSA VSSA sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2u/2u at 15.7 uA puts VBC about 1.7 V below VDDA, which leaves the master 0.5 to 0.65 V of drain-source voltage
-XMBC VBC VBC VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* VLOW generation
-* two unit copies of IB (31.4 uA) into 19 units (9.5 kohm), so VLOW = VREF * 2/9 * 19/17, about 0.30 V, and tracks the rppd corner
-XML lmid VBP VDDA VDDA sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XMLC VLOW VBC lmid VDDA sg13_hv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XRL01 VLOW rl01 VSSA rppd w=4u l=7.445u
-XRL02 rl01 rl02 VSSA rppd w=4u l=7.445u
-XRL03 rl02 rl03 VSSA rppd w=4u l=7.445u
-XRL04 rl03 rl04 VSSA rppd w=4u l=7.445u
-XRL05 rl04 rl05 VSSA rppd w=4u l=7.445u
-XRL06 rl05 rl06 VSSA rppd w=4u l=7.445u
-XRL07 rl06 rl07 VSSA rppd w=4u l=7.445u
-XRL08 rl07 rl08 VSSA rppd w=4u l=7.445u
-XRL09 rl08 rl09 VSSA rppd w=4u l=7.445u
-XRL10 rl09 rl10 VSSA rppd w=4u l=7.445u
-XRL11 rl10 rl11 VSSA rppd w=4u l=7.445u
-XRL12 rl11 rl12 VSSA rppd w=4u l=7.445u
-XRL13 rl12 rl13 VSSA rppd w=4u l=7.445u
-XRL14 rl13 rl14 VSSA rppd w=4u l=7.445u
-XRL15 rl14 rl15 VSSA rppd w=4u l=7.445u
-XRL16 rl15 rl16 VSSA rppd w=4u l=7.445u
-XRL17 rl16 rl17 VSSA rppd w=4u l=7.445u
-XRL18 rl17 rl18 VSSA rppd w=4u l=7.445u
-XRL19 rl18 VSSA VSSA rppd w=4u l=7.445u
+* four unit copies of IB, without a cascode so that it cannot hold VBC high at start-up. With one
+* copy VBC took over 1 us to come down after EN rose, and the array overshot by a third meanwhile.
+XMPC nbn VBP VDDA VDDA sg13_hv_pmos w=48u l=2u as=16.32p ad=16.32p ps=96.68u pd=96.68u
+XMND nbn nbn VSSA VSSA sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMNS VBC nbn VSSA VSSA sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* 8u/2u at 63 uA puts VBC about 1.7 V below VDDA, which leaves the master 0.5 to 0.65 V of drain-source voltage
+XMBC VBC VBC VDDA VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * power-down
-* VBP and VBC go to VDDA, so the array and both copies carry no current and VLOW falls to VSSA through its resistor.
+* VBP goes to VDDA, so the array and every copy carry no current. VBC is left to rest a
+* threshold below VDDA on XMBC, so that at start-up it only has to move about 0.15 V against
+* VBP through the 10 pF between them. Pulled to VDDA as well, it had 0.65 V to move and
+* dragged VBP 0.1 V below its final level, and the array overshot by half.
 XMPB VBP ENA VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPV VBC ENA VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMIP enb ENA VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMIN enb ENA VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* The op-amp output falls to VSSA, but XMCUT cannot pass it below a threshold, so the follower gate gets its own pull-down.
-XMGD gate enb VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * estimated wire loads
 CWBP VBP VSSA 200f
 CWBC VBC VSSA 200f
-CWLO VLOW VSSA 200f
 
 * VBC decoupling
-* 10 pF to VDDA holds VBC still when the unit cascodes' drains jump at a full-scale step. Without
-* it VBC kicked up 0.19 V and took 40 ns to recover, which put 0.5 LSB of history into the output.
-XCDBC VBC VDDA cap_cmim w=81.6u l=81.6u
+* 10 pF holds VBC still when the unit cascodes' drains jump at a full-scale step, which
+* otherwise kicked it by 0.19 V for 40 ns. It is tied to VBP, not VDDA, so VBC comes down
+* with VBP when the bias starts and the cascodes never sit off while the follower pulls VBP.
+XCDBC VBC VBP cap_cmim w=81.6u l=81.6u
 
 .ends bias_core

@@ -36,7 +36,7 @@ the case, or the pending row of the part that will bring it.
      - blocks settle
      - Each driver pulls down through a PMOS clamp to VSSA with VLOW on its gate only, and VLOW
        has 2 pF beside the drivers.
-     - step bench at ss_hot prints ``vlow_excursion_mv`` against 50 mV
+     - superseded by finding 15: VLOW is gone, and the step bench prints the VOFF sag
    * - 4
      - The output term of the settling budget used 100 ohm and 2.9 pF. At ss_hot it is
        111.5 ohm and 3.3 pF, so 6.23 tau is 2.3 ns.
@@ -105,3 +105,100 @@ the case, or the pending row of the part that will bring it.
      - The spectrum bench must build an oversampled record from separate MSB and LSB driver
        and cell transitions, each with its own load and delay, and take SFDR from 0 to 50 MHz.
      - pending: ``sfdr_switching_record`` with the spectrum bench
+
+Review of the first whole-macro run
+-----------------------------------
+
+The first landing ran every transistor bench on the schematic. Reading its cells, its benches and
+the step waveform at ss_hot turned up the cases below. Findings 15, 17, 19 and 21 changed the plan
+itself, and the changed driver, VOFF buffer and bench procedures were reviewed again (22 to 25).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 15
+     - The on-gate level was set a PMOS threshold above VLOW by a clamp that turns itself off as
+       it gets there. At ss_hot the MSB on-gate stalled at 1.19 V, bounced to 1.29 V and reached
+       0.94 V only 3.7 ns after CKA fell, and the output overshot by 22 LSB.
+     - blocks settle
+     - The on level is VSSA through an NMOS. The reduced swing moved to the off level, a VOFF
+       rail from its own buffer cell beside the drivers.
+     - driver bench at four corners (``on_gate_1ns_mv``), step bench at ss_hot
+   * - 16
+     - The weakly held on-gate moved 5 to 10 mV at every later CKA edge, which moved Vdiff by
+       0.45 to 0.8 LSB long after the step.
+     - blocks settle
+     - As 15. Settling is the last band exit over the two clock periods that follow with the
+       code held.
+     - step bench; ``test_step_glitch_one_period_later_sets_the_settling_time``
+   * - 17
+     - Two PMOS thresholds sat between VLOW and the switch common node, which put the common
+       node at 2.31 V at ss, -40 C and 3.0 V against 1.9 V.
+     - unit headroom
+     - As 15. The common node now sits one switch VSG above VSSA.
+     - codes bench prints ``common_node_v`` at four corners; crossings
+   * - 18
+     - The bias core held a pass device and a tie resistor that existed only to open the loop
+       for its bench.
+     - a verification device in the product
+     - The op-amp output (DRIVE) and the follower gate (GATE) are core ports joined in the
+       analog part, and the Tian probe sits between them in the loop bench.
+     - loop bench, ``tests/cases/loop_swapped.sp``, fault ``opamp_inputs_swapped``
+   * - 19
+     - Every static full-scale solve fell back to gmin stepping, which drops nodesets, and the
+       masters then landed at 0 whatever the code, so fs_trim printed nothing.
+     - blocks fs_trimmed
+     - The operating point is solved with the clock high, so every master follows its data
+       line, and two falling edges write codes 255 and 0 into the slaves before Vdiff is read.
+     - fs_trim at sixteen points, with every slave checked after each edge
+   * - 20
+     - Whole-macro decks started from zero state with the supplies up. At ss_hot the codes
+       bench stopped at 0.125 ps with "timestep too small", and every deck waited 1 us for the
+       bias.
+     - blocks function at ss_hot; CI time
+     - Whole-macro decks start from an operating point with the clock low, the EN synchroniser
+       and the driver masters held by initial conditions, and nodesets on the bias and unit
+       nodes. The first clock edge comes 10 ns in.
+     - codes bench at four corners; CI wall time
+   * - 21
+     - Startup case b clocked code 255 in at 1.5 us, long after the bias had settled, and read
+       1.53 us at every corner.
+     - startup did not show the start-up
+     - The clock runs as VDDA passes 90%, and the figure is timed from that crossing.
+     - startup bench at four corners
+   * - 22
+     - Startup case a did not require code 255 to be in the drivers before EN fell; with EN low
+       and the clock stopped nothing writes them afterwards.
+     - blocks startup
+     - Case a clocks 255 in with EN high, stops the clock low, and only then pulses EN.
+     - startup bench, case a
+   * - 23
+     - Three clock cycles after the ramp exactly cover the worst logic wake-up, and a clock that
+       idles high loses the last falling edge.
+     - blocks startup
+     - Five rise-then-fall cycles, idle low, ending on a falling edge.
+     - startup bench, case b
+   * - 24
+     - VOFF reaches the output mainly through each off switch's gate-to-body capacitance, about
+       0.4 pF at code 255. A rail recovering with 1 ns leaves 0.26 LSB 4 ns after a full-scale
+       step at ss_hot.
+     - a quarter of the settling band
+     - The VOFF follower recovers with about 0.8 ns on its 4 pF rail.
+     - step bench prints ``voff_sag_mv`` and ``voff_slope_mv_ns``
+   * - 25
+     - Solving each code as an operating point and a transient doubled fs_trim's cost.
+     - CI time
+     - Codes 255 and 0 come from one deck with two falling edges.
+     - fs_trim CPU per point, recorded with each landing
+   * - 26
+     - At each start the array current overshot to two or three times full scale for 0.3 to
+       0.4 us, and the outputs reached 0.88 to 1.22 V against their 0.40 V range.
+     - output leaves its range at every start
+     - See the note on the start-up excursion.
+     - startup bench prints ``peak_output_v`` and ``lowest_output_v``

@@ -33,12 +33,12 @@ def test_driver_states_name_every_driver():
 
 
 def latch_log(code, vdda=3.3, wrong=None):
-    lines = [f"vdda = {vdda}"]
+    lines = [f"vdda_{code}           =  {vdda:e}"]
     for driver, bit in fs_trim.driver_states(code).items():
         value = vdda if bit else 0.01
         if driver == wrong:
             value = vdda / 2
-        lines.append(f"v({driver}.master_q) = {value}")
+        lines.append(f"{driver.replace('.', '_')}_{code}   =  {value:e} at= 1.1e-08")
     return "\n".join(lines) + "\n"
 
 
@@ -53,13 +53,35 @@ def test_a_metastable_latch_fails():
 
 def test_latches_read_against_the_wrong_code_fail():
     with pytest.raises(RuntimeError, match="not holding"):
-        fs_trim.check_latches(latch_log(0xA7), 0x7A)
+        fs_trim.check_latches(latch_log(0xA7).replace("_167 ", "_122 ").replace("_167\t", "_122\t"), 0x7A)
 
 
 def test_a_missing_latch_line_fails():
     log = "\n".join(line for line in latch_log(255).splitlines() if "xdrm14" not in line)
     with pytest.raises(RuntimeError, match="missing"):
         fs_trim.check_latches(log, 255)
+
+
+def test_a_garbled_figure_fails():
+    with pytest.raises(RuntimeError, match="not a number"):
+        fs_trim.figure("outp_255 = failed\n", "outp_255")
+
+
+def test_deck_writes_255_then_0_on_two_falling_edges():
+    deck = fs_trim.deck("* header", "* cells", 16)
+    # every thermometer line starts high and falls between the two clock edges
+    for group in ("thm", "thl"):
+        for i in range(15):
+            assert (f"V{group}{i} {group}{i}_src 0 PWL(0 {{vddd}} {fs_trim.DATA_CHANGE_NS:g}n {{vddd}} "
+                    f"{fs_trim.DATA_CHANGE_NS + 0.1:g}n 0)") in deck
+    assert "Vclk clk_src 0 PWL(0 {vddd} 2n {vddd} 2.1n 0 8.5n 0 8.6n {vddd} 13n {vddd} 13.1n 0)" in deck
+    assert fs_trim.FIRST_FALL_NS < fs_trim.RISE_NS < fs_trim.DATA_CHANGE_NS < fs_trim.SECOND_FALL_NS
+    # trim code 16 is bit 4 alone
+    assert "Vtrim4 trim4_src 0 {vddd}" in deck and "Vtrim0 trim0_src 0 0" in deck
+    # reads 6 ns after each edge, every slave checked at both
+    assert "meas tran outp_255 find v(outp) at=8n" in deck
+    assert "meas tran outn_0 find v(outn) at=19n" in deck
+    assert deck.count("find v(xa.xdr") == 60
 
 
 def test_typical_header_swaps_sections_and_keeps_the_seed():
@@ -92,35 +114,33 @@ def test_inline_of_a_missing_file_fails(tmp_path):
         inline(tmp_path / "top.spice", set())
 
 
-def test_driver_nodesets_put_the_low_gate_on_the_side_of_the_bit():
-    one = dict(fs_trim.driver_nodesets("xa.xdrm07", 1))
-    zero = dict(fs_trim.driver_nodesets("xa.xdrl12", 0))
-    assert one["xa.swpm7"] == "1.05" and one["xa.swnm7"] == "{vdd}"
-    assert one["xa.xdrm07.master_q"] == "{vdd}" and one["xa.xdrm07.master_qb"] == "0"
-    assert zero["xa.swnl12"] == "1.05" and zero["xa.swpl12"] == "{vdd}"
-    assert zero["xa.xdrl12.master_q"] == "0" and zero["xa.xdrl12.slave_qb"] == "{vdd}"
-
-
-def test_unit_cells_cover_all_255_units():
-    cells = fs_trim.unit_cells()
-    assert len(cells) == len(set(cells)) == 255
-
-
 def fake_ngspice(monkeypatch, stderr):
     class Result:
         returncode = 0
-        stdout = "vdiff = 0.4\n"
+        stdout = "outp_255 = 0.4\n"
 
     Result.stderr = stderr
     monkeypatch.setattr(fs_trim.subprocess, "run", lambda *args, **kwargs: Result())
 
 
-def test_a_solve_that_needed_gmin_stepping_fails(tmp_path, monkeypatch):
+def test_a_solve_that_needed_gmin_stepping_still_serves(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, "Note: Starting dynamic gmin stepping\n")
-    with pytest.raises(RuntimeError, match="did not converge"):
+    assert "outp_255" in fs_trim.run(tmp_path, "point", "deck")
+
+
+def test_an_ngspice_error_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "Error: unknown subckt\n")
+    with pytest.raises(RuntimeError, match="ngspice failed"):
         fs_trim.run(tmp_path, "point", "deck")
 
 
-def test_a_clean_solve_returns_its_log(tmp_path, monkeypatch):
-    fake_ngspice(monkeypatch, "")
-    assert "vdiff = 0.4" in fs_trim.run(tmp_path, "point", "deck")
+def test_full_scale_is_code_255_less_code_0(tmp_path, monkeypatch):
+    log = latch_log(255) + latch_log(0) + "outp_255 = 0.41\noutn_255 = 0.01\noutp_0 = 0.012\noutn_0 = 0.405\n"
+
+    class Result:
+        returncode = 0
+        stdout = log
+        stderr = ""
+
+    monkeypatch.setattr(fs_trim.subprocess, "run", lambda *args, **kwargs: Result())
+    assert fs_trim.full_scale(tmp_path, "", "", 16, "tt") == pytest.approx(0.4 - (-0.393))

@@ -234,7 +234,13 @@ STEP_SWITCH_DELAY = 0.2 * NS
 RISE_AT, FALL_AT, END_AT = 4, 6, 8
 
 
-def step_record(tau_rise, tau_fall, vlow_rise=0.035, vlow_fall=-0.020, early=0.0):
+VOFF = 1.3
+VOFF_TAU = 0.8 * NS
+COMMON = 1.07
+
+
+def step_record(tau_rise, tau_fall, sag_rise=0.30, sag_fall=0.20, glitch_rise=0.002, glitch_fall=0.001,
+                early=0.0, late_glitch=0.0):
     deck = post.deck_codes([0] + post.step_codes())
     clock_times, clock_values = clock_points(len(deck), VDDD, CLOCK_DELAY)
     cka_times, cka_values = clock_points(len(deck), VDD, CLOCK_DELAY + STEP_CLOCK_PATH)
@@ -243,9 +249,7 @@ def step_record(tau_rise, tau_fall, vlow_rise=0.035, vlow_fall=-0.020, early=0.0
     gate_times = np.array([0, rise_gate - 0.1 * NS, rise_gate + 0.1 * NS,
                            fall_gate - 0.1 * NS, fall_gate + 0.1 * NS, 101 * NS])
     swp_values = np.array([VDD, VDD, 1.0, 1.0, VDD, VDD])
-    vlow_times = np.array([0, 45, 50.13, 52.13, 56.13, 70.13, 72.13, 76.13, 95, 96, 97, 101]) * NS
-    vlow_values = 0.9 + np.array([0.1, 0, 0, vlow_rise, 0, 0, vlow_fall, 0, 0, 0.2, 0, 0])
-    t = time_grid(101 * NS, np.concatenate((clock_times, cka_times, gate_times, vlow_times)),
+    t = time_grid(101 * NS, np.concatenate((clock_times, cka_times, gate_times, [rise_gate, fall_gate])),
                   smallest=0.01 * NS, largest=0.03 * NS)
 
     vdiff = np.full_like(t, LOW)
@@ -253,19 +257,34 @@ def step_record(tau_rise, tau_fall, vlow_rise=0.035, vlow_fall=-0.020, early=0.0
                                (fall_gate + STEP_SWITCH_DELAY - early, tau_fall, LOW - HIGH)):
         after = t > start
         vdiff[after] += change * -np.expm1(-(t[after] - start) / tau)
+
+    # a glitch on the next falling edge, with the code held
+    glitch_start = fall_time(RISE_AT + 1) + STEP_CLOCK_PATH + STEP_DRIVER
+    after = t > glitch_start
+    vdiff[after] += late_glitch * np.exp(-(t[after] - glitch_start) / (0.3 * NS))
+
+    # VOFF sags at each gate crossing and recovers; the common node glitches at the rising
+    # CKA edge half a period after each capture
+    voff = np.full_like(t, VOFF)
+    common = np.full_like(t, COMMON)
+    for gate, sag, glitch in ((rise_gate, sag_rise, glitch_rise), (fall_gate, sag_fall, glitch_fall)):
+        after = t >= gate
+        voff[after] -= sag * np.exp(-(t[after] - gate) / VOFF_TAU)
+        rising_cka = gate - STEP_DRIVER + 5 * NS
+        common += glitch * np.exp(-((t - rising_cka) / (0.2 * NS)) ** 2)
     columns = {"v(clk)": np.interp(t, clock_times, clock_values), "v(outp)": 0.2 + vdiff / 2,
                "v(outn)": 0.2 - vdiff / 2, "v(xdut.xanalog.cka)": np.interp(t, cka_times, cka_values),
                "v(xdut.xanalog.swpm14)": np.interp(t, gate_times, swp_values),
                "v(xdut.xanalog.swnm14)": np.interp(t, gate_times, VDD + 1.0 - swp_values),
-               "v(xdut.xanalog.vlow)": np.interp(t, vlow_times, vlow_values)}
+               "v(xdut.xanalog.xcm14.xu00.com)": common, "v(xdut.xanalog.voff)": voff}
     return t, columns
 
 
 def run_step(t, columns):
     return post.step_figures(t, columns["v(clk)"], columns["v(outp)"], columns["v(outn)"],
                              columns["v(xdut.xanalog.cka)"], columns["v(xdut.xanalog.swpm14)"],
-                             columns["v(xdut.xanalog.swnm14)"], columns["v(xdut.xanalog.vlow)"],
-                             VDD, VDDD)
+                             columns["v(xdut.xanalog.swnm14)"], columns["v(xdut.xanalog.xcm14.xu00.com)"],
+                             columns["v(xdut.xanalog.voff)"], VDD, VDDD)
 
 
 def expected_parts(tau):
@@ -295,10 +314,33 @@ def test_step_settling_and_its_parts_in_both_orders(tau_rise, tau_fall):
     assert total == pytest.approx(figures["settle_ns"], abs=1e-9)
 
 
-@pytest.mark.parametrize("rise, fall, expected", [(0.035, -0.020, 35.0), (0.020, -0.050, 50.0)])
-def test_step_vlow_excursion_in_both_orders(rise, fall, expected):
-    figures = run_step(*step_record(0.4 * NS, 0.5 * NS, vlow_rise=rise, vlow_fall=fall))
-    assert figures["vlow_excursion_mv"] == pytest.approx(expected, abs=1e-6)
+@pytest.mark.parametrize("rise, fall", [(0.30, 0.20), (0.15, 0.35)])
+def test_step_voff_sag_and_slope_in_both_orders(rise, fall):
+    figures = run_step(*step_record(0.4 * NS, 0.5 * NS, sag_rise=rise, sag_fall=fall))
+    assert figures["voff_v"] == pytest.approx(VOFF)
+    assert figures["voff_sag_mv"] == pytest.approx(max(rise, fall) * 1e3, rel=1e-3)
+
+    # exponential recovery from the gate crossing, read 4 ns after the launching edge
+    since = 4 * NS - STEP_CLOCK_PATH - STEP_DRIVER
+    slope = max(rise, fall) / VOFF_TAU * math.exp(-since / VOFF_TAU)
+    assert figures["voff_slope_mv_ns"] == pytest.approx(slope * 1e3 * NS, rel=0.01)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.004, 0.001), (0.001, 0.003)])
+def test_step_common_node_move_in_both_orders(rise, fall):
+    figures = run_step(*step_record(0.4 * NS, 0.5 * NS, glitch_rise=rise, glitch_fall=fall))
+    assert figures["common_move_mv"] == pytest.approx(max(rise, fall) * 1e3, rel=1e-2)
+    assert figures["common_node_v"] == pytest.approx(COMMON, abs=1e-6)
+
+
+def test_step_glitch_one_period_later_sets_the_settling_time():
+    # The step itself settles in about 4.4 ns, and the only later band exit is a 5 mV glitch
+    # at the next falling edge with the code held.
+    figures = run_step(*step_record(0.4 * NS, 0.3 * NS, late_glitch=0.005))
+    band = 0.5 * 0.8 / 255
+    expected = 10 + STEP_CLOCK_PATH / NS + STEP_DRIVER / NS + 0.3 * math.log(0.005 / band)
+    assert figures["settle_rise_ns"] == pytest.approx(expected, abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(expected, abs=0.01)
 
 
 def test_step_with_swapped_outputs_fails():
@@ -341,7 +383,8 @@ STARTUP_FINAL = 0.41
 EN_RISE = 2000.05 * NS
 
 
-def startup_record(tau_a, tau_b, final_a=STARTUP_FINAL, final_b=0.405, drift=0.0, ignore_enable=False):
+def startup_record(tau_a, tau_b, final_a=STARTUP_FINAL, final_b=0.405, drift=0.0, ignore_enable=False,
+                   peak_a=0.0, peak_b=0.0):
     en_times = np.array([0, 200, 200.1, 2000, 2000.1, 8000]) * 1e-9
     en_values = np.array([VDDD, VDDD, 0, 0, VDDD, VDDD])
     ramp_times, ramp_values = np.array([0, 1 * US, 8 * US]), np.array([0, VDD, VDD])
@@ -360,13 +403,19 @@ def startup_record(tau_a, tau_b, final_a=STARTUP_FINAL, final_b=0.405, drift=0.0
     columns = {"v(en_a)": np.interp(t, en_times, en_values), "v(outp_a)": 0.2 + vdiff_a / 2,
                "v(outn_a)": 0.2 - vdiff_a / 2, "v(vdda_b)": np.interp(t, ramp_times, ramp_values),
                "v(outp_b)": 0.2 + vdiff_b / 2, "v(outn_b)": 0.2 - vdiff_b / 2}
+
+    # a common-mode bump on both outputs while IB starts, as an overshooting array would give
+    for case, peak, start in (("a", peak_a, start_a), ("b", peak_b, start_b)):
+        bump = peak * np.exp(-((t - start - 0.1 * US) / (0.05 * US)) ** 2)
+        columns[f"v(outp_{case})"] = columns[f"v(outp_{case})"] + bump
+        columns[f"v(outn_{case})"] = columns[f"v(outn_{case})"] + bump
     return t, columns
 
 
 def run_startup(t, columns):
-    return post.startup_figures(t, columns["v(en_a)"], columns["v(outp_a)"], columns["v(outn_a)"],
-                                columns["v(vdda_b)"], columns["v(outp_b)"], columns["v(outn_b)"],
-                                VDD, VDDD)
+    case_a = (t, [columns["v(en_a)"], columns["v(outp_a)"], columns["v(outn_a)"]])
+    case_b = (t, [columns["v(vdda_b)"], columns["v(outp_b)"], columns["v(outn_b)"]])
+    return post.startup_figures(case_a, case_b, VDD, VDDD)
 
 
 @pytest.mark.parametrize("tau_a, tau_b", [(0.5 * US, 0.2 * US), (0.2 * US, 0.5 * US), (0.4 * US, 0.3 * US)])
@@ -374,12 +423,29 @@ def test_startup_settling_in_both_orders(tau_a, tau_b):
     figures = run_startup(*startup_record(tau_a, tau_b))
     # from 0 V to a final F within F / 255
     settle_a = (2.3 * US - EN_RISE + tau_a * math.log(255)) / US
-    settle_b = (1.52 * US + tau_b * math.log(255)) / US
+    settle_b = (1.52 * US - 0.9 * US + tau_b * math.log(255)) / US
     assert figures["final_a_v"] == pytest.approx(STARTUP_FINAL, rel=1e-4)
     assert figures["final_b_v"] == pytest.approx(0.405, rel=1e-4)
     assert figures["settle_a_us"] == pytest.approx(settle_a, abs=0.01)
     assert figures["settle_b_us"] == pytest.approx(settle_b, abs=0.01)
     assert figures["settle_us"] == pytest.approx(max(settle_a, settle_b), abs=0.01)
+
+
+@pytest.mark.parametrize("peak_a, peak_b", [(0.5, 0.2), (0.1, 0.6)])
+def test_startup_largest_output_in_both_orders(peak_a, peak_b):
+    t, columns = startup_record(0.2 * US, 0.2 * US, peak_a=peak_a, peak_b=peak_b)
+    figures = run_startup(t, columns)
+    expected = max(np.max(columns[f"v(out{side}_{case})"]) for side in "pn" for case in "ab")
+    assert expected > 0.2 + max(peak_a, peak_b)
+    assert figures["peak_output_v"] == pytest.approx(expected)
+
+
+def test_startup_lowest_output_counts_case_a_only_after_en_rises():
+    t, columns = startup_record(0.2 * US, 0.2 * US)
+    # case a dips below ground while EN is low, which is not a start-up
+    columns["v(outn_a)"] = np.where((t > 0.5 * US) & (t < 0.6 * US), -0.3, columns["v(outn_a)"])
+    figures = run_startup(t, columns)
+    assert figures["lowest_output_v"] > -0.01
 
 
 @pytest.mark.parametrize("options, message", [
@@ -425,8 +491,8 @@ def test_window_mean_on_uneven_steps():
 
 
 def test_deck_codes_match_the_generator():
-    assert post.deck_codes([0] + post.step_codes()) == [0, 0, 0, 0, 255, 255, 0, 0, 0, 0]
-    assert len(post.deck_codes(sine_codes())) == 37
+    assert post.deck_codes([0] + post.step_codes()) == [0, 0, 0, 0, 255, 255, 0, 0, 0]
+    assert len(post.deck_codes(sine_codes())) == 36
 
 
 # command line
@@ -446,13 +512,6 @@ def test_main_prints_the_sine_figures(tmp_path, capsys):
     assert set(figures) == {"error_lsb", "full_scale_v", "power_mw"}
     assert figures["error_lsb"] == pytest.approx(0.3, abs=0.01)
     assert figures["power_mw"] == pytest.approx(SINE_POWER_MW, rel=1e-5)
-
-
-def test_main_prints_the_startup_figures(tmp_path, capsys):
-    write_wrdata(tmp_path / "startup.dat", *startup_record(0.5 * US, 0.3 * US))
-    assert post.main(["startup"], environment(tmp_path)) == 0
-    figures = figures_from(capsys.readouterr().out)
-    assert figures["settle_us"] == pytest.approx(figures["settle_b_us"])
 
 
 def test_script_runs_from_the_project_root(tmp_path):

@@ -26,3 +26,5 @@ The fix is not complete. At ss_hot and ss_cold the bleed is weaker, the clamp pa
 The standing current of a driver that holds its state went from 13 uA to about 42 uA at tt (0.137 mW). Only about 10 uA of that is bleed. The rest flows in the level detector of the low output, whose stacked NMOS now see about 1.06 V on their gates.
 
 The bleed raises the DC low level from leakage's 0.35 V to about 1.06 V at tt, which is where the output used to be half a period after an edge. The common node moves up with it. With VLOW at 0.3 V, a clamp carrying microamps has a VSG near its threshold (about 0.9 V at ss and -40 C), and the switch adds about 1.15 V there. The common node therefore sits near 2.3 V at ss, -40 C and 3.0 V, against a budget of 1.9 V that needs a low level of about 0.75 V. The driver cannot reach it while VLOW stays at 0.3 V. VLOW must come down or the switch VSG must shrink.
+
+The driver has since been rebuilt with its on level at VSSA (see the note on the on level set by a clamp), and this circuit is no longer in it.

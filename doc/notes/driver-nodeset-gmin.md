@@ -34,3 +34,5 @@ Nodeset every driver node whose level is known from the state, and the unit cell
 The levels of the low output follow the bleed and clamp mirror described in the note on the low level. With an earlier version of the fix (bleed without the mirror), a single driver on an MSB cell converged directly at tt and at ss, -40 C with these driver nodes set, but not at ff, -40 C. This has not been repeated for the final driver. Note that the whole analog part still falls back to gmin stepping at tt with this table, and every master then lands at 0 whatever the code. Leaving out the unit cells' nodesets does not change that, so the cause is still open.
 
 The master holds the state, so the check after the solve reads `master_q` and `master_qb`. They settle within 1 uV of the rails. A solve that needed gmin stepping ("Starting dynamic gmin stepping" in the log) must be treated as failed even when the check passes. 
+
+fs_trim no longer relies on nodesets to hold a latch. It solves the operating point with the clock high, where every master follows its data line, and writes codes 255 and 0 into the slaves on two falling clock edges, so a solve that needed gmin stepping still measures. The driver itself has since been rebuilt with its on level at VSSA.

@@ -1,17 +1,29 @@
-# Whole-macro operating point does not converge with EN high
+# Whole-macro operating point
+
+## Failure
 
 The first clocked run of the whole macro at tt stopped before time zero. ngspice tried dynamic
 gmin stepping, true gmin stepping, source stepping and the transient operating point in turn,
-spent about ten minutes of CPU and ended with "timestep too small" and NaN on every node.
+spent about ten minutes of CPU and ended with "timestep too small" and NaN on every node. With EN
+high, the logic's synchroniser and register flops and the 30 driver latches are bistable stages
+whose states hang on each other, and Newton found no way through them.
 
-The analog part alone and the logic alone both converge. Together, with EN high, the logic's
-register and synchroniser flops, the 37 level shifters and the 30 driver latches form a chain of
-bistable stages whose states all hang on each other, and Newton finds no way through them. With EN
-low the logic is held in reset and the same netlist converges, but then the bias core is powered
-down too. Nodesets on the synchroniser nets did not help.
+The decks then skipped the operating point and started from zero state (`uic`) with the supplies
+up, waiting 1 us for the bias before the first clock. That cost about 100 clock periods of
+simulation in every deck, and at ss_hot the codes bench stopped at 0.125 ps with "timestep too
+small" on VDDA.
 
-The whole-macro decks now skip the operating point. They start from zero state (`tran ... uic`)
-with the supplies and EN already up, wait 1 us with the clock stopped while the bias loop starts by
-itself, and only then clock. At tt the bias had settled after about 500 ns. The static full-scale
-bench is not affected, because it drives the analog part below the logic and holds every driver
-latch by nodeset.
+## Fix
+
+The decks solve an operating point with the clock low. Initial conditions hold the two
+synchroniser flops in reset (their slave node `net5` low), which resets the register, and hold
+every driver master at code 0. Everything else then has one solution. Nodesets put the bias loop
+near its balanced point (DRIVE 2.35 V, RB top 1.2 V, VBP VDDA - 1.1 V, VBC VDDA - 1.7 V, VOFF
+1.3 V).
+
+With those alone the solve still failed at ss, -40 C: dynamic and true gmin stepping and source
+stepping all gave up after about a minute. Holding VBP and VBC by initial conditions made it
+converge, but the bias then took 150 to 220 ns to settle to 0.1 LSB after release. Nodesets on
+the common and source nodes of all 255 units (1.05 V and VDDA - 0.8 V) made the free solve
+converge at every corner in 15 to 25 s, so that is what the decks use. The first clock edge now
+comes 10 ns after the start, and a clocked cycle of the whole macro costs about 10 s of CPU.
