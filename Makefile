@@ -6,7 +6,7 @@ YOSYS ?= yosys
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: setup build logic decks check-decks typical test
+.PHONY: setup build logic decks check-decks typical test crossings
 
 # set-up: Python packages the benches, model and tests import
 setup:
@@ -41,3 +41,32 @@ build/logic/dac_logic.spice: build/logic/dac_logic.json logic/spice_netlist.py
 # tests
 test: build
 	$(PYTHON) -m pytest -q tests
+
+# crossings outside the locked corners, run once by hand and recorded in doc/crossings.md:
+# slow and cold at the high supply, fast and hot at the low supply, and the passives at the
+# opposite extreme to the transistors (crossing.py reruns a deck that signoff sim left)
+SIM = signoff sim signoff/daptrim.toml
+CROSSED = build/crossings
+crossings: build
+	mkdir -p $(CROSSED)
+	$(SIM) loop --corner ss_cold --at vdd=3.6 > $(CROSSED)/loop.ss_cold_3v6.txt
+	$(SIM) loop --corner ff_cold --at temp=125 --at vdd=3.0 > $(CROSSED)/loop.ff_125c_3v0.txt
+	$(SIM) driver --corner ss_cold --at vdd=3.6 --at vddd=1.32 > $(CROSSED)/driver.ss_cold_3v6.txt
+	$(SIM) driver --corner ff_cold --at temp=125 --at vdd=3.0 --at vddd=1.08 > $(CROSSED)/driver.ff_125c_3v0.txt
+	$(SIM) level_shifter --corner ff_cold --at temp=125 > $(CROSSED)/level_shifter.ff_125c.txt
+	$(SIM) fs_trim --corner ss_cold --at vdd=3.6 --at vddd=1.32 > $(CROSSED)/fs_trim.ss_cold_3v6.txt
+	$(SIM) fs_trim --corner ff_cold --at temp=125 --at vdd=3.0 --at vddd=1.08 > $(CROSSED)/fs_trim.ff_125c_3v0.txt
+	for bench in loop driver level_shifter; do \
+	  $(SIM) $$bench --corner ss_hot > /dev/null && \
+	  $(PYTHON) benches/crossing.py build/signoff/daptrim.sim.$$bench/spec/$$bench/ss_hot/run.sp res=bcs cap=bcs \
+	    > $(CROSSED)/$$bench.ss_hot_passives_bcs.txt && \
+	  $(SIM) $$bench --corner ff_cold > /dev/null && \
+	  $(PYTHON) benches/crossing.py build/signoff/daptrim.sim.$$bench/spec/$$bench/ff_cold/run.sp res=wcs cap=wcs \
+	    > $(CROSSED)/$$bench.ff_cold_passives_wcs.txt || exit 1; \
+	done
+	$(SIM) fs_trim --corner ss_hot --at vdd=3.0 --at vddd=1.08 > /dev/null
+	$(PYTHON) benches/crossing.py build/signoff/daptrim.sim.fs_trim/spec/fs_trim/ss_hot*/corner_trim16.sp res=bcs cap=bcs \
+	  > $(CROSSED)/fs_default.ss_hot_passives_bcs.txt
+	$(SIM) fs_trim --corner ff_cold --at vdd=3.6 --at vddd=1.32 > /dev/null
+	$(PYTHON) benches/crossing.py build/signoff/daptrim.sim.fs_trim/spec/fs_trim/ff_cold*/corner_trim16.sp res=wcs cap=wcs \
+	  > $(CROSSED)/fs_default.ff_cold_passives_wcs.txt

@@ -3,7 +3,7 @@ switch driver, clock path and switch gates, 30 drivers on one clock spine
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/msb_cell.spice
 .include $ROOT/cells/voff_buffer.spice
-.option method=gear reltol=1e-4
+.option method=gear klu reltol=1e-4
 
 * supplies through 0.2 ohm, split so each block's power can be read
 VDDA vdda_src 0 {vdd}
@@ -177,6 +177,9 @@ COUTN outn 0 2.5p
 .nodeset v(xu16.com)=1.05 v(xu16.src)={vdd-0.8} v(xu17.com)=1.05 v(xu17.src)={vdd-0.8} v(xu18.com)=1.05 v(xu18.src)={vdd-0.8} v(xu19.com)=1.05 v(xu19.src)={vdd-0.8} v(xu20.com)=1.05 v(xu20.src)={vdd-0.8} v(xu21.com)=1.05 v(xu21.src)={vdd-0.8} v(xu22.com)=1.05 v(xu22.src)={vdd-0.8} v(xu23.com)=1.05 v(xu23.src)={vdd-0.8}
 .nodeset v(xu24.com)=1.05 v(xu24.src)={vdd-0.8} v(xu25.com)=1.05 v(xu25.src)={vdd-0.8} v(xu26.com)=1.05 v(xu26.src)={vdd-0.8} v(xu27.com)=1.05 v(xu27.src)={vdd-0.8} v(xu28.com)=1.05 v(xu28.src)={vdd-0.8} v(xui.com)=1.05 v(xui.src)={vdd-0.8}
 
+* bias nodes near their levels; without them the solve took four minutes at ss, -40 C
+.nodeset v(voff)=1.3 v(vbp)={vdd-1.1} v(vt_gate)=0.9 v(xvoff.ref)=2.3 v(xvoff.sink_ref)=0.9
+
 * master latches held at their data by the operating point, clock low
 * At -40 C an operating point left free to pick the states of 31 latches stalled in gmin stepping.
 .ic v(xdm.master_q)=0 v(xdm.master_qb)={vdd}
@@ -215,7 +218,7 @@ COUTN outn 0 2.5p
 set num_threads=1
 save clk_pin cka swp_msb swn_msb swp_lsb swn_lsb swp_idle swn_idle voff vt_gate xmsb.xu00.com xlsb.com xui.com vdda vddd
 + vdda#branch vddac#branch vddak#branch vddal#branch vddam#branch vddas#branch vddai#branch vddd#branch
-tran 10p 42n
+tran 0.02n 42n 0 0.1n
 
 let supply = v(vdda)[length(v(vdda))-1]
 let logic = v(vddd)[length(v(vddd))-1]

@@ -10,11 +10,11 @@ cancels. A 5-bit static trim, picked once at typical, takes out what remains.
 ```
  D[7:0] --> input register --> 4-to-15 MSB decoder --+         VDDA domain (3.0 to 3.6 V)
  CLK ---->  (VDDD, stdcells)   4-to-15 LSB decoder --+--> 30 level shifters --> 30 latched drivers --> 15 MSB cells (16 units)
- EN ----->  EN synchroniser                          |         ^ CKA, VLOW                           15 LSB cells (1 unit)
+ EN ----->  EN synchroniser                          |         ^ CKA, VOFF                           15 LSB cells (1 unit)
                                                      +-- CLK level shifter --> clock buffer --+             | VBP, VBC
  TRIM[4:0], EN --> level shifters --+                                                                       |
  VREF --> op-amp --> NMOS follower -+--> cascoded PMOS mirror master with trim slices ----------------------+
-            ^            |          |
+            ^            |          |                                          VBP --> VOFF buffer --> VOFF
             +---- RB <---+   bias resistor, rppd array with the OUTP and OUTN terminations (100 ohm each)
 ```
 

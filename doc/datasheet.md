@@ -15,8 +15,11 @@ edge that took the code. Taking the data on the falling edge leaves about 4 ns o
 every path, whatever the clock path delay.
 
 Each unit is a cascoded PMOS source of 15.69 uA with a differential PMOS switch pair. Its driver
-swings the switch gates between VDDA and a reduced low level, VLOW plus a clamp VSG, and the
-falling gate leads so that the switches never turn off together.
+pulls the on gate to VSSA through an NMOS and passes the off level, VOFF, through an NMOS whose gate
+is at VDDA. The on switch therefore settles with an on-resistance, and its common node sits one
+switch VSG above VSSA (about 1.07 V). VOFF, about 1.25 V from a follower beside the drivers, only
+has to hold the off switch below its threshold. The falling gate leads, so the gates cross low and
+the switches never turn off together.
 
 The bias core is the heart of the macro. An op-amp forces VREF onto RB, seventeen 500 ohm rppd
 units in series, through an NMOS follower. The follower current, IB = VREF/RB, feeds the
@@ -37,12 +40,15 @@ moving one step if that comes closer (`model/trim.py`).
 
 ## Power-up and enable
 
-EN low powers the bias down, parks the array current at zero (VBP and VBC go to VDDA) and resets
-the logic. After EN rises the bias restarts by itself, because the op-amp's tail is set by its own
+EN low powers the bias down, parks the array current at zero (VBP goes to VDDA) and resets the
+logic. The drivers keep the code they hold, so a code clocked in before EN falls comes back with
+the bias. After EN rises the bias restarts by itself, because the op-amp's tail is set by its own
 resistor and has no zero-current state.
 
-The driver latches hold no defined state after VDDA comes up. The output is undefined until the
-first falling CLK edge after VDDA is up, and a code must be clocked in after power-up.
+The driver latches wake near code 0 as VDDA comes up, but the output is defined only from the first
+falling CLK edge after VDDA is up, and a code must be clocked in after power-up. Five clock cycles
+cover the worst wake-up of the logic: two edges release the EN synchroniser, one loads the code and
+the last falling edge writes the drivers.
 
 ## Specifications
 

@@ -1,0 +1,31 @@
+# Bias core: array current overshoot at start-up
+
+## Failure
+
+At each start the array current overshot to two or three times full scale for 0.3 to 0.4 us, and
+the largest single-ended output reached 0.88 to 1.22 V against its 0.40 V range. Probing VBP and
+VBC in the enable case at tt showed the cause. VBC sat on 10 pF to VDDA and was pulled down by one
+unit copy of IB, so it came down over about 1 us. Meanwhile the follower pulled VBP down with the
+master's cascode off, and when VBC arrived every unit conducted far more than its share.
+
+## Fixes tried
+
+1. The 10 pF moved from VBC-to-VDDA to VBC-to-VBP, the VBC generator runs on four unit copies
+   instead of one, and in power-down only VBP is pulled to VDDA while VBC rests a threshold below
+   it on its diode. VBC then has only about 0.15 V to move against VBP at start-up. The moved
+   capacitor alone brought the enable case from 1.11 V to 0.53 V at tt. Adding the faster
+   generator with VBC still pulled to VDDA raised it to 0.61 V, because VBC then had 0.65 V to move
+   through the 10 pF and dragged VBP 0.1 V below its final level. With all three parts the enable
+   case peaks at 0.434 V at tt and settles in 0.56 us.
+2. The supply-ramp case still peaked at 0.52 V at tt. There the op-amp's output sits at VDDA while
+   VDDA is too low for the loop to close, and when it closes near 2.5 V the output needs about
+   80 ns to come off the rail, so IB overshoots by 14%. Doubling the op-amp's tail and output stage
+   currents (40 uA and 80 uA) for twice the slew rate brought the peak to 0.497 V at tt and
+   0.515 V at ss_hot. Loop phase margin rose from 81 to 83 to 86 degrees.
+3. A 10 kohm filter between the master and the array's VBP line, meant to smooth IB's overshoot
+   with the 30 pF of unit gates, made the ramp case much worse (0.88 V at tt), because the array's
+   VBP then lagged the ramping VDDA by about 1 V. It was taken out again.
+
+The ramp-case excursion is therefore still open and stands in signoff/pending with its figure.
+It happens with VDDA near 2.6 to 2.8 V, below the 3.0 V at which the macro is specified. The
+outputs also dip 19 to 30 mV below VSSA during the ramp.
