@@ -5,6 +5,7 @@
 
 The run goes to a new folder beside the deck, and the figures that the deck prints are printed.
 """
+import os
 import re
 import shutil
 import subprocess
@@ -59,7 +60,12 @@ def main(argv):
         shutil.rmtree(folder)
     shutil.copytree(deck.parent, folder)
     (folder / deck.name).write_text(moved(deck.read_text(), changes))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    # signoff keeps the kit's model loading in its own .spiceinit, outside the run folder
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    shutil.copy(kit, folder / ".spiceinit")
+    environment = os.environ | {"PDK": "ihp-sg13g2"}
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                            env=environment)
     log = result.stdout + result.stderr
     (folder / "crossing.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):

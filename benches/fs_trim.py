@@ -147,7 +147,8 @@ def main():
     cells = listed + "\n" + inline(ROOT / "cells/dac_analog.spice", defined_subckts(listed))
     spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (workdir / ".spiceinit").write_text(spiceinit.read_text())
-    os.environ.setdefault("PDK", "ihp-sg13g2")
+    # the kit's .spiceinit finds its models through PDK
+    os.environ["PDK"] = "ihp-sg13g2"
 
     typical = typical_header(header)
 

@@ -33,7 +33,10 @@ def deck(path, header, cells):
 def run(workdir, name, text):
     path = workdir / f"{name}.sp"
     path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
+    # the kit's .spiceinit finds its models through PDK
+    environment = os.environ | {"PDK": "ihp-sg13g2"}
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True,
+                            env=environment)
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE) or "aborted" in log:

@@ -46,8 +46,8 @@ Figures from `signoff run signoff/daptrim.toml` on 2026-12-22 (work tree at comm
 | VREF | analog | 1.2 V reference, one op-amp gate, no DC current |
 | OUTP, OUTN | analog | 0 to 0.40 V each, into the macro's own 100 ohm and 2 pF |
 
-The output is undefined after VDDA comes up until the first falling CLK edge, because the driver
-latches power up in no particular state.
+The driver latches wake at code 0 as VDDA comes up, but the output is defined only from the first
+falling CLK edge after VDDA is up, so a code must be clocked in after power-up.
 
 ## Set-up
 
@@ -76,8 +76,8 @@ configuration in `signoff/`, and prints `signoff/pending`. Only a run whose last
 | cells/ | one hand-written SPICE subcircuit a block, and the top (`daptrim.spice`) |
 | rtl/ | the SystemVerilog logic |
 | logic/ | its synthesis script and the netlist writer |
-| benches/ | ngspice decks, the deck generator and the command and post scripts |
+| benches/ | ngspice decks, the deck generator, the command and post scripts, and the crossing rerun |
 | model/ | measurement code and the trim procedure |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests, own cases, planted faults |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet, design review, crossings, design notes |
