@@ -10,25 +10,18 @@ XCLTP clock_late clock_b VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p 
 XCLTN clock_late clock_b VSSA VSSA sg13_hv_nmos w=0.75u l=0.45u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
 * master write, open while clock_late is high
-* 2u pair on a 4u tail overrides the keeper and the preset capacitors at ss, -40 C and 3.0 V.
-* With half that, the master was still moving when CKA fell, the slave outputs overlapped,
-* and VOFF sagged by 0.67 V.
-XMWD master_qb D master_tail VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMWDB master_q DB master_tail VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCK master_tail clock_late VSSA VSSA sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 1u pair on a 2u tail overrides the keeper at ss and 3.0 V
+XMWD master_qb D master_tail VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMWDB master_q DB master_tail VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCK master_tail clock_late VSSA VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * master keeper, weak so the write wins
+* XMKP2 is a fifth wider, so a master waking with VDDA leans to master_qb high (code 0)
+* instead of sitting balanced.
 XMKP1 master_q master_qb VDDA VDDA sg13_hv_pmos w=0.5u l=0.8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMKN1 master_q master_qb VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMKP2 master_qb master_q VDDA VDDA sg13_hv_pmos w=0.5u l=0.8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKP2 master_qb master_q VDDA VDDA sg13_hv_pmos w=0.6u l=0.8u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMKN2 master_qb master_q VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* power-up preset
-* Gate capacitors pull master_qb up and hold master_q down while VDDA ramps, so every master
-* wakes at code 0. Left balanced, the 30 masters and then the slaves decided together near
-* VDDA = 1.2 V through a crowbar current, and the ramp bench stopped with "timestep too small".
-XPSQ VSSA master_q VSSA VSSA sg13_hv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XPSQB VDDA master_qb VDDA VDDA sg13_hv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * slave write, open while CKA is low
 * The clocked devices sit next to slave_q and slave_qb, with the data devices at the rails.

@@ -16,16 +16,21 @@ first-order integration all stopped at the same point at ff_cold. Keeper pull-up
 fifth, and then by two times with the opposite pull-down half again as wide, got tt through but
 not the cold corners, because a keeper that long has no gain at VDDA = 1.2 V.
 
-## Fix
+## What was tried
 
-Each master has a power-up preset: an NMOS gate capacitor of 3u/1u from master_q to VSSA and a
-PMOS one from master_qb to VDDA. As VDDA ramps they pull master_qb up with it and hold master_q
-down, so every master wakes at code 0 with its keepers balanced, and the slaves follow it rail to
-rail without a crowbar. The capacitors load the master, so its write pair and tail were doubled
-(2u and 4u). With the old 1u write the master was still moving when CKA fell at ss, -40 C, and
-VOFF sagged by 0.67 V in the driver bench; with the doubled write it sags by 15 mV there.
+Tighter tolerances, a 2 ns or a 10 ns step limit, a larger gmin, rshunt, trapezoidal and
+first-order integration all stopped at the same point at ff_cold. A master keeper pull-up a fifth
+wider than its twin got tt and ss_hot through, and it stays in the cell, but not the cold
+corners. Power-up preset capacitors on the master nodes (MOS gate capacitors pulling master_qb up
+with VDDA and holding master_q down), with the master write doubled to carry them, got all four
+corners of the ramp case through with 3u capacitors, but not with 2u (ff_cold) or 4u (ss_cold).
+In the whole configuration the same driver then hung the trim-code-0 deck of fs_trim at tt for
+over 20 minutes, stopped the codes walk at ff_cold with "timestep too small", and sagged VOFF by
+0.91 V at tt in the driver bench, so it was taken out again.
 
-The preset is a narrow fix for a simulation of 30 identical latches, and its size was found by
-trial. With 2u capacitors and the doubled write the ramp still stopped at ff_cold, and with 4u
-capacitors it stopped at ss_cold. With 3u it runs at all four corners in 70 to 78 s of CPU, and
-the output rests at code 0 until the first falling clock edge writes the drivers.
+## State
+
+The supply-ramp case of the startup bench runs at tt and ss_hot and stops at ss_cold and ff_cold.
+The startup row stands in signoff/pending for those two corners. A fix that does not depend on
+the simulator getting through 30 identical latches deciding at once is a power-on reset of the
+driver latches, which the plan does not have yet.
