@@ -5,12 +5,14 @@
 
 The run goes to a new folder beside the deck, and the figures that the deck prints are printed.
 """
-import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.netlist import run_ngspice, write_spiceinit  # noqa: E402
 
 SECTIONS = {"res", "cap"}
 CORNERS = {"typ", "bcs", "wcs"}
@@ -59,17 +61,11 @@ def main(argv):
     if folder.exists():
         shutil.rmtree(folder)
     shutil.copytree(deck.parent, folder)
-    (folder / deck.name).write_text(moved(deck.read_text(), changes))
-    # signoff keeps the kit's model loading in its own .spiceinit, outside the run folder
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(kit, folder / ".spiceinit")
-    environment = os.environ | {"PDK": "ihp-sg13g2"}
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            env=environment)
-    log = result.stdout + result.stderr
-    (folder / "crossing.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
-        print(f"ngspice failed on {folder / deck.name}", file=sys.stderr)
+    write_spiceinit(folder)
+    try:
+        log = run_ngspice(folder, deck.stem, moved(deck.read_text(), changes))
+    except RuntimeError as error:
+        print(error, file=sys.stderr)
         return 1
     for line in log.splitlines():
         if FIGURE.match(line):

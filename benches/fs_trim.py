@@ -2,13 +2,12 @@
 """fs_trim: trim search at tt and 27 C, then the picked code held at the run's corner and supplies."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.netlist import defined_subckts, inline, typical_header  # noqa: E402
+from benches.netlist import defined_subckts, inline, run_ngspice, typical_header, write_spiceinit  # noqa: E402
 from benches.write_decks import unit_nodesets  # noqa: E402
 from model.trim import DEFAULT_CODE, pick_code  # noqa: E402
 
@@ -97,18 +96,6 @@ def deck(header, cells, trim):
     return "\n".join(lines)
 
 
-def run(workdir, name, text):
-    path = workdir / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
-        raise RuntimeError(f"ngspice failed on {path}")
-    # The falling edges rewrite every slave, so a solve that needed gmin stepping still serves.
-    return log
-
-
 def figure(log, name):
     match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
     if not match:
@@ -133,7 +120,7 @@ def check_latches(log, code):
 
 
 def full_scale(workdir, header, cells, trim, tag):
-    log = run(workdir, f"{tag}_trim{trim}", deck(header, cells, trim))
+    log = run_ngspice(workdir, f"{tag}_trim{trim}", deck(header, cells, trim))
     for code in CODES:
         check_latches(log, code)
     vdiff = {code: figure(log, f"outp_{code}") - figure(log, f"outn_{code}") for code in CODES}
@@ -145,10 +132,7 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     listed = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     cells = listed + "\n" + inline(ROOT / "cells/dac_analog.spice", defined_subckts(listed))
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    (workdir / ".spiceinit").write_text(spiceinit.read_text())
-    # the kit's .spiceinit finds its models through PDK
-    os.environ["PDK"] = "ihp-sg13g2"
+    write_spiceinit(workdir)
 
     typical = typical_header(header)
 

@@ -1,5 +1,7 @@
-"""Netlist helpers for command benches: inline parent cells and make the typical header."""
+"""Helpers for command benches: inline parent cells, make the typical header, run ngspice."""
+import os
 import re
+import subprocess
 from pathlib import Path
 
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -61,3 +63,24 @@ def typical_header(header):
     if missing:
         raise ValueError(f"header lacks {', '.join(sorted(missing))}")
     return "\n".join(out) + "\n"
+
+
+def write_spiceinit(workdir):
+    """The kit's .spiceinit in a command bench's folder, which signoff keeps elsewhere."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    (Path(workdir) / ".spiceinit").write_text(kit.read_text())
+
+
+def run_ngspice(workdir, name, text):
+    """Runs one deck in workdir and returns its log; an exit code, error line or abort fails."""
+    path = Path(workdir) / f"{name}.sp"
+    path.write_text(text)
+    # the kit's .spiceinit finds its models through PDK
+    environment = os.environ | {"PDK": "ihp-sg13g2"}
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True,
+                            env=environment)
+    log = result.stdout + result.stderr
+    (Path(workdir) / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE) or "aborted" in log:
+        raise RuntimeError(f"ngspice failed on {path}")
+    return log

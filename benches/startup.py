@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
 """startup: the enable-rise and supply-ramp decks, each run on its own, and their figures."""
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.netlist import defined_subckts, inline  # noqa: E402
+from benches.netlist import defined_subckts, inline, run_ngspice, write_spiceinit  # noqa: E402
 from benches.post import startup_figures  # noqa: E402
 from model.measure import read_wrdata  # noqa: E402
 
@@ -30,19 +28,6 @@ def deck(path, header, cells):
     return "\n".join([title, header, rest.replace(MACRO, cells)])
 
 
-def run(workdir, name, text):
-    path = workdir / f"{name}.sp"
-    path.write_text(text)
-    # the kit's .spiceinit finds its models through PDK
-    environment = os.environ | {"PDK": "ihp-sg13g2"}
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True,
-                            env=environment)
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE) or "aborted" in log:
-        raise RuntimeError(f"ngspice failed on {path}")
-
-
 def columns(path, names):
     t, values, found = read_wrdata(path)
     if found is None:
@@ -58,13 +43,12 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     listed = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     cells = listed + "\n" + inline(ROOT / "cells/daptrim.spice", defined_subckts(listed))
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    (workdir / ".spiceinit").write_text(spiceinit.read_text())
+    write_spiceinit(workdir)
     vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
 
     records = {}
     for case, (name, vectors) in CASES.items():
-        run(workdir, name, deck(ROOT / "benches" / f"{name}.sp", header, cells))
+        run_ngspice(workdir, name, deck(ROOT / "benches" / f"{name}.sp", header, cells))
         records[case] = columns(workdir / f"{name}.dat", vectors)
     for name, value in startup_figures(records["a"], records["b"], vdd, vddd).items():
         print(f"{name} = {value:.6g}")

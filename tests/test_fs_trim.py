@@ -1,6 +1,6 @@
 import pytest
 
-from benches import fs_trim
+from benches import fs_trim, netlist
 from benches.netlist import inline, typical_header
 
 HEADER = """* ss_hot vdd=3.0 vddd=1.08
@@ -120,18 +120,18 @@ def fake_ngspice(monkeypatch, stderr):
         stdout = "outp_255 = 0.4\n"
 
     Result.stderr = stderr
-    monkeypatch.setattr(fs_trim.subprocess, "run", lambda *args, **kwargs: Result())
+    monkeypatch.setattr(netlist.subprocess, "run", lambda *args, **kwargs: Result())
 
 
 def test_a_solve_that_needed_gmin_stepping_still_serves(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, "Note: Starting dynamic gmin stepping\n")
-    assert "outp_255" in fs_trim.run(tmp_path, "point", "deck")
+    assert "outp_255" in netlist.run_ngspice(tmp_path, "point", "deck")
 
 
 def test_an_ngspice_error_fails(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, "Error: unknown subckt\n")
     with pytest.raises(RuntimeError, match="ngspice failed"):
-        fs_trim.run(tmp_path, "point", "deck")
+        netlist.run_ngspice(tmp_path, "point", "deck")
 
 
 def test_full_scale_is_code_255_less_code_0(tmp_path, monkeypatch):
@@ -142,5 +142,5 @@ def test_full_scale_is_code_255_less_code_0(tmp_path, monkeypatch):
         stdout = log
         stderr = ""
 
-    monkeypatch.setattr(fs_trim.subprocess, "run", lambda *args, **kwargs: Result())
+    monkeypatch.setattr(netlist.subprocess, "run", lambda *args, **kwargs: Result())
     assert fs_trim.full_scale(tmp_path, "", "", 16, "tt") == pytest.approx(0.4 - (-0.393))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import startup
+from benches import netlist, startup
 
 from tests.test_post import US, VDD, VDDD, startup_record, write_wrdata
 
@@ -38,7 +38,7 @@ def fake_ngspice(monkeypatch, returncode=0, stderr=""):
 
     Result.returncode = returncode
     Result.stderr = stderr
-    monkeypatch.setattr(startup.subprocess, "run", lambda *args, **kwargs: Result())
+    monkeypatch.setattr(netlist.subprocess, "run", lambda *args, **kwargs: Result())
 
 
 @pytest.mark.parametrize("returncode, stderr", [(1, ""), (0, "Error: timestep too small\n"),
@@ -46,7 +46,7 @@ def fake_ngspice(monkeypatch, returncode=0, stderr=""):
 def test_a_failed_simulation_fails(tmp_path, monkeypatch, returncode, stderr):
     fake_ngspice(monkeypatch, returncode, stderr)
     with pytest.raises(RuntimeError, match="ngspice failed"):
-        startup.run(tmp_path, "startup_a", "deck")
+        netlist.run_ngspice(tmp_path, "startup_a", "deck")
 
 
 def test_main_prints_the_figures_of_both_records(tmp_path, monkeypatch, capsys):
