@@ -52,18 +52,35 @@ the last falling edge writes the drivers.
 
 ## Specifications
 
-Figures from `signoff run signoff/daptrim.toml` on 2026-12-22 (work tree at commit daf390a), all on the schematic; startup figures are that run's records read again by the corrected `benches/post.py`. Rows not built yet stand in `signoff/pending`.
+Every figure in this table is on the schematic, from `.ci/run` on a clean clone of commit 93ee253 with an
+empty HOME on 2026-12-23 (8 cores, 17 minutes of wall time, 97 minutes of CPU, last line of the
+sign-off `SIGNOFF OPEN`). Full-scale rows give the spread over the four supply pairs of each corner.
+Rows not built yet, and rows not met, stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| function_typ, sine error (LSB) | at most 0.5 | 0.026 | | | | met |
-| power, sine code (mW) | at most 36 | 21.3 | | | | met |
-| function, codes walk error (LSB) | at most 0.5 | 0.040 | run stopped at t = 0 | 0.017 | not finished in that run | pending |
-| loop_pm, bias loop (deg) | at least 55 | 81.4 | 80.8 | 81.8 | 81.6 | met |
-| startup (us) | at most 10 | 1.53 | 1.53 | 1.53 | 1.53 | met |
-| settle, full-scale step (ns) | at most 6 | | 17.96 | | | pending |
-| fs_trimmed, fs_untrimmed | 0.784 to 0.816 V | static solve does not converge | | | | pending |
-| full scale from the sine and codes fits (V) | 0.80 nominal | 0.800 | 0.802 (step) | 0.800 | | information |
+| fs_trimmed, trimmed full scale (V) | 0.784 to 0.816 | 0.7997 to 0.7998 | 0.7989 to 0.7991 | 0.8003 to 0.8004 | 0.8010 | met |
+| fs_untrimmed, stretch (V) | 0.776 to 0.824 | 0.8007 to 0.8008 | 0.8008 to 0.8010 | 0.8007 to 0.8008 | 0.8011 | met |
+| settle, full-scale step (ns) | at most 6 | | 3.16 | | | met |
+| loop_pm, bias loop (deg) | at least 55 | 84.8 | 83.2 | 85.7 | 85.9 | met |
+| startup (us) | at most 10 | 0.56 | 0.73 | no value | no value | pending |
+| function, codes walk error (LSB) | at most 0.5 | 0.008 | 0.007 | 0.003 | 0.008 | met |
+| function_typ, sine error (LSB) | at most 0.5 | 0.007 | | | | met |
+| power, sine code (mW) | at most 36 | 19.1 | | | | met |
+| on gate 1 ns after it starts to fall (mV) | at most 10 | 0.10 | 0.54 | 0.07 | 0.07 | met |
+| on unit's common node movement (mV) | at most 5 | 3.59 | 3.32 | 2.72 | 3.84 | met |
+| off switch below its threshold (V) | at least 0.3 | 0.84 | 0.88 | 0.97 | 0.78 | met |
+| VOFF sag, every driver flipping (mV) | at most 400 | 282 | 38 | 237 | 351 | met |
+| unit headroom, common node (V) | at most 1.9 | 1.06 | 1.07 | 1.14 | 1.03 | met |
+| largest output at start-up (V) | at most 0.44 | 0.497 | 0.515 | no value | no value | pending |
+| lowest output at start-up (V) | at least 0 | -0.030 | -0.019 | no value | no value | pending |
+
+The trim code picked at tt is 15 at every point. The step at ss_hot splits into a clock path of
+0.99 ns, a driver of 0.39 ns, a switch of 0.07 ns and an output of 1.71 ns, and VOFF sags by 225 mV
+there and recovers at 23 mV/ns 4 ns after the edge. The start-up rows have no value at ss_cold and
+ff_cold because the supply-ramp deck stops there (see the note on balanced latches at power-up).
+The last five rows are budgets of the design plan held as rows of the project's own
+configuration. The level shifter's flip row was added after that run.
 
 ## Curves
 
