@@ -13,8 +13,8 @@ from model.measure import read_wrdata  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 MACRO = ".include $ROOT/cells/daptrim.spice"
 
-# The two cases share nothing, and in one deck each would take the other's time steps. Together
-# they also stopped with "timestep too small" at tt, which neither does alone.
+# The two cases share nothing, and in one deck each would take the other's time steps, which
+# cost about twice the CPU of the two decks apart.
 CASES = {"a": ("startup_a", ("v(en_a)", "v(outp_a)", "v(outn_a)")),
          "b": ("startup_b", ("v(vdda)", "v(outp_b)", "v(outn_b)"))}
 
