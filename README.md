@@ -86,6 +86,9 @@ configuration in `signoff/`, and prints `signoff/pending`. Only a run whose last
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, with its reason.
 
+The crossings outside the locked corners (doc/crossings.md) are rerun by hand with
+`make crossings`, which CI does not call.
+
 ## Layout of the repository
 
 | folder | holds |
