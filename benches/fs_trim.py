@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.netlist import defined_subckts, inline, run_ngspice, typical_header, write_spiceinit  # noqa: E402
-from benches.write_decks import unit_nodesets  # noqa: E402
+from benches.write_decks import bias_nodesets  # noqa: E402
 from model.trim import DEFAULT_CODE, pick_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,8 +77,7 @@ def deck(header, cells, trim):
     lines += ["", f"XA vdda vssa vddd vref en {trims} clk {thms} {thls} outp outn dac_analog",
               "CNP outp 0 0.5p", "CNN outn 0 0.5p", "",
               "* operating point: bias near its balanced point, slaves held at code 0",
-              ".nodeset v(xa.drive)=2.35 v(xa.xbias.rbtop)=1.2 v(xa.voff)=1.3",
-              ".nodeset v(xa.vbp)={vdd-1.1} v(xa.vbc)={vdd-1.7}"] + unit_nodesets("xa")
+              ] + bias_nodesets("xa")
     for driver in driver_states(0):
         lines.append(f".ic v({driver}.slave_q)=0 v({driver}.slave_qb)={{vdd}}")
 

@@ -89,6 +89,12 @@ def unit_nodesets(prefix):
             for cell in UNITS]
 
 
+def bias_nodesets(prefix):
+    """The bias loop and VOFF near their balanced point, and every unit's inner nodes."""
+    return [f".nodeset v({prefix}.drive)=2.35 v({prefix}.xbias.rbtop)=1.2 v({prefix}.voff)=1.3",
+            f".nodeset v({prefix}.vbp)={{vdd-1.1}} v({prefix}.vbc)={{vdd-1.7}}"] + unit_nodesets(prefix)
+
+
 def initial_state(suffix="", analog=True):
     """Operating point: bias near its balanced point, logic in reset, driver masters at code 0.
 
@@ -101,10 +107,7 @@ def initial_state(suffix="", analog=True):
     # In the flop's slave, Q follows net5, and reset leaves net5 low.
     lines.append(".ic " + " ".join(f"v({top}.xlogic.{flop}.net5)=0" for flop in sync_flops()))
     if analog:
-        lines.append(f".nodeset v({top}.xanalog.drive)=2.35 v({top}.xanalog.xbias.rbtop)=1.2 "
-                     f"v({top}.xanalog.voff)=1.3")
-        lines.append(f".nodeset v({top}.xanalog.vbp)={{vdd-1.1}} v({top}.xanalog.vbc)={{vdd-1.7}}")
-        lines += unit_nodesets(f"{top}.xanalog")
+        lines += bias_nodesets(f"{top}.xanalog")
         for driver in DRIVERS:
             lines.append(f".ic v({top}.xanalog.{driver}.master_q)=0 v({top}.xanalog.{driver}.master_qb)={{vdd}}")
     return lines
