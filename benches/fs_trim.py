@@ -76,8 +76,8 @@ def deck(header, cells, trim):
     thls = " ".join(f"thl{i}" for i in range(LSB))
     lines += ["", f"XA vdda vssa vddd vref en {trims} clk {thms} {thls} outp outn dac_analog",
               "CNP outp 0 0.5p", "CNN outn 0 0.5p", "",
-              "* operating point: bias near its balanced point, slaves held at code 0",
-              ] + bias_nodesets("xa")
+              "* operating point: bias near its balanced point, slaves held at code 0"]
+    lines += bias_nodesets("xa")
     for driver in driver_states(0):
         lines.append(f".ic v({driver}.slave_q)=0 v({driver}.slave_qb)={{vdd}}")
 
