@@ -6,13 +6,13 @@ YOSYS ?= yosys
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: setup build logic decks check-decks typical test crossings
+.PHONY: setup build logic layout layout-png decks check-decks typical test crossings
 
 # set-up: Python packages the benches, model and tests import
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
 
-build: logic check-decks
+build: logic layout check-decks
 
 # whole-macro decks come from their generator
 decks:
@@ -37,6 +37,16 @@ build/logic/dac_logic.json: rtl/dac_logic.sv logic/synth.tcl
 build/logic/dac_logic.spice: build/logic/dac_logic.json logic/spice_netlist.py
 	$(PYTHON) logic/spice_netlist.py $< --cells $(STDCELL)/spice/sg13g2_stdcell.spice \
 		--top dac_logic --ports CLK EN D THM THL -o $@
+
+# drawn bias core (the GDS stays in build/)
+layout: build/gds/bias_core.gds
+
+build/gds/bias_core.gds: layout/bias_core.py
+	$(PYTHON) layout/bias_core.py $@
+
+# the committed picture of it, made by layout/plot.py
+layout-png: build/gds/bias_core.gds
+	$(PYTHON) layout/plot.py $< doc/img/bias_core_layout.png
 
 # tests
 test: build

@@ -46,6 +46,9 @@ XL11 vdda vbp vbc vssa voff outp outn unit_cell
 XL12 vdda vbp vbc vssa voff outp outn unit_cell
 XL13 vdda vbp vbc vssa voff outp outn unit_cell
 XL14 vdda vbp vbc vssa voff outp outn unit_cell
+* estimated wiring of the bias lines from the core to the array
+CWBP vbp vssa 200f
+CWBC vbc vssa 200f
 COP outp vssa 2p
 CON outn vssa 2p
 CNP outp vssa 0.5p

@@ -6,7 +6,9 @@ from pathlib import Path
 
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
-WARMUP = 3
+# The logic wakes in reset, and the synchroniser lets the register load on the third rising
+# edge, so two periods of the first code come before the record.
+WARMUP = 2
 TAIL = 1
 
 # The clock rises at CLOCK_START_NS + 5 ns + k periods, after the operating point.
@@ -173,7 +175,8 @@ def control(stop_ns, step_ns, vectors, data, max_step_ns=1.0, reltol=1e-3):
     ]
 
 
-def clocked_deck(title, codes, data, extra_vectors=(), step_ns=0.1, max_step_ns=1.0, reltol=1e-3):
+# reltol 2e-3 moved the codes figures by under 0.001 LSB and cut the run by a sixth
+def clocked_deck(title, codes, data, extra_vectors=(), step_ns=0.1, max_step_ns=1.0, reltol=2e-3):
     codes = [codes[0]] * WARMUP + codes + [codes[-1]] * TAIL
     stop = CLOCK_START_NS + len(codes) * PERIOD_NS + 1
     lines = header(title) + ["", "* 100 MHz clock"] + clock()

@@ -41,31 +41,31 @@ XRTN5 OUTN VSSA VSSA rppd w=4u l=7.445u
 
 * mirror master, W_M = 108u (nine unit sources) at trim code 16 with the fixed part and slices 1 to 8
 * fixed part, 0.9416 W_M
-XMM mid VBP VDDA VDDA sg13_hv_pmos w=101.69u l=2u as=34.57p ad=34.57p ps=204.1u pd=204.1u
+XMM mid VBP VDDA VDDA sg13_hv_pmos w=101.695u l=2u as=34.58p ad=34.58p ps=204.1u pd=204.1u
 * cascode at the unit cascode density (6u/0.5u per 12u)
 XMMC VBP VBC mid VDDA sg13_hv_pmos w=50.85u l=0.5u as=17.29p ad=17.29p ps=102.4u pd=102.4u
 
-* trim slices, k times 0.4016% of W_M, each in when its bit is low
+* trim slices, k times 0.4016% of W_M on the 5 nm grid, each in when its bit is low
 * The slice cascodes keep the unit cascode W/L at l=1u, so slice 1 stays above the 0.30 um minimum width.
 * slice 1
-XMS0 mid0 VBP VDDA VDDA sg13_hv_pmos w=0.4337u l=2u as=0.1475p ad=0.1475p ps=1.547u pd=1.547u
-XMSC0 cas0 VBC mid0 VDDA sg13_hv_pmos w=0.4337u l=1u as=0.1475p ad=0.1475p ps=1.547u pd=1.547u
+XMS0 mid0 VBP VDDA VDDA sg13_hv_pmos w=0.435u l=2u as=0.1479p ad=0.1479p ps=1.55u pd=1.55u
+XMSC0 cas0 VBC mid0 VDDA sg13_hv_pmos w=0.435u l=1u as=0.1479p ad=0.1479p ps=1.55u pd=1.55u
 XMSW0 VBP TRIM0A cas0 VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * slice 2
-XMS1 mid1 VBP VDDA VDDA sg13_hv_pmos w=0.8675u l=2u as=0.295p ad=0.295p ps=2.415u pd=2.415u
-XMSC1 cas1 VBC mid1 VDDA sg13_hv_pmos w=0.8675u l=1u as=0.295p ad=0.295p ps=2.415u pd=2.415u
+XMS1 mid1 VBP VDDA VDDA sg13_hv_pmos w=0.87u l=2u as=0.2958p ad=0.2958p ps=2.42u pd=2.42u
+XMSC1 cas1 VBC mid1 VDDA sg13_hv_pmos w=0.87u l=1u as=0.2958p ad=0.2958p ps=2.42u pd=2.42u
 XMSW1 VBP TRIM1A cas1 VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * slice 4
-XMS2 mid2 VBP VDDA VDDA sg13_hv_pmos w=1.7349u l=2u as=0.5899p ad=0.5899p ps=4.15u pd=4.15u
-XMSC2 cas2 VBC mid2 VDDA sg13_hv_pmos w=1.7349u l=1u as=0.5899p ad=0.5899p ps=4.15u pd=4.15u
+XMS2 mid2 VBP VDDA VDDA sg13_hv_pmos w=1.735u l=2u as=0.5899p ad=0.5899p ps=4.15u pd=4.15u
+XMSC2 cas2 VBC mid2 VDDA sg13_hv_pmos w=1.735u l=1u as=0.5899p ad=0.5899p ps=4.15u pd=4.15u
 XMSW2 VBP TRIM2A cas2 VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * slice 8
-XMS3 mid3 VBP VDDA VDDA sg13_hv_pmos w=3.4698u l=2u as=1.18p ad=1.18p ps=7.62u pd=7.62u
-XMSC3 cas3 VBC mid3 VDDA sg13_hv_pmos w=3.4698u l=1u as=1.18p ad=1.18p ps=7.62u pd=7.62u
+XMS3 mid3 VBP VDDA VDDA sg13_hv_pmos w=3.47u l=2u as=1.18p ad=1.18p ps=7.62u pd=7.62u
+XMSC3 cas3 VBC mid3 VDDA sg13_hv_pmos w=3.47u l=1u as=1.18p ad=1.18p ps=7.62u pd=7.62u
 XMSW3 VBP TRIM3A cas3 VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * slice 16
-XMS4 mid4 VBP VDDA VDDA sg13_hv_pmos w=6.9397u l=2u as=2.359p ad=2.359p ps=14.56u pd=14.56u
-XMSC4 cas4 VBC mid4 VDDA sg13_hv_pmos w=6.9397u l=1u as=2.359p ad=2.359p ps=14.56u pd=14.56u
+XMS4 mid4 VBP VDDA VDDA sg13_hv_pmos w=6.94u l=2u as=2.36p ad=2.36p ps=14.56u pd=14.56u
+XMSC4 cas4 VBC mid4 VDDA sg13_hv_pmos w=6.94u l=1u as=2.36p ad=2.36p ps=14.56u pd=14.56u
 XMSW4 VBP TRIM4A cas4 VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VBC generation
@@ -84,14 +84,13 @@ XMBC VBC VBC VDDA VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.
 * dragged VBP 0.1 V below its final level, and the array overshot by half.
 XMPB VBP ENA VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* estimated wire loads
-CWBP VBP VSSA 200f
-CWBC VBC VSSA 200f
 
 * VBC decoupling
 * 10 pF holds VBC still when the unit cascodes' drains jump at a full-scale step, which
 * otherwise kicked it by 0.19 V for 40 ns. It is tied to VBP, not VDDA, so VBC comes down
 * with VBP when the bias starts and the cascodes never sit off while the follower pulls VBP.
-XCDBC VBC VBP cap_cmim w=81.6u l=81.6u
+* two halves, because one MIM may hold at most 5625 um2
+XCDBC1 VBC VBP cap_cmim w=57.7u l=57.7u
+XCDBC2 VBC VBP cap_cmim w=57.7u l=57.7u
 
 .ends bias_core

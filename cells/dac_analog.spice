@@ -124,5 +124,8 @@ XCOUTN OUTN VSSA cap_cmim w=36.5u l=36.5u
 * estimated output line wiring
 CWOUTP OUTP VSSA 300f
 CWOUTN OUTN VSSA 300f
+* estimated wiring of the bias lines from the core to the array
+CWBP VBP VSSA 200f
+CWBC VBC VSSA 200f
 
 .ends dac_analog

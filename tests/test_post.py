@@ -231,7 +231,9 @@ def test_codes_with_one_code_caught_a_cycle_late_reads_large_error():
 STEP_CLOCK_PATH = 1.1 * NS
 STEP_DRIVER = 0.6 * NS
 STEP_SWITCH_DELAY = 0.2 * NS
-RISE_AT, FALL_AT, END_AT = 4, 6, 8
+# the step deck holds code 0 for the warm-up and one period, then 255 for two, then 0
+RISE_AT = post.WARMUP + 1
+FALL_AT, END_AT = RISE_AT + 2, RISE_AT + 4
 
 
 VOFF = 1.3
@@ -491,8 +493,8 @@ def test_window_mean_on_uneven_steps():
 
 
 def test_deck_codes_match_the_generator():
-    assert post.deck_codes([0] + post.step_codes()) == [0, 0, 0, 0, 255, 255, 0, 0, 0]
-    assert len(post.deck_codes(sine_codes())) == 36
+    assert post.deck_codes([0] + post.step_codes()) == [0, 0, 0, 255, 255, 0, 0, 0]
+    assert len(post.deck_codes(sine_codes())) == 35
 
 
 # command line
