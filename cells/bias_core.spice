@@ -5,7 +5,7 @@
 * The op-amp output (DRIVE) and the follower gate (GATE) are joined one level up.
 XOA VDDA VSSA VREF rbtop DRIVE ENA bias_opamp
 * follower, 40u/1u keeps its gate at 2.43 V at ss_cold and 3.0 V, so the op-amp output stage keeps 0.57 V
-XMF VBP GATE rbtop VSSA sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMF VBP GATE rbtop VSSA sg13_hv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * RB, 17 units in series (8.5 kohm)
 * The unit is 4u wide, and 7.445u long gives 500 ohm at tt (260 ohm/sq and 17.5 ohm of ends).
@@ -40,10 +40,14 @@ XRTN4 OUTN VSSA VSSA rppd w=4u l=7.445u
 XRTN5 OUTN VSSA VSSA rppd w=4u l=7.445u
 
 * mirror master, W_M = 108u (nine unit sources) at trim code 16 with the fixed part and slices 1 to 8
-* fixed part, 0.9416 W_M
-XMM mid VBP VDDA VDDA sg13_hv_pmos w=101.695u l=2u as=34.58p ad=34.58p ps=204.1u pd=204.1u
+* fixed part, 0.9416 W_M, in fingers as wide as the unit source, so that both carry one current
+* density; in 9.2 um fingers the drawn master lost 0.9% of full scale against the units
+XMM mid VBP VDDA VDDA sg13_hv_pmos w=96u l=2u ng=8 as=32.64p ad=32.64p ps=192.7u pd=192.7u
+* the rest of the fixed part in one narrower finger, 0.67 um short of 0.9416 W_M, which puts the
+* default code back on 0.80 V against the narrow slices
+XMMX mid VBP VDDA VDDA sg13_hv_pmos w=5.025u l=2u as=1.709p ad=1.709p ps=10.73u pd=10.73u
 * cascode at the unit cascode density (6u/0.5u per 12u)
-XMMC VBP VBC mid VDDA sg13_hv_pmos w=50.85u l=0.5u as=17.29p ad=17.29p ps=102.4u pd=102.4u
+XMMC VBP VBC mid VDDA sg13_hv_pmos w=50.85u l=0.5u ng=6 as=17.29p ad=17.29p ps=102.4u pd=102.4u
 
 * trim slices, k times 0.4016% of W_M on the 5 nm grid, each in when its bit is low
 * The slice cascodes keep the unit cascode W/L at l=1u, so slice 1 stays above the 0.30 um minimum width.
@@ -71,9 +75,9 @@ XMSW4 VBP TRIM4A cas4 VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u 
 * VBC generation
 * four unit copies of IB, without a cascode so that it cannot hold VBC high at start-up. With one
 * copy VBC took over 1 us to come down after EN rose, and the array overshot by a third meanwhile.
-XMPC nbn VBP VDDA VDDA sg13_hv_pmos w=48u l=2u as=16.32p ad=16.32p ps=96.68u pd=96.68u
-XMND nbn nbn VSSA VSSA sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMNS VBC nbn VSSA VSSA sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMPC nbn VBP VDDA VDDA sg13_hv_pmos w=48u l=2u ng=6 as=16.32p ad=16.32p ps=96.68u pd=96.68u
+XMND nbn nbn VSSA VSSA sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMNS VBC nbn VSSA VSSA sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * 8u/2u at 63 uA puts VBC about 1.7 V below VDDA, which leaves the master 0.5 to 0.65 V of drain-source voltage
 XMBC VBC VBC VDDA VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
