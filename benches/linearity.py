@@ -24,7 +24,7 @@ VOFF = 1.3
 RECORD = "unit_currents.txt"
 
 
-def deck(header, cells):
+def deck(header, cells, extra_control=()):
     trims = " ".join("vdda" if (DEFAULT_CODE >> bit) & 1 else "0" for bit in (4, 3, 2, 1, 0))
     lines = ["linearity: unit-cell mismatch run", header, cells, "",
              "VVDDA vdda 0 {vdd}",
@@ -42,7 +42,7 @@ def deck(header, cells):
     vectors = " ".join(f"i(vo{unit:03d})" for unit in range(UNITS))
     lines += ["", ".option klu", ".control", "set num_threads=1", "op",
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata currents.dat {vectors}",
+              f"wrdata currents.dat {vectors}", *extra_control,
               ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -53,7 +53,11 @@ def params_from_log(log):
         raise ValueError(f"a unit current of {low:g} A that falls by {drop:g} A from {LOW} V to {HIGH} V "
                          "is not a current source")
     return Params(unit_current_a=low, reference_v=LOW, output_resistance_ohm=(HIGH - LOW) / drop,
-                  termination_ohm=printed(log, "v(outp)") / TEST_CURRENT, trim_code=DEFAULT_CODE)
+                  termination_ohm=termination_from_log(log), trim_code=DEFAULT_CODE)
+
+
+def termination_from_log(log):
+    return printed(log, "v(outp)") / TEST_CURRENT
 
 
 def main():
