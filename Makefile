@@ -6,7 +6,7 @@ YOSYS ?= yosys
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: setup build logic layout layout-png decks check-decks typical test crossings
+.PHONY: setup build logic layout layout-png decks check-decks typical test crossings trim-yield
 
 # set-up: Python packages the benches, model and tests import
 setup:
@@ -80,3 +80,9 @@ crossings: build
 	$(SIM) fs_trim --corner ff_cold --at vdd=3.6 --at vddd=1.32 > /dev/null
 	$(PYTHON) benches/crossing.py build/signoff/daptrim.sim.fs_trim/spec/fs_trim/ff_cold*/corner_trim16.sp res=wcs cap=wcs \
 	  > $(CROSSED)/fs_default.ff_cold_passives_wcs.txt
+
+# trim yield over 40 fixed-seed mismatch samples, recorded in doc/trim_yield.md (not CI:
+# about 6 CPU minutes a sample)
+trim-yield: build
+	signoff extract signoff/daptrim_bias.toml bias_core
+	$(PYTHON) benches/trim_yield.py --samples 40 --jobs 8 --out doc/trim_yield.md

@@ -105,6 +105,10 @@ let ti = (1 + ac2.i(vprobe)) / (-ac2.i(vprobe))
 let t = (tv * ti - 1) / (tv + ti + 2)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
+* the return ratio for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop_return.dat tdb tph
 let re0 = real(t[0])
 let dc_gain_db = tdb[0]
 let sign_ok = 0

@@ -104,7 +104,9 @@ the case, or the pending row of the part that will bring it.
      - sfdr could pass on a failing part
      - The spectrum bench must build an oversampled record from separate MSB and LSB driver
        and cell transitions, each with its own load and delay, and take SFDR from 0 to 50 MHz.
-     - pending: ``sfdr_switching_record`` with the spectrum bench
+     - spectrum bench: an MSB cell and an LSB unit each switched by its own driver into the
+       macro's output load, their normalised steps carried by every update of a record at 20
+       points a period; ``test_unequal_rise_and_fall_make_distortion``
 
 Review of the first whole-macro run
 -----------------------------------
@@ -202,3 +204,54 @@ itself, and the changed driver, VOFF buffer and bench procedures were reviewed a
      - output leaves its range at every start
      - See the note on the start-up excursion.
      - startup bench prints ``peak_output_v`` and ``lowest_output_v``
+
+Review of the drawn bias core and the model benches
+---------------------------------------------------
+
+The bias core was drawn (layout/bias_core.py), and the linearity, model_fs, spectrum, logic and
+flow benches were built. Running them on the extracted core turned up the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 27
+     - The master's fixed part, drawn in eleven 9.245 um fingers, copied into the 12 um unit
+       sources 0.9% low: fs_trim at tt read 0.7937 V at the default code on the extracted core
+       against 0.8007 V on the schematic, and the trim moved from code 15 to 18.
+     - a systematic gain error that the schematic did not show
+     - The fixed part is drawn in 12 um fingers like the unit source, the schematic carries the
+       drawn fingers, and the narrower rest finger was shortened to put the default code back on
+       0.80 V.
+     - fs_trim at sixteen points on the extracted core; note on the master's finger width
+   * - 28
+     - One MIM may hold at most 5625 um2 in the kit's deck, and VBC's 10 pF was one 81.6 um square.
+     - DRC
+     - Two 57.7 um halves in parallel, in the schematic and the drawing.
+     - DRC of daptrim_bias
+   * - 29
+     - On the extracted core the whole-macro solve at ss_cold stopped on a singular matrix at the
+       joints of RB and then of the op-amp's reference resistor, which the drawing splits into
+       eight segments; the codes bench gave no value there.
+     - blocks function at ss_cold
+     - The joints are labelled in the drawing, so they keep names in the extraction, and the
+       decks set them, and the op-amp's inner nodes, near their operating point.
+     - codes bench at four corners
+   * - 30
+     - With the core drawn, the op-amp swap planted in the schematic alone no longer reached the
+       simulated netlist, and the loop bench could not find the core's nodes.
+     - a fault that no longer tests the product
+     - The fault swaps the inputs in the schematic and in the drawing alike, so LVS matches and
+       the extracted core has positive feedback.
+     - fault ``opamp_inputs_swapped`` on loop_pm
+   * - 31
+     - One warm-up period before the record left the first two codes of the sine at code 0,
+       because the logic wakes in reset and loads its first code on the third rising edge.
+     - function_typ read 124 LSB
+     - Two warm-up periods.
+     - sine bench; note on the warm-up

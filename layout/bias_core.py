@@ -23,6 +23,10 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCells)
 CELL = "bias_core"
 PORTS = ["VDDA", "VSSA", "VREF", "ENA", "TRIM4A", "TRIM3A", "TRIM2A", "TRIM1A", "TRIM0A",
          "DRIVE", "GATE", "VBP", "VBC", "OUTP", "OUTN"]
+# The nodes of RB keep their schematic names in the extraction, so that the whole-macro decks
+# can set the bias resistor's nodes at their operating point.
+# The same holds for the joints of the op-amp's reference resistor, drawn in eight segments.
+NAMED = {f"rb{k:02d}" for k in range(1, 17)} | {f"opres{k}" for k in range(1, 8)}
 # nets that carry the 4 mA of the outputs, or feed every row
 WIDE = {"VSSA": 1.0, "VDDA": 1.0, "OUTP": 1.0, "OUTN": 1.0}
 
@@ -33,7 +37,7 @@ LAYER = {name: ly.layer(*number) for name, number in {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
     "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "NWell": (31, 0), "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Metal4.pin": (50, 2), "Metal4.text": (50, 25), "Via4": (66, 0), "Metal5": (67, 0),
+    "Metal3.text": (30, 25), "Metal4.pin": (50, 2), "Metal4.text": (50, 25), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0)}.items()}
 
 
@@ -150,6 +154,8 @@ def resistor_row(y, units, x0, pitch):
 class Channel:
     """Metal3 tracks between two rows, one a net, fed from the pins that point into it."""
 
+    labelled = {}
+
     def __init__(self, y, pins):
         self.pins = pins
         nets = []
@@ -177,6 +183,9 @@ class Channel:
                 x1 = min(x1, columns[net])
                 square("Via3", columns[net], track, 0.19)
             rect("Metal3", x1 - 0.3, track - width / 2, x2 + 0.3, track + width / 2)
+            if net in NAMED and not self.labelled.get(net):
+                top.shapes(LAYER["Metal3.text"]).insert(db.Text(net, db.Trans(um(x2), um(track))))
+                Channel.labelled[net] = True
 
 
 def array_units():
@@ -301,9 +310,9 @@ def main(out):
     # the op-amp's 110 kohm reference resistor in eight series segments, wired end to end
     chain = []
     for k in range(8):
-        low, high = f"ra{k}", f"ra{k + 1}"
+        low, high = f"opres{k}", f"opres{k + 1}"
         chain.append((0.5, 26.725, low if k % 2 == 0 else high, high if k % 2 == 0 else low))
-    names = {"ra0": "pbias", "ra8": "nres"}
+    names = {"opres0": "pbias", "opres8": "nres"}
     chain = [(w, l, names.get(b, b), names.get(t, t)) for w, l, b, t in chain]
     opamp_resistors = chain + [None, (2.0, 20.0, "n1", "nz")]
 

@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Trim yield: 40 fixed-seed mismatch samples, each trimmed at tt and held at every corner.
+
+Each sample is one die: its seed draws the mismatch of every device, in the kit's mismatch
+model sections. The trim procedure of fs_trim picks its code at tt, 27 C, 3.3 V and 1.2 V;
+the code is then held at the four corners of the specification, at each of the four supply
+pairs, and full scale is measured as fs_trim measures it, on the analog part with the drawn
+bias core extracted. A sample holds a corner when all four supply pairs are within 2% of
+0.80 V. The result goes to doc/trim_yield.md, with the run's commit, date and command.
+
+    python3 benches/trim_yield.py [--samples 40] [--jobs 8] [--out doc/trim_yield.md]
+"""
+import argparse
+import datetime
+import os
+import subprocess
+import sys
+from multiprocessing import Pool
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.fs_trim import full_scale  # noqa: E402
+from benches.netlist import defined_subckts, inline, typical_header, write_spiceinit  # noqa: E402
+from model.trim import TARGET, pick_code  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+LEAVES = ["unit_cell", "switch_driver", "voff_buffer", "level_shifter", "clock_buffer"]
+EXTRACTED = ROOT / "build/extracted/bias_core.spice"
+# the specification's corners: process, passives, temperature
+CORNERS = {"tt": ("tt", "typ", 27), "ss_hot": ("ss", "wcs", 125), "ss_cold": ("ss", "wcs", -40),
+           "ff_cold": ("ff", "bcs", -40)}
+SUPPLIES = [(3.0, 1.08), (3.0, 1.32), (3.6, 1.08), (3.6, 1.32)]
+LIMIT = 0.02
+
+
+def header(corner, seed, vdd, vddd):
+    mos, passives, temp = CORNERS[corner]
+    lines = [f"* {corner} seed {seed}"]
+    for library, section in (("MOSlv", f"mos_{mos}"), ("MOShv", f"mos_{mos}"), ("RES", f"res_{passives}"),
+                             ("CAP", f"cap_{passives}"), ("HBT", f"hbt_{passives}")):
+        lines.append(f".lib {MODELS}/corner{library}.lib {section}_mismatch")
+    lines += [f".lib {MODELS}/cornerDIO.lib dio_{mos}", f".option seed={seed} method=gear", f".temp {temp}",
+              f".param vdd={vdd}", f".param vddd={vddd}"]
+    return "\n".join(lines) + "\n"
+
+
+def netlist():
+    if not EXTRACTED.is_file():
+        raise FileNotFoundError(f"{EXTRACTED} is missing: run signoff extract signoff/daptrim_bias.toml bias_core")
+    text = EXTRACTED.read_text()
+    defined = defined_subckts(text)
+    for leaf in LEAVES:
+        text += "\n" + inline(ROOT / f"cells/{leaf}.spice", defined)
+    return text + "\n" + inline(ROOT / "cells/dac_analog.spice", defined)
+
+
+def sample(args):
+    seed, work = args
+    workdir = Path(work) / f"seed{seed:02d}"
+    workdir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(workdir)
+    cells = netlist()
+    typical = typical_header(header("tt", seed, 3.3, 1.2))
+    code, _ = pick_code(lambda trim: full_scale(workdir, typical, cells, trim, "tt"))
+    points = {}
+    for corner in CORNERS:
+        for vdd, vddd in SUPPLIES:
+            points[(corner, vdd, vddd)] = full_scale(workdir, header(corner, seed, vdd, vddd), cells, code,
+                                                     f"{corner}_{vdd}_{vddd}")
+    return seed, code, points
+
+
+def report(results, command):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    date = datetime.date.today().isoformat()
+    lines = ["# Trim yield", "",
+             f"Written by benches/trim_yield.py (`{command}`) on {date} at commit {commit}: "
+             f"{len(results)} fixed-seed mismatch samples (seeds {min(results)} to {max(results)}) of the analog "
+             "part with the drawn bias core extracted, each trimmed at tt, 27 C, 3.3 V and 1.2 V and held at "
+             "every corner at the four supply pairs. Within 2% means 0.784 to 0.816 V at all four pairs.", "",
+             "| corner | within 2% | share | lowest (V) | highest (V) |", "|---|---|---|---|---|"]
+    failing = []
+    for corner in CORNERS:
+        held = 0
+        values = []
+        for seed, (code, points) in sorted(results.items()):
+            here = [points[(corner, vdd, vddd)] for vdd, vddd in SUPPLIES]
+            values += here
+            if all(abs(v - TARGET) <= LIMIT * TARGET for v in here):
+                held += 1
+            else:
+                failing.append((seed, code, corner, here))
+        lines.append(f"| {corner} | {held} of {len(results)} | {100 * held / len(results):.1f}% | "
+                     f"{min(values):.4f} | {max(values):.4f} |")
+    lines += ["", "Trim codes picked: " + ", ".join(f"seed {s}: {c}" for s, (c, _) in sorted(results.items())) + ".", ""]
+    if failing:
+        lines += ["Samples outside 2%:", "", "| seed | code | corner | full scale at the four supply pairs (V) |",
+                  "|---|---|---|---|"]
+        lines += [f"| {s} | {c} | {corner} | {', '.join(f'{v:.4f}' for v in here)} |" for s, c, corner, here in failing]
+    else:
+        lines.append("No sample is outside 2% at any corner.")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--samples", type=int, default=40)
+    parser.add_argument("--jobs", type=int, default=8)
+    parser.add_argument("--work", default="build/trim_yield")
+    parser.add_argument("--out", default="doc/trim_yield.md")
+    args = parser.parse_args(argv)
+    with Pool(args.jobs) as pool:
+        found = pool.map(sample, [(seed, args.work) for seed in range(1, args.samples + 1)])
+    results = {seed: (code, points) for seed, code, points in found}
+    text = report(results, "python3 benches/trim_yield.py " + " ".join(argv if argv is not None else sys.argv[1:]))
+    Path(args.out).write_text(text)
+    print(text)
+
+
+if __name__ == "__main__":
+    main()
