@@ -20,7 +20,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.fs_trim import full_scale  # noqa: E402
+from benches.fs_trim import CODES, check_latches, figure, full_scale  # noqa: E402
 from benches.netlist import defined_subckts, inline, typical_header, write_spiceinit  # noqa: E402
 from model.trim import TARGET, pick_code  # noqa: E402
 
@@ -72,7 +72,32 @@ def sample(args):
     return seed, code, points
 
 
-def report(results, command):
+def collect(work):
+    """Samples whose every deck has finished in the work folder, read back from their logs.
+
+    A stopped run keeps what it finished: the code is the one the corner decks were run at,
+    and full scale comes from each corner deck's log as fs_trim reads it.
+    """
+    results = {}
+    for folder in sorted(Path(work).glob("seed*")):
+        seed = int(folder.name[4:])
+        points, codes = {}, set()
+        for corner in CORNERS:
+            for vdd, vddd in SUPPLIES:
+                logs = list(folder.glob(f"{corner}_{vdd}_{vddd}_trim*.log"))
+                if len(logs) == 1:
+                    codes.add(int(logs[0].stem.rsplit("trim", 1)[1]))
+                    log = logs[0].read_text()
+                    for code in CODES:
+                        check_latches(log, code)
+                    vdiff = {code: figure(log, f"outp_{code}") - figure(log, f"outn_{code}") for code in CODES}
+                    points[(corner, vdd, vddd)] = vdiff[255] - vdiff[0]
+        if len(points) == len(CORNERS) * len(SUPPLIES) and len(codes) == 1:
+            results[seed] = (codes.pop(), points)
+    return results
+
+
+def report(results, command, asked=None):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     date = datetime.date.today().isoformat()
@@ -80,7 +105,11 @@ def report(results, command):
              f"Written by benches/trim_yield.py (`{command}`) on {date} at commit {commit}: "
              f"{len(results)} fixed-seed mismatch samples (seeds {min(results)} to {max(results)}) of the analog "
              "part with the drawn bias core extracted, each trimmed at tt, 27 C, 3.3 V and 1.2 V and held at "
-             "every corner at the four supply pairs. Within 2% means 0.784 to 0.816 V at all four pairs.", "",
+             "every corner at the four supply pairs. Within 2% means 0.784 to 0.816 V at all four pairs.", ""]
+    if asked is not None and asked > len(results):
+        lines += [f"The run was asked for {asked} samples and was stopped after {len(results)} had finished, so "
+                  "this is not the 40-sample yield.", ""]
+    lines += [
              "| corner | within 2% | share | lowest (V) | highest (V) |", "|---|---|---|---|---|"]
     failing = []
     for corner in CORNERS:
@@ -111,11 +140,19 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--work", default="build/trim_yield")
     parser.add_argument("--out", default="doc/trim_yield.md")
+    parser.add_argument("--collect", action="store_true",
+                        help="report the samples that a stopped run finished, from its logs")
     args = parser.parse_args(argv)
-    with Pool(args.jobs) as pool:
-        found = pool.map(sample, [(seed, args.work) for seed in range(1, args.samples + 1)])
-    results = {seed: (code, points) for seed, code, points in found}
-    text = report(results, "python3 benches/trim_yield.py " + " ".join(argv if argv is not None else sys.argv[1:]))
+    if args.collect:
+        results = collect(args.work)
+        if not results:
+            raise SystemExit(f"no finished sample in {args.work}")
+    else:
+        with Pool(args.jobs) as pool:
+            found = pool.map(sample, [(seed, args.work) for seed in range(1, args.samples + 1)])
+        results = {seed: (code, points) for seed, code, points in found}
+    text = report(results, "python3 benches/trim_yield.py " + " ".join(argv if argv is not None else sys.argv[1:]),
+                  asked=args.samples)
     Path(args.out).write_text(text)
     print(text)
 

@@ -92,12 +92,12 @@ def unit_nodesets(prefix):
 
 
 # op-amp nodes near the balanced point: reference a VSG below VDDA, tail a VSG above VREF,
-# mirror loads; numbers, not expressions, so that a node missing from one netlist is skipped
+# mirror loads
 OPAMP_REFERENCE_V = 2.2
-OPAMP_NODES = {"pbias": OPAMP_REFERENCE_V, "tail": 2.3, "n1": 0.8, "n2": 0.8, "nres": 0.02, "enb": 0, "nz": 0.8}
+OPAMP_NODES = {"pbias": "{vdd-1.1}", "tail": 2.3, "n1": 0.8, "n2": 0.8, "nres": 0.02, "enb": 0, "nz": 0.8}
 
 
-def bias_nodesets(prefix):
+def bias_nodesets(prefix, opamp=False):
     """The bias loop and VOFF near their balanced point, and every unit's inner nodes."""
     # RB's seventeen units share VREF; without their nodes set, the drawn core's solve at
     # ss_cold stopped on a singular matrix in the resistor string
@@ -105,12 +105,15 @@ def bias_nodesets(prefix):
     # the same for the joints of the op-amp's reference resistor, which only the drawn core has
     # (a nodeset on a node that a netlist lacks is left out by ngspice, if its value is a number)
     reference = " ".join(f"v({prefix}.xbias.opres{k})={(8 - k) / 8 * OPAMP_REFERENCE_V:.4f}" for k in range(1, 8))
-    # and the op-amp's inner nodes, named xoa_NET in the extraction and xoa.NET in the schematic
-    opamp = " ".join(f"v({prefix}.xbias.xoa{joint}{net})={value}" for joint in ("_", ".")
-                     for net, value in OPAMP_NODES.items())
-    return [f".nodeset v({prefix}.drive)=2.35 v({prefix}.xbias.rbtop)=1.2 v({prefix}.voff)=1.3",
-            f".nodeset v({prefix}.vbp)={{vdd-1.1}} v({prefix}.vbc)={{vdd-1.7}}",
-            f".nodeset {string}", f".nodeset {reference}", f".nodeset {opamp}"] + unit_nodesets(prefix)
+    lines = [f".nodeset v({prefix}.drive)=2.35 v({prefix}.xbias.rbtop)=1.2 v({prefix}.voff)=1.3",
+             f".nodeset v({prefix}.vbp)={{vdd-1.1}} v({prefix}.vbc)={{vdd-1.7}}",
+             f".nodeset {string}", f".nodeset {reference}"]
+    if opamp:
+        # The op-amp's inner nodes, with the extraction's names (xoa_NET): a whole-macro deck
+        # with the drawn core needs them at ss_cold, where a guess 0.3 V off for the reference
+        # node still failed. Being expressions, they fail on a netlist without those nodes.
+        lines.append(".nodeset " + " ".join(f"v({prefix}.xbias.xoa_{net})={value}" for net, value in OPAMP_NODES.items()))
+    return lines + unit_nodesets(prefix)
 
 
 def initial_state(suffix="", analog=True):
@@ -125,7 +128,7 @@ def initial_state(suffix="", analog=True):
     # In the flop's slave, Q follows net5, and reset leaves net5 low.
     lines.append(".ic " + " ".join(f"v({top}.xlogic.{flop}.net5)=0" for flop in sync_flops()))
     if analog:
-        lines += bias_nodesets(f"{top}.xanalog")
+        lines += bias_nodesets(f"{top}.xanalog", opamp=True)
         for driver in DRIVERS:
             lines.append(f".ic v({top}.xanalog.{driver}.master_q)=0 v({top}.xanalog.{driver}.master_qb)={{vdd}}")
     return lines

@@ -1,0 +1,67 @@
+"""The trim-yield report and its reading of a stopped run's logs."""
+import pytest
+
+from benches import trim_yield
+from tests.test_fs_trim import latch_log
+
+
+def deck_log(fs):
+    """A corner deck's log with every slave holding and the given full scale."""
+    text = latch_log(255) + latch_log(0)
+    return text + f"outp_255 = {0.2 + fs / 4:e}\noutn_255 = {0.2 - fs / 4:e}\n" \
+                  f"outp_0 = {0.2 - fs / 4:e}\noutn_0 = {0.2 + fs / 4:e}\n"
+
+
+def write_sample(work, seed, code, values):
+    folder = work / f"seed{seed:02d}"
+    folder.mkdir(parents=True)
+    for (corner, vdd, vddd), fs in values.items():
+        (folder / f"{corner}_{vdd}_{vddd}_trim{code}.log").write_text(deck_log(fs))
+
+
+def full(fs):
+    return {(corner, vdd, vddd): fs for corner in trim_yield.CORNERS for vdd, vddd in trim_yield.SUPPLIES}
+
+
+def test_collect_reads_back_full_scale_and_code(tmp_path):
+    values = full(0.80)
+    values[("ss_hot", 3.0, 1.08)] = 0.79
+    write_sample(tmp_path, 3, 15, values)
+    results = trim_yield.collect(tmp_path)
+    code, points = results[3]
+    assert code == 15
+    assert points[("ss_hot", 3.0, 1.08)] == pytest.approx(0.79, rel=1e-6)
+    assert points[("tt", 3.6, 1.32)] == pytest.approx(0.80, rel=1e-6)
+
+
+def test_an_unfinished_sample_is_left_out(tmp_path):
+    values = full(0.80)
+    del values[("ff_cold", 3.6, 1.32)]
+    write_sample(tmp_path, 4, 16, values)
+    assert trim_yield.collect(tmp_path) == {}
+
+
+def test_a_garbled_log_fails(tmp_path):
+    write_sample(tmp_path, 5, 16, full(0.80))
+    log = next((tmp_path / "seed05").glob("tt_3.0_1.08_*.log"))
+    log.write_text(log.read_text().replace("outp_255 =", "outp_255 = x"))
+    with pytest.raises(RuntimeError):
+        trim_yield.collect(tmp_path)
+
+
+@pytest.mark.parametrize("low, high", [(0.783, 0.817), (0.817, 0.783)])
+def test_report_counts_a_sample_outside_two_percent_in_either_direction(low, high):
+    results = {1: (16, full(0.80)), 2: (15, full(0.80)), 3: (17, full(0.80))}
+    results[2][1][("ss_cold", 3.0, 1.08)] = low
+    results[3][1][("ff_cold", 3.6, 1.32)] = high
+    text = trim_yield.report(results, "test", asked=3)
+    assert "| tt | 3 of 3 | 100.0% |" in text
+    assert "| ss_cold | 2 of 3 | 66.7% |" in text
+    assert "| ff_cold | 2 of 3 | 66.7% |" in text
+    assert "| 2 | 15 | ss_cold |" in text and "| 3 | 17 | ff_cold |" in text
+
+
+def test_report_of_a_stopped_run_says_so():
+    text = trim_yield.report({1: (16, full(0.80))}, "test", asked=40)
+    assert "stopped after 1" in text
+
