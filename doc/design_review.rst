@@ -255,3 +255,11 @@ flow benches were built. Running them on the extracted core turned up the cases 
      - function_typ read 124 LSB
      - Two warm-up periods.
      - sine bench; note on the warm-up
+   * - 32
+     - With the drawn core, the planted op-amp swap's loop run at ss_cold falls through gmin
+       and source stepping into a transient operating point and runs into signoff's 30-minute
+       limit, which took CI to 47 minutes of wall time. Nodesets on the core's resistor joints
+       and op-amp nodes in the loop deck did not end it within 2 minutes.
+     - CI time
+     - open: ``ci_wall_time`` in signoff/pending
+     - the clean-clone run of commit 425b85f

@@ -20,35 +20,44 @@ cancels. A 5-bit static trim, picked once at typical, takes out what remains.
 
 ## Results
 
-Every figure below is on the schematic, from `.ci/run` on a clean clone of commit 93ee253 with an
-empty HOME on 2026-12-23 (8 cores, 17 minutes of wall time, 97 minutes of CPU, last line of the
-sign-off `SIGNOFF OPEN`). Full-scale rows give the spread over the four supply pairs of each corner.
-Rows not built yet, and rows not met, stand in `signoff/pending` with their reasons.
+Figures from `.ci/run` on a clean clone of commit 425b85f with an empty HOME on 2026-12-23 (8 cores, 47 minutes of wall time, 136 minutes of CPU; last lines `SIGNOFF OPEN` for daptrim and `SIGNOFF PASS` for daptrim_bias). The whole-macro, loop and full-scale benches simulate the bias core as extracted from its drawing (capacitance only) and every other block as its schematic with estimated wire loads; inl, dnl and sfdr come from the model fed by block runs at the same corner and seed; the logic rows from Icarus and the kit's OpenROAD flow. Full-scale rows give the spread over the four supply pairs of each corner, model rows the spread over two seeds. Rows not met stand in `signoff/pending` with their reasons, and the datasheet (doc/datasheet.md) follows this table.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
-|---|---|---|---|---|---|---|
-| fs_trimmed, trimmed full scale (V) | 0.784 to 0.816 | 0.7997 to 0.7998 | 0.7989 to 0.7991 | 0.8003 to 0.8004 | 0.8010 | met |
-| fs_untrimmed, stretch (V) | 0.776 to 0.824 | 0.8007 to 0.8008 | 0.8008 to 0.8010 | 0.8007 to 0.8008 | 0.8011 | met |
-| settle, full-scale step (ns) | at most 6 | | 3.16 | | | met |
-| loop_pm, bias loop (deg) | at least 55 | 84.8 | 83.2 | 85.7 | 85.9 | met |
-| startup (us) | at most 10 | 0.56 | 0.73 | no value | no value | pending |
-| function, codes walk error (LSB) | at most 0.5 | 0.008 | 0.007 | 0.003 | 0.008 | met |
-| function_typ, sine error (LSB) | at most 0.5 | 0.007 | | | | met |
-| power, sine code (mW) | at most 36 | 19.1 | | | | met |
-| on gate 1 ns after it starts to fall (mV) | at most 10 | 0.10 | 0.54 | 0.07 | 0.07 | met |
-| on unit's common node movement (mV) | at most 5 | 3.59 | 3.32 | 2.72 | 3.84 | met |
-| off switch below its threshold (V) | at least 0.3 | 0.84 | 0.88 | 0.97 | 0.78 | met |
-| VOFF sag, every driver flipping (mV) | at most 400 | 282 | 38 | 237 | 351 | met |
-| unit headroom, common node (V) | at most 1.9 | 1.06 | 1.07 | 1.14 | 1.03 | met |
-| largest output at start-up (V) | at most 0.44 | 0.497 | 0.515 | no value | no value | pending |
-| lowest output at start-up (V) | at least 0 | -0.030 | -0.019 | no value | no value | pending |
+| row | limit | source | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|---|
+| fs_trimmed, trimmed full scale (V) | 0.784 to 0.816 | extracted core | 0.8000 | 0.8017 to 0.8019 | 0.7994 to 0.7995 | 0.7987 | met |
+| fs_untrimmed, full scale at the default code, stretch (V) | 0.776 to 0.824 | extracted core | 0.8000 | 0.8017 to 0.8019 | 0.7994 to 0.7995 | 0.7987 | met |
+| model_fs, model against transistors on full scale (%) | at most 1 | model and extracted core | 0.077 | 0.018 | 0.047 | 0.108 | met |
+| inl, 3-sigma INL, two seeds (LSB) | at most 0.5 | model | 0.129 to 0.137 | 0.113 to 0.119 | 0.148 to 0.157 | 0.143 to 0.151 | met |
+| dnl, 3-sigma DNL, two seeds (LSB) | at most 0.3 | model | 0.092 to 0.098 | 0.080 to 0.086 | 0.105 to 0.113 | 0.101 to 0.108 | met |
+| sfdr, SFDR, 0 dBFS 9.985 MHz, two seeds (dB) | at least 58 | model | 67.4 | 67.4 | 67.4 to 67.5 | 67.4 | met |
+| sfdr_stretch, SFDR, stretch (dB) | at least 64 | model | 67.4 | 67.4 | 67.4 to 67.5 | 67.4 | met |
+| settle, full-scale step to 0.5 LSB (ns) | at most 6 | extracted core |  | 3.21 |  |  | met |
+| loop_pm, bias loop phase margin (deg) | at least 55 | extracted core | 82.6 | 81.3 | 83.6 | 83.5 | met |
+| startup, start-up to 0.5 LSB (us) | at most 10 | extracted core | 0.57 | 0.74 | no value | no value | pending |
+| function, codes walk error (LSB) | at most 0.5 | extracted core | 0.046 | 0.054 | 0.065 | 0.046 | met |
+| function_typ, full-scale sine error (LSB) | at most 0.5 | extracted core | 0.019 |  |  |  | met |
+| power, sine code (mW) | at most 36 | extracted core | 19.1 |  |  |  | met |
+| logic_bench, logic bench failures | 0 | RTL and gates | 0 |  |  |  | met |
+| logic_reset, outputs unknown after reset | 0 | RTL and gates | 0 |  |  |  | met |
+| flow_violations, route violations | 0 | OpenROAD flow | 0 |  |  |  | met |
+| setup_slack_slow, setup slack, slow (ns) | at least 0 | OpenROAD flow | 0.554 |  |  |  | met |
+| hold_slack_slow, hold slack, slow (ns) | at least 0 | OpenROAD flow | 0.270 |  |  |  | met |
+| setup_slack_fast, setup slack, fast (ns) | at least 0 | OpenROAD flow | 1.335 |  |  |  | met |
+| hold_slack_fast, hold slack, fast (ns) | at least 0 | OpenROAD flow | 0.174 |  |  |  | met |
+| on_gate_level, on gate 1 ns after it starts to fall (mV) | at most 10 | extracted core | 0.10 | 0.54 | 0.07 | 0.07 | met |
+| common_node_move, on unit common node movement (mV) | at most 5 | extracted core | 3.59 | 3.32 | 2.72 | 3.84 | met |
+| off_switch_margin, off switch below its threshold (V) | at least 0.3 | extracted core | 0.84 | 0.88 | 0.97 | 0.78 | met |
+| voff_sag, VOFF sag, every driver flipping (mV) | at most 400 | extracted core | 282 | 38 | 237 | 351 | met |
+| unit_headroom, unit headroom, common node (V) | at most 1.9 | extracted core | 1.06 | 1.07 | 1.14 | 1.03 | met |
+| level_shifter_flip, level shifter flips at 1.08 V against 3.6 V | 1 | schematic | 1 | 1 | 1 | 1 | met |
+| startup_peak, largest output at start-up (V) | at most 0.44 | extracted core | 0.494 | 0.519 | no value | no value | pending |
+| startup_floor, lowest output at start-up (V) | at least 0 | extracted core | -0.030 | -0.019 | no value | no value | pending |
 
-The trim code picked at tt is 15 at every point. The step at ss_hot splits into a clock path of
-0.99 ns, a driver of 0.39 ns, a switch of 0.07 ns and an output of 1.71 ns, and VOFF sags by 225 mV
-there and recovers at 23 mV/ns 4 ns after the edge. The start-up rows have no value at ss_cold and
-ff_cold because the supply-ramp deck stops there (see the note on balanced latches at power-up).
-The last five rows are budgets of the design plan held as rows of the project's own
-configuration. The level shifter's flip row was added after that run.
+The trim code picked at tt is 16 at every point. The step at ss_hot splits into a clock path of 0.99 ns, a driver of 0.39 ns, a switch of 0.07 ns and an output of 1.76 ns; VOFF sags by 226 mV there and recovers at 23 mV/ns 4 ns after the edge. The last eight rows are budgets of the design plan held as rows of the project's own configuration. The start-up rows have no value at ss_cold and ff_cold because the supply-ramp deck stops there (note on balanced latches at power-up), and the floor is the gate feedthrough of the full-scale write (note on the start-up excursion). Of the 47 minutes of wall time, the planted op-amp swap spent 30: its loop run at ss_cold, with positive feedback, fell through gmin and source stepping into a transient operating point until signoff stopped it (the fault was still caught at the other three corners); the longest run of the specification itself was the codes bench at ss_cold, 339 s.
+
+The bias core is drawn (`make layout`, picture in `doc/img/bias_core_layout.png`): 51516 um2 and
+1347 fF of wiring capacitance, DRC clean and matched by LVS in `signoff/daptrim_bias.toml`,
+which also holds loop_pm on the drawn core alone (81.3 deg). `make trim-yield` was stopped for time after 28 of its 40 mismatch samples; all 28 stay within 2% at every corner and supply pair (doc/trim_yield.md).
 
 ## Pins
 
@@ -68,16 +77,18 @@ falling CLK edge after VDDA is up, so a code must be clocked in after power-up.
 
 ## Set-up
 
-The project needs these tools on the PATH: ngspice (45), Yosys with read_slang, and `signoff`, the
-sign-off command of this design flow, which judges every bench against the locked limits. The IHP
-SG13G2 PDK must be under `$PDK_ROOT` (default `/opt/pdk`). Python 3 with numpy, scipy, pytest and
-matplotlib is installed by `make setup`.
+The project needs these tools on the PATH: ngspice (45), Yosys with read_slang, Icarus Verilog
+(iverilog, vvp), OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME` (default `/opt/orfs/flow`),
+Python 3 with the klayout module, and `signoff`, the sign-off command of this design flow, which
+judges every bench against the locked limits. The IHP SG13G2 PDK must be under `$PDK_ROOT`
+(default `/opt/pdk`). Python's numpy, scipy, pytest and matplotlib are installed by `make setup`.
 
-Run the whole macro at typical (synthesises the logic, then the full-scale sine through signoff):
+Run the whole macro at typical (synthesises the logic, draws the bias core, then runs the
+full-scale sine through signoff):
 
     make setup typical
 
-Run the tests (logic synthesis, deck generation check and pytest):
+Run the tests (logic synthesis, the drawn core, deck generation check and pytest):
 
     make setup test
 
@@ -86,8 +97,9 @@ configuration in `signoff/`, and prints `signoff/pending`. Only a run whose last
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, with its reason.
 
-The crossings outside the locked corners (doc/crossings.md) are rerun by hand with
-`make crossings`, which CI does not call.
+Two longer runs are make targets that CI does not call: `make crossings` reruns the crossings
+outside the locked corners (doc/crossings.md), and `make trim-yield` trims 40 mismatch samples
+(doc/trim_yield.md).
 
 ## Layout of the repository
 
@@ -95,9 +107,10 @@ The crossings outside the locked corners (doc/crossings.md) are rerun by hand wi
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top (`daptrim.spice`) |
 | rtl/ | the SystemVerilog logic |
-| logic/ | its synthesis script and the netlist writer |
+| logic/ | its synthesis script, the netlist writer, its Icarus bench and its OpenROAD flow set-up |
+| layout/ | the script that draws the bias core, and the one that draws its picture |
 | benches/ | ngspice decks, the deck generator, the command and post scripts, and the crossing rerun |
-| model/ | measurement code and the trim procedure |
+| model/ | the model (die linearity, full scale, spectrum), measurement code and the trim procedure |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests, own cases, planted faults |
 | doc/ | datasheet, design review, crossings, design notes |
