@@ -118,12 +118,16 @@ def check_latches(log, code):
         raise RuntimeError(f"code {code}: slaves not holding: {', '.join(wrong)}")
 
 
-def full_scale(workdir, header, cells, trim, tag):
-    log = run_ngspice(workdir, f"{tag}_trim{trim}", deck(header, cells, trim))
+def read_full_scale(log):
+    """Full scale from a finished deck's log: Vdiff at code 255 less Vdiff at code 0."""
     for code in CODES:
         check_latches(log, code)
     vdiff = {code: figure(log, f"outp_{code}") - figure(log, f"outn_{code}") for code in CODES}
     return vdiff[255] - vdiff[0]
+
+
+def full_scale(workdir, header, cells, trim, tag):
+    return read_full_scale(run_ngspice(workdir, f"{tag}_trim{trim}", deck(header, cells, trim)))
 
 
 def main():

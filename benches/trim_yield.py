@@ -8,7 +8,10 @@ pairs, and full scale is measured as fs_trim measures it, on the analog part wit
 bias core extracted. A sample holds a corner when all four supply pairs are within 2% of
 0.80 V. The result goes to doc/trim_yield.md, with the run's commit, date and command.
 
-    python3 benches/trim_yield.py [--samples 40] [--jobs 8] [--out doc/trim_yield.md]
+    python3 benches/trim_yield.py [--samples 40] [--jobs 8] [--out doc/trim_yield.md] [--resume]
+
+With --resume a sample whose corner decks have all finished in the work folder is read back
+from their logs, and only the others are run again from the start.
 """
 import argparse
 import datetime
@@ -20,7 +23,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.fs_trim import CODES, check_latches, figure, full_scale  # noqa: E402
+from benches.fs_trim import full_scale, read_full_scale  # noqa: E402
 from benches.netlist import defined_subckts, inline, typical_header, write_spiceinit  # noqa: E402
 from model.trim import TARGET, pick_code  # noqa: E402
 
@@ -56,10 +59,35 @@ def netlist():
     return text + "\n" + inline(ROOT / "cells/dac_analog.spice", defined)
 
 
+def finished(folder):
+    """A sample read back from its corner decks' logs, or None while any is missing.
+
+    The code is the one the corner decks were run at, and full scale is read from each log as
+    fs_trim reads it; a log that is there but garbled fails.
+    """
+    points, codes = {}, set()
+    for corner in CORNERS:
+        for vdd, vddd in SUPPLIES:
+            logs = list(Path(folder).glob(f"{corner}_{vdd}_{vddd}_trim*.log"))
+            if len(logs) != 1:
+                return None
+            codes.add(int(logs[0].stem.rsplit("trim", 1)[1]))
+            points[(corner, vdd, vddd)] = read_full_scale(logs[0].read_text())
+    if len(codes) != 1:
+        return None
+    return codes.pop(), points
+
+
 def sample(args):
-    seed, work = args
+    seed, work, resume = args
     workdir = Path(work) / f"seed{seed:02d}"
+    if resume and workdir.is_dir():
+        done = finished(workdir)
+        if done is not None:
+            return seed, *done
     workdir.mkdir(parents=True, exist_ok=True)
+    for old in workdir.glob("*.log"):
+        old.unlink()
     write_spiceinit(workdir)
     cells = netlist()
     typical = typical_header(header("tt", seed, 3.3, 1.2))
@@ -73,27 +101,12 @@ def sample(args):
 
 
 def collect(work):
-    """Samples whose every deck has finished in the work folder, read back from their logs.
-
-    A stopped run keeps what it finished: the code is the one the corner decks were run at,
-    and full scale comes from each corner deck's log as fs_trim reads it.
-    """
+    """Samples whose every deck has finished in the work folder, read back from their logs."""
     results = {}
     for folder in sorted(Path(work).glob("seed*")):
-        seed = int(folder.name[4:])
-        points, codes = {}, set()
-        for corner in CORNERS:
-            for vdd, vddd in SUPPLIES:
-                logs = list(folder.glob(f"{corner}_{vdd}_{vddd}_trim*.log"))
-                if len(logs) == 1:
-                    codes.add(int(logs[0].stem.rsplit("trim", 1)[1]))
-                    log = logs[0].read_text()
-                    for code in CODES:
-                        check_latches(log, code)
-                    vdiff = {code: figure(log, f"outp_{code}") - figure(log, f"outn_{code}") for code in CODES}
-                    points[(corner, vdd, vddd)] = vdiff[255] - vdiff[0]
-        if len(points) == len(CORNERS) * len(SUPPLIES) and len(codes) == 1:
-            results[seed] = (codes.pop(), points)
+        done = finished(folder)
+        if done is not None:
+            results[int(folder.name[4:])] = done
     return results
 
 
@@ -142,6 +155,8 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/trim_yield.md")
     parser.add_argument("--collect", action="store_true",
                         help="report the samples that a stopped run finished, from its logs")
+    parser.add_argument("--resume", action="store_true",
+                        help="read back finished samples from their logs and run only the others")
     args = parser.parse_args(argv)
     if args.collect:
         results = collect(args.work)
@@ -149,7 +164,8 @@ def main(argv=None):
             raise SystemExit(f"no finished sample in {args.work}")
     else:
         with Pool(args.jobs) as pool:
-            found = pool.map(sample, [(seed, args.work) for seed in range(1, args.samples + 1)])
+            found = list(pool.imap_unordered(sample, [(seed, args.work, args.resume)
+                                                      for seed in range(1, args.samples + 1)], chunksize=1))
         results = {seed: (code, points) for seed, code, points in found}
     text = report(results, "python3 benches/trim_yield.py " + " ".join(argv if argv is not None else sys.argv[1:]),
                   asked=args.samples)

@@ -65,3 +65,30 @@ def test_report_of_a_stopped_run_says_so():
     text = trim_yield.report({1: (16, full(0.80))}, "test", asked=40)
     assert "stopped after 1" in text
 
+
+
+def test_resume_reads_a_finished_sample_without_running_it(tmp_path, monkeypatch):
+    write_sample(tmp_path, 6, 14, full(0.81))
+
+    def no_run(*args):
+        raise AssertionError("a finished sample was run again")
+    monkeypatch.setattr(trim_yield, "full_scale", no_run)
+    seed, code, points = trim_yield.sample((6, tmp_path, True))
+    assert (seed, code) == (6, 14)
+    assert points[("ff_cold", 3.0, 1.32)] == pytest.approx(0.81, rel=1e-6)
+
+
+def test_resume_runs_an_unfinished_sample_from_the_start(tmp_path, monkeypatch):
+    values = full(0.80)
+    del values[("tt", 3.0, 1.08)]
+    write_sample(tmp_path, 7, 16, values)
+    calls = []
+
+    def fake(workdir, header, cells, trim, tag):
+        calls.append(tag)
+        return 0.80 * (1 + (16 - trim) / 100)
+    monkeypatch.setattr(trim_yield, "full_scale", fake)
+    monkeypatch.setattr(trim_yield, "netlist", lambda: "")
+    seed, code, points = trim_yield.sample((7, tmp_path, True))
+    assert code == 16 and "tt" in calls and len([c for c in calls if c != "tt"]) == 16
+    assert not list((tmp_path / "seed07").glob("*_trim16.log"))
