@@ -67,7 +67,9 @@ IPROBE 0 drive dc 0 ac 0
 VRU ru_in 0 1
 XRU ru_in 0 0 rppd w=4u l=7.445u
 
-.option reltol=1e-4
+* KLU: the operating point of the array and core solves in a tenth of the time, and the
+* positive-feedback solve of a swapped op-amp ends in seconds instead of running out of time
+.option reltol=1e-4 klu
 .control
 set num_threads=1
 save vdda vssa vbp vbc voff outp outn drive gate xcore.rbtop i(vcore) i(vru) i(vprobe)
