@@ -20,7 +20,7 @@ default Sparse solver.
 
 ## Fix
 
-`.option klu` in the loop deck. With signoff sim, loop, schematic core, on this machine:
+`.option klu` in the loop deck. With signoff sim, loop (bias core extracted from its drawing, the array from its schematic):
 the unfaulted run at ss_cold takes 10.7 s instead of about 100 s, with the same figures
 (pm 83.64 deg; tt 82.62, ss_hot 81.27, ff_cold 83.52, as in CI). The faulted run at ss_cold
 finds the latched state (op-amp output 0.02 V, IB zero) in 45 s and prints loop_sign_ok = 0, so
