@@ -9,11 +9,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.netlist import defined_subckts, inline, run_ngspice, typical_header, write_spiceinit  # noqa: E402
 from benches.write_decks import bias_nodesets  # noqa: E402
+from model import dies  # noqa: E402
 from model.trim import DEFAULT_CODE, pick_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-MSB = LSB = 15
+MSB, LSB = dies.MSB_CELLS, dies.LSB_UNITS
 
 # One deck writes code 255 on a falling clock edge and code 0 on the next, from an operating
 # point solved with the clock high, where every master follows its data line.
@@ -30,8 +31,8 @@ LATCH_TOLERANCE = 0.2
 
 
 def thermometer(code):
-    msb, lsb = code >> 4, code & 15
-    return [int(msb > i) for i in range(MSB)], [int(lsb > i) for i in range(LSB)]
+    msb, lsb = dies.thermometer(code)
+    return msb.tolist(), lsb.tolist()
 
 
 def driver_states(code):

@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.netlist import run_ngspice, write_spiceinit  # noqa: E402
+from benches.netlist import run_ngspice, trim_pins, write_spiceinit  # noqa: E402
 from model.dies import linearity, read_record, unit_sigma  # noqa: E402
 from model.trim import DEFAULT_CODE  # noqa: E402
 
@@ -25,7 +25,7 @@ RECORD = "unit_currents.txt"
 
 
 def deck(header, cells, extra_control=()):
-    trims = " ".join("vdda" if (DEFAULT_CODE >> bit) & 1 else "0" for bit in (4, 3, 2, 1, 0))
+    trims = trim_pins(DEFAULT_CODE)
     lines = ["linearity: unit-cell mismatch run", header, cells, "",
              "VVDDA vdda 0 {vdd}",
              "VREF vref 0 1.2",

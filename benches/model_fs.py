@@ -15,7 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.fs_trim import full_scale as transistor_full_scale  # noqa: E402
-from benches.netlist import defined_subckts, inline, run_ngspice, write_spiceinit  # noqa: E402
+from benches.netlist import defined_subckts, inline, run_ngspice, trim_pins, write_spiceinit  # noqa: E402
 from model.dac import Params, full_scale, read_params, write_params  # noqa: E402
 from model.trim import DEFAULT_CODE  # noqa: E402
 
@@ -26,7 +26,7 @@ VOFF = 1.3
 
 
 def block_deck(header, cells):
-    trims = " ".join("vdda" if (DEFAULT_CODE >> bit) & 1 else "0" for bit in (4, 3, 2, 1, 0))
+    trims = trim_pins(DEFAULT_CODE)
     return "\n".join([
         "model_fs: unit current, output resistance and termination", header, cells, "",
         "VVDDA vdda 0 {vdd}", "VREF vref 0 1.2", f"VOFF voff 0 {VOFF}",

@@ -84,3 +84,10 @@ def run_ngspice(workdir, name, text):
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE) or "aborted" in log:
         raise RuntimeError(f"ngspice failed on {path}")
     return log
+
+
+def trim_pins(code):
+    """The bias core's TRIM4 to TRIM0 pins tied for a code: VDDA for a one, ground for a zero."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"trim code {code} is outside 0 to 31")
+    return " ".join("vdda" if (code >> bit) & 1 else "0" for bit in (4, 3, 2, 1, 0))

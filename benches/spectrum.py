@@ -21,10 +21,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import linearity, model_fs  # noqa: E402
-from benches.netlist import defined_subckts, inline, run_ngspice, write_spiceinit  # noqa: E402
+from benches.netlist import defined_subckts, inline, run_ngspice, trim_pins, write_spiceinit  # noqa: E402
+from benches.post import window_mean  # noqa: E402
 from model.dac import Params  # noqa: E402
 from model.dies import LSB_UNITS, MSB_CELLS, UNITS_PER_MSB  # noqa: E402
-from model.measure import read_wrdata  # noqa: E402
+from model.measure import crossings, read_wrdata  # noqa: E402
 from model.spectrum import OVERSAMPLE, record, sfdr_db, tone_codes  # noqa: E402
 from model.trim import DEFAULT_CODE  # noqa: E402
 
@@ -37,7 +38,7 @@ REST_OF_ARRAY_A = 2.0e-3
 
 
 def switching_deck(header, cells, cell, units):
-    trims = " ".join("vdda" if (DEFAULT_CODE >> bit) & 1 else "0" for bit in (4, 3, 2, 1, 0))
+    trims = trim_pins(DEFAULT_CODE)
     rest = REST_OF_ARRAY_A - units * 15.7e-6 / 2
     clock = ("PWL(0 {vdd} 2n {vdd} 2.1n 0 8n 0 8.1n {vdd} "
              f"{ON_EDGE_NS:g}n {{vdd}} {ON_EDGE_NS + 0.1:g}n 0 28n 0 28.1n {{vdd}} "
@@ -65,25 +66,12 @@ def switching_deck(header, cells, cell, units):
         f"wrdata {cell}.dat v(cka) v(outp) v(outn)", ".endc", ".end", ""])
 
 
-def falling_edges(t, cka, vdd):
-    above = cka > vdd / 2
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    return t[index] + (vdd / 2 - cka[index]) * (t[index + 1] - t[index]) / (cka[index + 1] - cka[index])
-
-
-def window_mean(t, v, start, stop):
-    keep = (t >= start) & (t <= stop)
-    if keep.sum() < 3:
-        raise ValueError(f"the record has too few points from {start:g} to {stop:g} s")
-    return float(v[keep].mean())
-
-
 def shapes(path, vdd):
     """Normalised on and off steps of Vdiff, from each capturing CKA edge, on the model's grid."""
     t, values, names = read_wrdata(path)
     data = dict(zip(names, values.T))
     vdiff = data["v(outp)"] - data["v(outn)"]
-    edges = falling_edges(t, data["v(cka)"], vdd)
+    edges = crossings(t, data["v(cka)"], vdd / 2, "fall")
     ns = 1e-9
     on = [e for e in edges if abs(e - ON_EDGE_NS * ns) < 0.5 * ns]
     off = [e for e in edges if abs(e - OFF_EDGE_NS * ns) < 0.5 * ns]

@@ -84,7 +84,7 @@ def sample(args):
     if resume and workdir.is_dir():
         done = finished(workdir)
         if done is not None:
-            return seed, *done
+            return seed, *done, True
     workdir.mkdir(parents=True, exist_ok=True)
     for old in workdir.glob("*.log"):
         old.unlink()
@@ -97,7 +97,7 @@ def sample(args):
         for vdd, vddd in SUPPLIES:
             points[(corner, vdd, vddd)] = full_scale(workdir, header(corner, seed, vdd, vddd), cells, code,
                                                      f"{corner}_{vdd}_{vddd}")
-    return seed, code, points
+    return seed, code, points, False
 
 
 def collect(work):
@@ -110,7 +110,18 @@ def collect(work):
     return results
 
 
-def report(results, command, asked=None):
+def seed_ranges(seeds):
+    """Seeds as runs of consecutive numbers, for example 1 to 3, 7."""
+    seeds = sorted(seeds)
+    runs, start = [], seeds[0]
+    for previous, seed in zip(seeds, seeds[1:] + [None]):
+        if seed != previous + 1:
+            runs.append(str(start) if start == previous else f"{start} to {previous}")
+            start = seed
+    return ", ".join(runs)
+
+
+def report(results, command, asked=None, reused=()):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     date = datetime.date.today().isoformat()
@@ -119,6 +130,10 @@ def report(results, command, asked=None):
              f"{len(results)} fixed-seed mismatch samples (seeds {min(results)} to {max(results)}) of the analog "
              "part with the drawn bias core extracted, each trimmed at tt, 27 C, 3.3 V and 1.2 V and held at "
              "every corner at the four supply pairs. Within 2% means 0.784 to 0.816 V at all four pairs.", ""]
+    if reused:
+        others = "." if len(reused) == len(results) else "; the others were run here."
+        lines += [f"{len(reused)} of the samples (seeds {seed_ranges(reused)}) were read back from the finished "
+                  f"logs of an earlier run in the work folder (--resume){others}", ""]
     if asked is not None and asked > len(results):
         lines += [f"The run was asked for {asked} samples and was stopped after {len(results)} had finished, so "
                   "this is not the 40-sample yield.", ""]
@@ -162,13 +177,15 @@ def main(argv=None):
         results = collect(args.work)
         if not results:
             raise SystemExit(f"no finished sample in {args.work}")
+        reused = list(results)
     else:
         with Pool(args.jobs) as pool:
             found = list(pool.imap_unordered(sample, [(seed, args.work, args.resume)
                                                       for seed in range(1, args.samples + 1)], chunksize=1))
-        results = {seed: (code, points) for seed, code, points in found}
+        results = {seed: (code, points) for seed, code, points, _ in found}
+        reused = [seed for seed, _, _, again in found if again]
     text = report(results, "python3 benches/trim_yield.py " + " ".join(argv if argv is not None else sys.argv[1:]),
-                  asked=args.samples)
+                  asked=args.samples, reused=reused)
     Path(args.out).write_text(text)
     print(text)
 

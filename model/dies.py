@@ -30,6 +30,14 @@ COVERAGE = 0.9973
 MIN_UNITS = 30
 
 
+def thermometer(codes):
+    """On (1) or off (0) of every MSB cell and LSB unit, for a code or an array of codes."""
+    codes = np.asarray(codes)
+    msb = (codes[..., None] // UNITS_PER_MSB) > np.arange(MSB_CELLS)
+    lsb = (codes[..., None] % UNITS_PER_MSB) > np.arange(LSB_UNITS)
+    return msb.astype(int), lsb.astype(int)
+
+
 def on_current(msb_cells, lsb_units):
     """I_on(k) for every code k, from the MSB cell currents and the LSB unit currents.
 
@@ -42,7 +50,7 @@ def on_current(msb_cells, lsb_units):
     zero = np.zeros(msb_cells.shape[:-1] + (1,))
     msb_sum = np.concatenate([zero, np.cumsum(msb_cells, axis=-1)], axis=-1)  # m = 0 .. 15
     lsb_sum = np.concatenate([zero, np.cumsum(lsb_units, axis=-1)], axis=-1)  # l = 0 .. 15
-    return msb_sum[..., CODES // 16] + lsb_sum[..., CODES % 16]
+    return msb_sum[..., CODES // UNITS_PER_MSB] + lsb_sum[..., CODES % UNITS_PER_MSB]
 
 
 def inl_dnl(msb_cells, lsb_units):

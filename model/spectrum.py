@@ -18,7 +18,7 @@ carries its transition, and SFDR is read on Vdiff from 0 to half the sample rate
 import numpy as np
 
 from model.dac import output_voltage
-from model.dies import LSB_UNITS, MSB_CELLS
+from model.dies import LSB_UNITS, MSB_CELLS, UNITS_PER_MSB, thermometer
 
 SAMPLES = 4096
 CYCLES = 409
@@ -34,9 +34,7 @@ def tone_codes(samples=SAMPLES, cycles=CYCLES, bits=8):
 
 def cell_states(codes):
     """On (1) or off (0) of every MSB cell and LSB unit at every update."""
-    codes = np.asarray(codes)
-    msb = (codes[:, None] >> 4) > np.arange(MSB_CELLS)[None, :]
-    lsb = (codes[:, None] & 15) > np.arange(LSB_UNITS)[None, :]
+    msb, lsb = thermometer(codes)
     return msb.astype(float), lsb.astype(float)
 
 
@@ -46,7 +44,7 @@ def static_levels(codes, msb_currents, lsb_currents, params):
     total = msb_currents.sum() + lsb_currents.sum()
     on = msb_on @ msb_currents + lsb_on @ lsb_currents
     # units on each side, as weights of the unit current, for the output-resistance divider
-    mean = total / (MSB_CELLS * 16 + LSB_UNITS)
+    mean = total / (MSB_CELLS * UNITS_PER_MSB + LSB_UNITS)
     scale = mean / params.unit_current_a
     n_p = on / mean
     n_n = (total - on) / mean

@@ -73,8 +73,8 @@ def test_resume_reads_a_finished_sample_without_running_it(tmp_path, monkeypatch
     def no_run(*args):
         raise AssertionError("a finished sample was run again")
     monkeypatch.setattr(trim_yield, "full_scale", no_run)
-    seed, code, points = trim_yield.sample((6, tmp_path, True))
-    assert (seed, code) == (6, 14)
+    seed, code, points, reused = trim_yield.sample((6, tmp_path, True))
+    assert (seed, code, reused) == (6, 14, True)
     assert points[("ff_cold", 3.0, 1.32)] == pytest.approx(0.81, rel=1e-6)
 
 
@@ -89,6 +89,17 @@ def test_resume_runs_an_unfinished_sample_from_the_start(tmp_path, monkeypatch):
         return 0.80 * (1 + (16 - trim) / 100)
     monkeypatch.setattr(trim_yield, "full_scale", fake)
     monkeypatch.setattr(trim_yield, "netlist", lambda: "")
-    seed, code, points = trim_yield.sample((7, tmp_path, True))
-    assert code == 16 and "tt" in calls and len([c for c in calls if c != "tt"]) == 16
+    seed, code, points, reused = trim_yield.sample((7, tmp_path, True))
+    assert code == 16 and not reused and "tt" in calls and len([c for c in calls if c != "tt"]) == 16
     assert not list((tmp_path / "seed07").glob("*_trim16.log"))
+
+
+def test_report_names_the_samples_read_back():
+    text = trim_yield.report({1: (16, full(0.80)), 2: (16, full(0.80))}, "test", asked=2, reused=[2])
+    assert "1 of the samples (seeds 2) were read back" in text and "the others were run here" in text
+    assert "read back" not in trim_yield.report({1: (16, full(0.80))}, "test", asked=1)
+
+
+def test_seed_ranges():
+    assert trim_yield.seed_ranges([7, 1, 2, 3, 9, 10]) == "1 to 3, 7, 9 to 10"
+    assert trim_yield.seed_ranges([4]) == "4"
