@@ -93,6 +93,8 @@ def unit_nodesets(prefix):
 
 # op-amp nodes near the balanced point: reference a VSG below VDDA, tail a VSG above VREF,
 # mirror loads
+# The reference resistor's joints only exist in the drawn core, so their guesses must be numbers
+# (see below); they take the reference at its 3.3 V level, where it equals the pbias guess.
 OPAMP_REFERENCE_V = 2.2
 OPAMP_NODES = {"pbias": "{vdd-1.1}", "tail": 2.3, "n1": 0.8, "n2": 0.8, "nres": 0.02, "enb": 0, "nz": 0.8}
 

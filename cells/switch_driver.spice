@@ -45,14 +45,15 @@ XSKP2 slave_qb slave_q VDDA VDDA sg13_hv_pmos w=0.5u l=0.8u as=0.17p ad=0.17p ps
 XSKN2 slave_qb slave_q VSSA VSSA sg13_hv_nmos w=0.5u l=0.8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SWP, on (VSSA) while slave_q is high
-* 4u pull-down empties an MSB gate load (about 110 fF) in about 0.2 ns at ss_hot
-XONP SWP slave_q VSSA VSSA sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 2u pull-down takes an MSB gate load (about 110 fF) down in about 0.4 ns at ss_hot. A faster
+* fall pulls more charge from the output through the overlap before the switch conducts.
+XONP SWP slave_q VSSA VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * The pass device is half the pull-down, so the rising gate lags and the gates cross low.
-XOFFP SWP slave_qb VOFF VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XOFFP SWP slave_qb VOFF VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SWN, on while slave_qb is high
-XONN SWN slave_qb VSSA VSSA sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XOFFN SWN slave_q VOFF VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XONN SWN slave_qb VSSA VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XOFFN SWN slave_q VOFF VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads to the switch gates
 CSWP SWP VSSA 10f

@@ -8,8 +8,9 @@
 XMREF ref VBP VDDA VDDA sg13_hv_pmos w=48u l=2u as=16.32p ad=16.32p ps=96.68u pd=96.68u
 * replica of the follower at its current density (1/8 of its width), so the VGS cancel
 XMREP ref ref level VSSA sg13_hv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-* about 20.7 kohm, 63 uA x 20.7 kohm = 1.3 V
-XRLEV level VSSA VSSA rppd w=0.5u l=39.4u
+* about 15.9 kohm, 63 uA x 15.9 kohm = 1.0 V, so a falling gate swings less before its switch
+* conducts and every off switch still stays 0.5 V past its threshold
+XRLEV level VSSA VSSA rppd w=0.5u l=30.3u
 * the follower's gate capacitance couples VOFF's sag into ref, so ref is held by 2 pF
 XCREF ref VSSA cap_cmim w=36.5u l=36.5u
 

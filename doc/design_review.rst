@@ -261,5 +261,17 @@ flow benches were built. Running them on the extracted core turned up the cases 
        limit, which took CI to 47 minutes of wall time. Nodesets on the core's resistor joints
        and op-amp nodes in the loop deck did not end it within 2 minutes.
      - CI time
-     - open: ``ci_wall_time`` in signoff/pending
-     - the clean-clone run of commit 425b85f
+     - The loop deck runs on KLU, as the whole-macro decks do. The faulted run at ss_cold then
+       finds the latched state in 45 s, and the unfaulted runs take 11 s instead of 100 s.
+     - fault ``opamp_inputs_swapped`` on loop_pm at four corners; note on the loop bench's solver
+   * - 33
+     - Every full-scale write pulls the rising output below VSSA, -24 mV at ss_hot in the step
+       bench and -30 mV at tt at the end of the supply ramp, because the on gates fall through
+       the off part of their swing, about 0.8 V from VOFF, before their switches conduct, and
+       pull charge from the output through the gate-drain overlap.
+     - the plan's start-up floor (0 V) is missed
+     - VOFF at 1.0 V instead of 1.3 V and the driver's output stage at half width: -14 mV at
+       ss_hot in the step bench, settle 3.29 ns. Reaching 0 V would need an off level at the
+       switch threshold or a standing current in the outputs, and both break a requirement, so
+       the row stays open with its figure.
+     - step bench and startup bench; note on the output floor

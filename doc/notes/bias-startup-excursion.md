@@ -32,4 +32,6 @@ outputs also dip 19 to 30 mV below VSSA during the ramp.
 
 ## The floor
 
-The dip below VSSA is not part of the bias start. In the supply-ramp case at tt with the drawn core (signoff sim, startup, tt), OUTP reaches its lowest, -29.7 mV, at 881 ns, 1.5 ns before it rises to 0.45 V: that is the last falling clock edge of the ramp writing code 255, and the on gates of all 255 switches falling to VSSA pull OUTP down through their gate-drain overlap before the current arrives. The step bench shows the same at every full-scale step: at ss_hot (signoff sim, step, ss_hot, schematic core) OUTP dips to -23.9 mV as it leaves code 0, and OUTN by the same as it does. The floor figure of the startup bench therefore measures the gate feedthrough of a full-scale write, which the outputs see in normal operation too. Meeting it would take less feedthrough at the switches, for example a slower on-gate edge, which costs settling, or compensating half-size dummy switches on the outputs; neither has been tried, and the row stays in signoff/pending with this analysis.
+The dip below VSSA is not part of the bias start. It is the gate feedthrough of the full-scale
+write at the last clock edge of the ramp, and the note on the output floor gives its cause, the
+attempts and the change that took about a third off it.
