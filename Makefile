@@ -82,7 +82,7 @@ crossings: build
 	  > $(CROSSED)/fs_default.ff_cold_passives_wcs.txt
 
 # trim yield over 40 fixed-seed mismatch samples, recorded in doc/trim_yield.md (not CI:
-# about 6 CPU minutes a sample)
+# about 13 CPU minutes a sample, 70 minutes on 8 cores)
 trim-yield: build
 	signoff extract signoff/daptrim_bias.toml bias_core
 	$(PYTHON) benches/trim_yield.py --samples 40 --jobs 8 --out doc/trim_yield.md

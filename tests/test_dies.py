@@ -133,3 +133,11 @@ def test_bench_deck_writes_every_unit_apart():
     assert not any(" m=" in line for line in units)
     # default trim code 16: only TRIM4A high
     assert "XBIAS vdda 0 vref vdda vdda 0 0 0 0 drive drive" in text
+
+
+def test_thermometer_splits_the_code_into_msb_cells_and_lsb_units():
+    msb, lsb = dies.thermometer(0x5A)
+    assert msb.tolist() == [1] * 5 + [0] * 10
+    assert lsb.tolist() == [1] * 10 + [0] * 5
+    msb, lsb = dies.thermometer(np.array([0, 255]))
+    assert msb.sum(axis=1).tolist() == [0, 15] and lsb.sum(axis=1).tolist() == [0, 15]

@@ -20,23 +20,23 @@ cancels. A 5-bit static trim, picked once at typical, takes out what remains.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 425b85f with an empty HOME on 2026-12-23 (8 cores, 47 minutes of wall time, 136 minutes of CPU; last lines `SIGNOFF OPEN` for daptrim and `SIGNOFF PASS` for daptrim_bias). The whole-macro, loop and full-scale benches simulate the bias core as extracted from its drawing (capacitance only) and every other block as its schematic with estimated wire loads; inl, dnl and sfdr come from the model fed by block runs at the same corner and seed; the logic rows from Icarus and the kit's OpenROAD flow. Full-scale rows give the spread over the four supply pairs of each corner, model rows the spread over two seeds. Rows not met stand in `signoff/pending` with their reasons, and the datasheet (doc/datasheet.md) follows this table.
+Figures from `.ci/run` on a clean clone of commit 393b762 with an empty HOME on 2026-12-23 (8 cores, 15 minutes 20 seconds of wall time, 93 minutes of CPU; last lines `SIGNOFF OPEN` for daptrim and `SIGNOFF PASS` for daptrim_bias). The whole-macro, loop and full-scale benches simulate the bias core as extracted from its drawing (capacitance only) and every other block as its schematic with estimated wire loads; inl, dnl and sfdr come from the model fed by block runs at the same corner and seed; the logic rows from Icarus and the kit's OpenROAD flow. Full-scale rows give the spread over the four supply pairs of each corner, model rows the spread over two seeds. Rows not met stand in `signoff/pending` with their reasons, and the datasheet (doc/datasheet.md) follows this table.
 
 | row | limit | source | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|
-| fs_trimmed, trimmed full scale (V) | 0.784 to 0.816 | extracted core | 0.8000 | 0.8017 to 0.8019 | 0.7994 to 0.7995 | 0.7987 | met |
-| fs_untrimmed, full scale at the default code, stretch (V) | 0.776 to 0.824 | extracted core | 0.8000 | 0.8017 to 0.8019 | 0.7994 to 0.7995 | 0.7987 | met |
-| model_fs, model against transistors on full scale (%) | at most 1 | model and extracted core | 0.077 | 0.018 | 0.047 | 0.108 | met |
+| fs_trimmed, trimmed full scale (V) | 0.784 to 0.816 | extracted core | 0.7999 to 0.8000 | 0.8015 to 0.8017 | 0.7993 to 0.7994 | 0.7987 | met |
+| fs_untrimmed, full scale at the default code, stretch (V) | 0.776 to 0.824 | extracted core | 0.7999 to 0.8000 | 0.8015 to 0.8017 | 0.7993 to 0.7994 | 0.7987 | met |
+| model_fs, model against transistors on full scale (%) | at most 1 | model and extracted core | 0.084 | 0.007 | 0.055 | 0.106 | met |
 | inl, 3-sigma INL, two seeds (LSB) | at most 0.5 | model | 0.129 to 0.137 | 0.113 to 0.119 | 0.148 to 0.157 | 0.143 to 0.151 | met |
 | dnl, 3-sigma DNL, two seeds (LSB) | at most 0.3 | model | 0.092 to 0.098 | 0.080 to 0.086 | 0.105 to 0.113 | 0.101 to 0.108 | met |
 | sfdr, SFDR, 0 dBFS 9.985 MHz, two seeds (dB) | at least 58 | model | 67.4 | 67.4 | 67.4 to 67.5 | 67.4 | met |
 | sfdr_stretch, SFDR, stretch (dB) | at least 64 | model | 67.4 | 67.4 | 67.4 to 67.5 | 67.4 | met |
-| settle, full-scale step to 0.5 LSB (ns) | at most 6 | extracted core |  | 3.21 |  |  | met |
+| settle, full-scale step to 0.5 LSB (ns) | at most 6 | extracted core |  | 3.29 |  |  | met |
 | loop_pm, bias loop phase margin (deg) | at least 55 | extracted core | 82.6 | 81.3 | 83.6 | 83.5 | met |
 | startup, start-up to 0.5 LSB (us) | at most 10 | extracted core | 0.57 | 0.74 | no value | no value | pending |
-| function, codes walk error (LSB) | at most 0.5 | extracted core | 0.046 | 0.054 | 0.065 | 0.046 | met |
+| function, codes walk error (LSB) | at most 0.5 | extracted core | 0.046 | 0.053 | 0.064 | 0.047 | met |
 | function_typ, full-scale sine error (LSB) | at most 0.5 | extracted core | 0.019 |  |  |  | met |
-| power, sine code (mW) | at most 36 | extracted core | 19.1 |  |  |  | met |
+| power, sine code (mW) | at most 36 | extracted core | 19.0 |  |  |  | met |
 | logic_bench, logic bench failures | 0 | RTL and gates | 0 |  |  |  | met |
 | logic_reset, outputs unknown after reset | 0 | RTL and gates | 0 |  |  |  | met |
 | flow_violations, route violations | 0 | OpenROAD flow | 0 |  |  |  | met |
@@ -44,20 +44,20 @@ Figures from `.ci/run` on a clean clone of commit 425b85f with an empty HOME on 
 | hold_slack_slow, hold slack, slow (ns) | at least 0 | OpenROAD flow | 0.270 |  |  |  | met |
 | setup_slack_fast, setup slack, fast (ns) | at least 0 | OpenROAD flow | 1.335 |  |  |  | met |
 | hold_slack_fast, hold slack, fast (ns) | at least 0 | OpenROAD flow | 0.174 |  |  |  | met |
-| on_gate_level, on gate 1 ns after it starts to fall (mV) | at most 10 | extracted core | 0.10 | 0.54 | 0.07 | 0.07 | met |
-| common_node_move, on unit common node movement (mV) | at most 5 | extracted core | 3.59 | 3.32 | 2.72 | 3.84 | met |
-| off_switch_margin, off switch below its threshold (V) | at least 0.3 | extracted core | 0.84 | 0.88 | 0.97 | 0.78 | met |
-| voff_sag, VOFF sag, every driver flipping (mV) | at most 400 | extracted core | 282 | 38 | 237 | 351 | met |
+| on_gate_level, on gate 1 ns after it starts to fall (mV) | at most 10 | extracted core | 0.13 | 0.99 | 0.08 | 0.09 | met |
+| common_node_move, on unit common node movement (mV) | at most 5 | extracted core | 3.76 | 3.42 | 2.75 | 4.05 | met |
+| off_switch_margin, off switch below its threshold (V) | at least 0.3 | extracted core | 0.56 | 0.58 | 0.68 | 0.53 | met |
+| voff_sag, VOFF sag, every driver flipping (mV) | at most 400 | extracted core | 184 | 26 | 166 | 214 | met |
 | unit_headroom, unit headroom, common node (V) | at most 1.9 | extracted core | 1.06 | 1.07 | 1.14 | 1.03 | met |
 | level_shifter_flip, level shifter flips at 1.08 V against 3.6 V | 1 | schematic | 1 | 1 | 1 | 1 | met |
-| startup_peak, largest output at start-up (V) | at most 0.44 | extracted core | 0.494 | 0.519 | no value | no value | pending |
-| startup_floor, lowest output at start-up (V) | at least 0 | extracted core | -0.030 | -0.019 | no value | no value | pending |
+| startup_peak, largest output at start-up (V) | at most 0.44 | extracted core | 0.474 | 0.519 | no value | no value | pending |
+| startup_floor, lowest output at start-up (V) | at least 0 | extracted core | -0.020 | -0.013 | no value | no value | pending |
 
-The trim code picked at tt is 16 at every point. The step at ss_hot splits into a clock path of 0.99 ns, a driver of 0.39 ns, a switch of 0.07 ns and an output of 1.76 ns; VOFF sags by 226 mV there and recovers at 23 mV/ns 4 ns after the edge. The last eight rows are budgets of the design plan held as rows of the project's own configuration. The start-up rows have no value at ss_cold and ff_cold because the supply-ramp deck stops there (note on balanced latches at power-up), and the floor is the gate feedthrough of the full-scale write (note on the start-up excursion). Of the 47 minutes of wall time, the planted op-amp swap spent 30: its loop run at ss_cold, with positive feedback, fell through gmin and source stepping into a transient operating point until signoff stopped it (the fault was still caught at the other three corners); the longest run of the specification itself was the codes bench at ss_cold, 339 s.
+The trim code picked at tt is 16 at every point. The step at ss_hot splits into a clock path of 0.99 ns, a driver of 0.39 ns, a switch of 0.05 ns and an output of 1.86 ns; VOFF sags by 154 mV there and recovers at 19 mV/ns 4 ns after the edge. The last eight rows are budgets of the design plan held as rows of the project's own configuration. The start-up rows have no value at ss_cold and ff_cold because the supply-ramp deck stops there (note on balanced latches at power-up). The floor is the gate feedthrough of the full-scale write, which VOFF at 1.0 V and a half-width driver output stage reduced by about a third (note on the output floor). The specification check took 840 s and the three faults 47 s; the longest single runs were the sine at tt (308 s) and the codes walk at ss_cold (306 s).
 
 The bias core is drawn (`make layout`, picture in `doc/img/bias_core_layout.png`): 51516 um2 and
 1347 fF of wiring capacitance, DRC clean and matched by LVS in `signoff/daptrim_bias.toml`,
-which also holds loop_pm on the drawn core alone (81.3 deg). `make trim-yield` was stopped for time after 28 of its 40 mismatch samples; all 28 stay within 2% at every corner and supply pair (doc/trim_yield.md).
+which also holds loop_pm on the drawn core alone (81.3 deg). `make trim-yield` (run on commit 393b762, the cells of the CI run above) trimmed 40 fixed-seed mismatch samples at tt; all 40 stay within 2% at every corner and supply pair, with full scale from 0.7973 to 0.8031 V and trim codes 13 to 17 (doc/trim_yield.md).
 
 ## Pins
 

@@ -79,27 +79,27 @@ The driver latches wake at an undefined code as VDDA comes up, and the output is
 the first falling CLK edge after VDDA is up, so a code must be clocked in after power-up. Five
 clock cycles cover the worst wake-up of the logic: two edges release the EN synchroniser, one loads
 the code and the last falling edge writes the drivers. While VDDA ramps, the array current
-overshoots: an output reaches 0.494 V at tt, against the 0.44 V that the design plan allows.
+overshoots: an output reaches 0.474 V at tt, against the 0.44 V that the design plan allows.
 
 ## Specifications
 
-Every figure is from `.ci/run` on a clean clone of commit 425b85f (2026-12-23), except the schematic column, which is from `signoff sim signoff/daptrim.toml fs_trim --schematic` and `... loop --schematic` at each corner on the same design (bias core as its schematic). The extracted-core column simulates the bias core as extracted from its drawing and every other block as its schematic. min and max are over the four corners (tt, ss_hot at 3.0 V, ss_cold at 3.0 V, ff_cold at 3.6 V), the supply pairs of each and, for model rows, two mismatch seeds; the middle figure is tt.
+Every figure is from `.ci/run` on a clean clone of commit 393b762 (2026-12-23), except the schematic column (bias core as its schematic). Its loop_pm figures are from `signoff sim signoff/daptrim.toml loop --schematic` at each corner on commit 393b762. Its full-scale figures are from `... fs_trim --schematic` on commit 425b85f, before VOFF moved to 1.0 V and the driver's output stage was halved, because on 393b762 that bench stops at once in ngspice's KLU solver with the schematic core (note on KLU and the schematic core); on the extracted core the same change moved the full-scale range of each corner by 0.0004 V at most. The extracted-core column simulates the bias core as extracted from its drawing and every other block as its schematic. min and max are over the four corners (tt, ss_hot at 3.0 V, ss_cold at 3.0 V, ff_cold at 3.6 V), the supply pairs of each and, for model rows, two mismatch seeds; the middle figure is tt.
 
 | row | limit | model (min / tt / max) | schematic (min / tt / max) | extracted core (min / tt / max) | status |
 |---|---|---|---|---|---|
-| fs_trimmed, trimmed full scale (V) | 0.784 to 0.816 |  | 0.7988 / 0.8001 / 0.8020 | 0.7987 / 0.8000 / 0.8019 | met |
-| fs_untrimmed, full scale at the default code, stretch (V) | 0.776 to 0.824 | 0.7995 / 0.8006 / 0.8017 | 0.7988 / 0.8001 / 0.8020 | 0.7987 / 0.8000 / 0.8019 | met |
-| model_fs, model against transistors on full scale (%) | at most 1 |  |  | 0.018 / 0.077 / 0.108 | met |
+| fs_trimmed, trimmed full scale (V) | 0.784 to 0.816 |  | 0.7988 / 0.8001 / 0.8020 | 0.7987 / 0.8000 / 0.8017 | met |
+| fs_untrimmed, full scale at the default code, stretch (V) | 0.776 to 0.824 | 0.7995 / 0.8006 / 0.8017 | 0.7988 / 0.8001 / 0.8020 | 0.7987 / 0.8000 / 0.8017 | met |
+| model_fs, model against transistors on full scale (%) | at most 1 |  |  | 0.007 / 0.084 / 0.106 | met |
 | inl, 3-sigma INL, two seeds (LSB) | at most 0.5 | 0.113 / 0.133 / 0.157 |  |  | met |
 | dnl, 3-sigma DNL, two seeds (LSB) | at most 0.3 | 0.080 / 0.095 / 0.113 |  |  | met |
 | sfdr, SFDR, 0 dBFS 9.985 MHz, two seeds (dB) | at least 58 | 67.4 / 67.4 / 67.5 |  |  | met |
 | sfdr_stretch, SFDR, stretch (dB) | at least 64 | 67.4 / 67.4 / 67.5 |  |  | met |
-| settle, full-scale step to 0.5 LSB (ns) | at most 6 |  |  | 3.21 at ss_hot, where the row is set | met |
+| settle, full-scale step to 0.5 LSB (ns) | at most 6 |  |  | 3.29 at ss_hot, where the row is set | met |
 | loop_pm, bias loop phase margin (deg) | at least 55 |  | 83.3 / 84.8 / 86.0 | 81.3 / 82.6 / 83.6 | met |
 | startup, start-up to 0.5 LSB (us) | at most 10 |  |  | 0.57 / 0.57 / 0.74 (tt and ss_hot only) | pending |
-| function, codes walk error (LSB) | at most 0.5 |  |  | 0.046 / 0.046 / 0.065 | met |
+| function, codes walk error (LSB) | at most 0.5 |  |  | 0.046 / 0.046 / 0.064 | met |
 | function_typ, full-scale sine error (LSB) | at most 0.5 |  |  | 0.019 / 0.019 / 0.019 | met |
-| power, sine code (mW) | at most 36 |  |  | 19.1 / 19.1 / 19.1 | met |
+| power, sine code (mW) | at most 36 |  |  | 19.0 / 19.0 / 19.0 | met |
 | logic_bench, logic bench failures | 0 |  |  | 0 (RTL and gates) | met |
 | logic_reset, outputs unknown after reset | 0 |  |  | 0 (RTL and gates) | met |
 | flow_violations, route violations | 0 |  |  | 0 (OpenROAD flow) | met |
@@ -107,18 +107,20 @@ Every figure is from `.ci/run` on a clean clone of commit 425b85f (2026-12-23), 
 | hold_slack_slow, hold slack, slow (ns) | at least 0 |  |  | 0.270 (OpenROAD flow) | met |
 | setup_slack_fast, setup slack, fast (ns) | at least 0 |  |  | 1.335 (OpenROAD flow) | met |
 | hold_slack_fast, hold slack, fast (ns) | at least 0 |  |  | 0.174 (OpenROAD flow) | met |
-| on_gate_level, on gate 1 ns after it starts to fall (mV) | at most 10 |  |  | 0.07 / 0.10 / 0.54 | met |
-| common_node_move, on unit common node movement (mV) | at most 5 |  |  | 2.72 / 3.59 / 3.84 | met |
-| off_switch_margin, off switch below its threshold (V) | at least 0.3 |  |  | 0.78 / 0.84 / 0.97 | met |
-| voff_sag, VOFF sag, every driver flipping (mV) | at most 400 |  |  | 38 / 282 / 351 | met |
+| on_gate_level, on gate 1 ns after it starts to fall (mV) | at most 10 |  |  | 0.08 / 0.13 / 0.99 | met |
+| common_node_move, on unit common node movement (mV) | at most 5 |  |  | 2.75 / 3.76 / 4.05 | met |
+| off_switch_margin, off switch below its threshold (V) | at least 0.3 |  |  | 0.53 / 0.56 / 0.68 | met |
+| voff_sag, VOFF sag, every driver flipping (mV) | at most 400 |  |  | 26 / 184 / 214 | met |
 | unit_headroom, unit headroom, common node (V) | at most 1.9 |  |  | 1.03 / 1.06 / 1.14 | met |
 | level_shifter_flip, level shifter flips at 1.08 V against 3.6 V | 1 |  | 1 / 1 / 1 |  | met |
-| startup_peak, largest output at start-up (V) | at most 0.44 |  |  | 0.494 / 0.494 / 0.519 (tt and ss_hot only) | pending |
-| startup_floor, lowest output at start-up (V) | at least 0 |  |  | -0.030 / -0.030 / -0.019 (tt and ss_hot only) | pending |
+| startup_peak, largest output at start-up (V) | at most 0.44 |  |  | 0.474 / 0.474 / 0.519 (tt and ss_hot only) | pending |
+| startup_floor, lowest output at start-up (V) | at least 0 |  |  | -0.020 / -0.020 / -0.013 (tt and ss_hot only) | pending |
 
-The trim code picked at tt is 16 at every point. The start-up rows have no value at ss_cold and ff_cold, where the supply-ramp deck stops. In 28 fixed-seed mismatch samples, each trimmed at tt, full scale stays within 2% at every corner and supply pair (doc/trim_yield.md; the 40-sample run was stopped for time). The step at ss_hot splits into a clock path of 0.99 ns, a driver of 0.39 ns, a switch of 0.07 ns and an output of 1.76 ns; VOFF sags by 226 mV there and recovers at 23 mV/ns 4 ns after the edge. The last eight rows are budgets of the design plan held as rows of the project's own configuration.
+The trim code picked at tt is 16 at every point. The start-up rows have no value at ss_cold and ff_cold, where the supply-ramp deck stops. In 40 fixed-seed mismatch samples, each trimmed at tt, full scale stays within 2% at every corner and supply pair, from 0.7973 to 0.8031 V with trim codes 13 to 17 (`make trim-yield` on commit 393b762, doc/trim_yield.md). The step at ss_hot splits into a clock path of 0.99 ns, a driver of 0.39 ns, a switch of 0.05 ns and an output of 1.86 ns; VOFF sags by 154 mV there and recovers at 19 mV/ns 4 ns after the edge. The last eight rows are budgets of the design plan held as rows of the project's own configuration.
 
 ## Curves
+
+The curves are drawn by `python3 doc/plots.py` from the spec folder of the CI run of commit 393b762; the INL, DNL and spectrum plots are the model's, the others the transistors' with the bias core extracted.
 
 ![Full scale at every corner and supply pair, trimmed and at the default code](img/full_scale.png)
 
