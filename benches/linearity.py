@@ -19,8 +19,6 @@ from model.trim import DEFAULT_CODE  # noqa: E402
 
 UNITS = 255
 MID_SWING = 0.2
-# the off gates sit on VOFF, which the drivers hold near 1.3 V
-VOFF = 1.3
 RECORD = "unit_currents.txt"
 
 
@@ -30,7 +28,7 @@ def deck(header, cells, extra_control=()):
              "VVDDA vdda 0 {vdd}",
              "VREF vref 0 1.2",
              f"VMID mid 0 {MID_SWING}",
-             f"VOFF voff 0 {VOFF}",
+             "XVOFF vdda 0 vbp voff voff_buffer",
              "",
              "* bias core at the default trim code, its loop closed, its terminations on mid-swing",
              f"XBIAS vdda 0 vref vdda {trims} drive drive vbp vbc mid mid bias_core",

@@ -22,14 +22,13 @@ from model.trim import DEFAULT_CODE  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 LOW, HIGH = 0.2, 0.4
 TEST_CURRENT = 2e-3
-VOFF = 1.3
 
 
 def block_deck(header, cells):
     trims = trim_pins(DEFAULT_CODE)
     return "\n".join([
         "model_fs: unit current, output resistance and termination", header, cells, "",
-        "VVDDA vdda 0 {vdd}", "VREF vref 0 1.2", f"VOFF voff 0 {VOFF}",
+        "VVDDA vdda 0 {vdd}", "VREF vref 0 1.2", "XVOFF vdda 0 vbp voff voff_buffer",
         "* bias core at the default trim code, its loop closed; OUTP fed a test current",
         f"XBIAS vdda 0 vref vdda {trims} drive drive vbp vbc outp 0 bias_core",
         f"ITERM 0 outp {TEST_CURRENT:g}",
