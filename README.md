@@ -20,17 +20,17 @@ cancels. A 5-bit static trim, picked once at typical, takes out what remains.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 393b762 with an empty HOME on 2026-12-23 (8 cores, 15 minutes 20 seconds of wall time, 93 minutes of CPU; last lines `SIGNOFF OPEN` for daptrim and `SIGNOFF PASS` for daptrim_bias). The whole-macro, loop and full-scale benches simulate the bias core as extracted from its drawing (capacitance only) and every other block as its schematic with estimated wire loads; inl, dnl and sfdr come from the model fed by block runs at the same corner and seed; the logic rows from Icarus and the kit's OpenROAD flow. Full-scale rows give the spread over the four supply pairs of each corner, model rows the spread over two seeds. Rows not met stand in `signoff/pending` with their reasons, and the datasheet (doc/datasheet.md) follows this table.
+Figures from `.ci/run` on a clean clone of commit b97ccdf with an empty HOME on 2026-12-23 (8 cores, 19 minutes 4 seconds of wall time, 119 minutes of CPU; last lines `SIGNOFF OPEN` for daptrim and `SIGNOFF PASS` for daptrim_bias). The whole-macro, loop and full-scale benches simulate the bias core as extracted from its drawing (capacitance only) and every other block as its schematic with estimated wire loads; inl, dnl and sfdr come from the model fed by block runs at the same corner and seed; the logic rows from Icarus and the kit's OpenROAD flow. Full-scale rows give the spread over the four supply pairs of each corner, model rows the spread over two seeds. Rows not met stand in `signoff/pending` with their reasons, and the datasheet (doc/datasheet.md) follows this table.
 
 | row | limit | source | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|
 | fs_trimmed, trimmed full scale (V) | 0.784 to 0.816 | extracted core | 0.7999 to 0.8000 | 0.8015 to 0.8017 | 0.7993 to 0.7994 | 0.7987 | met |
 | fs_untrimmed, full scale at the default code, stretch (V) | 0.776 to 0.824 | extracted core | 0.7999 to 0.8000 | 0.8015 to 0.8017 | 0.7993 to 0.7994 | 0.7987 | met |
-| model_fs, model against transistors on full scale (%) | at most 1 | model and extracted core | 0.084 | 0.007 | 0.055 | 0.106 | met |
-| inl, 3-sigma INL, two seeds (LSB) | at most 0.5 | model | 0.129 to 0.137 | 0.113 to 0.119 | 0.148 to 0.157 | 0.143 to 0.151 | met |
-| dnl, 3-sigma DNL, two seeds (LSB) | at most 0.3 | model | 0.092 to 0.098 | 0.080 to 0.086 | 0.105 to 0.113 | 0.101 to 0.108 | met |
-| sfdr, SFDR, 0 dBFS 9.985 MHz, two seeds (dB) | at least 58 | model | 67.4 | 67.4 | 67.4 to 67.5 | 67.4 | met |
-| sfdr_stretch, SFDR, stretch (dB) | at least 64 | model | 67.4 | 67.4 | 67.4 to 67.5 | 67.4 | met |
+| model_fs, model against transistors on full scale (%) | at most 1 | model and extracted core | 0.084 | 0.006 | 0.055 | 0.106 | met |
+| inl, 3-sigma INL, two seeds (LSB) | at most 0.5 | model | 0.132 to 0.137 | 0.115 to 0.120 | 0.151 to 0.157 | 0.145 to 0.151 | met |
+| dnl, 3-sigma DNL, two seeds (LSB) | at most 0.3 | model | 0.093 to 0.099 | 0.082 to 0.086 | 0.107 to 0.113 | 0.103 to 0.109 | met |
+| sfdr, SFDR, 0 dBFS 9.985 MHz, two seeds (dB) | at least 58 | model | 67.4 | 67.4 | 67.4 | 67.4 | met |
+| sfdr_stretch, SFDR, stretch (dB) | at least 64 | model | 67.4 | 67.4 | 67.4 | 67.4 | met |
 | settle, full-scale step to 0.5 LSB (ns) | at most 6 | extracted core |  | 3.29 |  |  | met |
 | loop_pm, bias loop phase margin (deg) | at least 55 | extracted core | 82.6 | 81.3 | 83.6 | 83.5 | met |
 | startup, start-up to 0.5 LSB (us) | at most 10 | extracted core | 0.57 | 0.74 | no value | no value | pending |
@@ -53,11 +53,11 @@ Figures from `.ci/run` on a clean clone of commit 393b762 with an empty HOME on 
 | startup_peak, largest output at start-up (V) | at most 0.44 | extracted core | 0.474 | 0.519 | no value | no value | pending |
 | startup_floor, lowest output at start-up (V) | at least 0 | extracted core | -0.020 | -0.013 | no value | no value | pending |
 
-The trim code picked at tt is 16 at every point. The step at ss_hot splits into a clock path of 0.99 ns, a driver of 0.39 ns, a switch of 0.05 ns and an output of 1.86 ns; VOFF sags by 154 mV there and recovers at 19 mV/ns 4 ns after the edge. The last eight rows are budgets of the design plan held as rows of the project's own configuration. The start-up rows have no value at ss_cold and ff_cold because the supply-ramp deck stops there (note on balanced latches at power-up). The floor is the gate feedthrough of the full-scale write, which VOFF at 1.0 V and a half-width driver output stage reduced by about a third (note on the output floor). The specification check took 840 s and the three faults 47 s; the longest single runs were the sine at tt (308 s) and the codes walk at ss_cold (306 s).
+The trim code picked at tt is 16 at every point. The step at ss_hot splits into a clock path of 0.99 ns, a driver of 0.39 ns, a switch of 0.05 ns and an output of 1.86 ns; VOFF sags by 154 mV there and recovers at 19 mV/ns 4 ns after the edge. The last eight rows are budgets of the design plan held as rows of the project's own configuration. The start-up rows have no value at ss_cold and ff_cold because the supply-ramp deck stops there (note on balanced latches at power-up). The floor is the gate feedthrough of the full-scale write, which VOFF at 1.0 V and a half-width driver output stage reduced by about a third (note on the output floor). The specification check took 1043 s and the three faults 57 s; the longest single runs were the sine at tt (402 s) and the codes walk at ss_hot (387 s).
 
 The bias core is drawn (`make layout`, picture in `doc/img/bias_core_layout.png`): 51516 um2 and
 1347 fF of wiring capacitance, DRC clean and matched by LVS in `signoff/daptrim_bias.toml`,
-which also holds loop_pm on the drawn core alone (81.3 deg). `make trim-yield` (run on commit 393b762, the cells of the CI run above) trimmed 40 fixed-seed mismatch samples at tt; all 40 stay within 2% at every corner and supply pair, with full scale from 0.7973 to 0.8031 V and trim codes 13 to 17 (doc/trim_yield.md).
+which also holds loop_pm on the drawn core alone (81.3 deg). `make trim-yield` (run on commit 393b762, whose cells are those of the CI run above) trimmed 40 fixed-seed mismatch samples at tt; all 40 stay within 2% at every corner and supply pair, with full scale from 0.7973 to 0.8031 V and trim codes 13 to 17 (doc/trim_yield.md).
 
 ## Pins
 

@@ -83,17 +83,17 @@ overshoots: an output reaches 0.474 V at tt, against the 0.44 V that the design 
 
 ## Specifications
 
-Every figure is from `.ci/run` on a clean clone of commit 393b762 (2026-12-23), except the schematic column (bias core as its schematic). Its loop_pm figures are from `signoff sim signoff/daptrim.toml loop --schematic` at each corner on commit 393b762. Its full-scale figures are from `... fs_trim --schematic` on commit 425b85f, before VOFF moved to 1.0 V and the driver's output stage was halved, because on 393b762 that bench stops at once in ngspice's KLU solver with the schematic core (note on KLU and the schematic core); on the extracted core the same change moved the full-scale range of each corner by 0.0004 V at most. The extracted-core column simulates the bias core as extracted from its drawing and every other block as its schematic. min and max are over the four corners (tt, ss_hot at 3.0 V, ss_cold at 3.0 V, ff_cold at 3.6 V), the supply pairs of each and, for model rows, two mismatch seeds; the middle figure is tt.
+Every figure is from `.ci/run` on a clean clone of commit b97ccdf (2026-12-23), except the schematic column (bias core as its schematic). Its loop_pm figures are from `signoff sim signoff/daptrim.toml loop --schematic` at each corner on commit 393b762, whose cells are those of b97ccdf. Its full-scale figures are from `... fs_trim --schematic` on commit 425b85f, before VOFF moved to 1.0 V and the driver's output stage was halved, because on 393b762 that bench stops at once in ngspice's KLU solver with the schematic core (note on KLU and the schematic core); on the extracted core the same change moved the full-scale range of each corner by 0.0004 V at most. The extracted-core column simulates the bias core as extracted from its drawing and every other block as its schematic. min and max are over the four corners (tt, ss_hot at 3.0 V, ss_cold at 3.0 V, ff_cold at 3.6 V), the supply pairs of each and, for model rows, two mismatch seeds; the middle figure is tt.
 
 | row | limit | model (min / tt / max) | schematic (min / tt / max) | extracted core (min / tt / max) | status |
 |---|---|---|---|---|---|
 | fs_trimmed, trimmed full scale (V) | 0.784 to 0.816 |  | 0.7988 / 0.8001 / 0.8020 | 0.7987 / 0.8000 / 0.8017 | met |
 | fs_untrimmed, full scale at the default code, stretch (V) | 0.776 to 0.824 | 0.7995 / 0.8006 / 0.8017 | 0.7988 / 0.8001 / 0.8020 | 0.7987 / 0.8000 / 0.8017 | met |
-| model_fs, model against transistors on full scale (%) | at most 1 |  |  | 0.007 / 0.084 / 0.106 | met |
-| inl, 3-sigma INL, two seeds (LSB) | at most 0.5 | 0.113 / 0.133 / 0.157 |  |  | met |
-| dnl, 3-sigma DNL, two seeds (LSB) | at most 0.3 | 0.080 / 0.095 / 0.113 |  |  | met |
-| sfdr, SFDR, 0 dBFS 9.985 MHz, two seeds (dB) | at least 58 | 67.4 / 67.4 / 67.5 |  |  | met |
-| sfdr_stretch, SFDR, stretch (dB) | at least 64 | 67.4 / 67.4 / 67.5 |  |  | met |
+| model_fs, model against transistors on full scale (%) | at most 1 |  |  | 0.006 / 0.084 / 0.106 | met |
+| inl, 3-sigma INL, two seeds (LSB) | at most 0.5 | 0.115 / 0.134 / 0.157 |  |  | met |
+| dnl, 3-sigma DNL, two seeds (LSB) | at most 0.3 | 0.082 / 0.096 / 0.113 |  |  | met |
+| sfdr, SFDR, 0 dBFS 9.985 MHz, two seeds (dB) | at least 58 | 67.4 / 67.4 / 67.4 |  |  | met |
+| sfdr_stretch, SFDR, stretch (dB) | at least 64 | 67.4 / 67.4 / 67.4 |  |  | met |
 | settle, full-scale step to 0.5 LSB (ns) | at most 6 |  |  | 3.29 at ss_hot, where the row is set | met |
 | loop_pm, bias loop phase margin (deg) | at least 55 |  | 83.3 / 84.8 / 86.0 | 81.3 / 82.6 / 83.6 | met |
 | startup, start-up to 0.5 LSB (us) | at most 10 |  |  | 0.57 / 0.57 / 0.74 (tt and ss_hot only) | pending |
@@ -120,7 +120,7 @@ The trim code picked at tt is 16 at every point. The start-up rows have no value
 
 ## Curves
 
-The curves are drawn by `python3 doc/plots.py` from the spec folder of the CI run of commit 393b762; the INL, DNL and spectrum plots are the model's, the others the transistors' with the bias core extracted.
+The curves are drawn by `python3 doc/plots.py` from the spec folder of the CI run of commit b97ccdf; the INL, DNL and spectrum plots are the model's, the others the transistors' with the bias core extracted.
 
 ![Full scale at every corner and supply pair, trimmed and at the default code](img/full_scale.png)
 

@@ -41,3 +41,9 @@ plan holds at 0.3 V or more at every corner, so it can be made smaller but not z
 way to keep the output at or above 0 V is a standing current into both outputs, which moves
 the 0 to 0.40 V output swing of the specification. startup_floor stays in signoff/pending with
 its figure.
+
+## Block decks that kept the old level
+
+The linearity and model_fs block decks held the off gates on a 1.3 V source of their own,
+which no longer matched the cell after VOFF moved. They now take the level from the VOFF buffer
+itself, as the spectrum bench's driver runs already did.
