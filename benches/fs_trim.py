@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.netlist import defined_subckts, inline, run_ngspice, typical_header, write_spiceinit  # noqa: E402
-from benches.write_decks import bias_nodesets  # noqa: E402
+from benches.write_decks import bias_nodesets, state_nodesets  # noqa: E402
 from model import dies  # noqa: E402
 from model.trim import DEFAULT_CODE, pick_code  # noqa: E402
 
@@ -79,6 +79,8 @@ def deck(header, cells, trim):
               "CNP outp 0 0.5p", "CNN outn 0 0.5p", "",
               "* operating point: bias near its balanced point, slaves held at code 0"]
     lines += bias_nodesets("xa")
+    data = {driver[3:]: bit for driver, bit in driver_states(CODES[0]).items()}
+    lines += state_nodesets("xa", data, dict.fromkeys(data, 0), clock_high=True, trim=trim)
     for driver in driver_states(0):
         lines.append(f".ic v({driver}.slave_q)=0 v({driver}.slave_qb)={{vdd}}")
 
@@ -152,8 +154,9 @@ def main():
             value = taken[edge] if edge in taken else measure_typical(edge)
             print(f"fs_code{edge}_tt_v = {value:.6f}")
 
-    print(f"fs_v = {full_scale(workdir, header, cells, code, 'corner'):.6f}")
-    print(f"fs_default_v = {full_scale(workdir, header, cells, DEFAULT_CODE, 'corner'):.6f}")
+    at_corner = {trim: full_scale(workdir, header, cells, trim, "corner") for trim in {code, DEFAULT_CODE}}
+    print(f"fs_v = {at_corner[code]:.6f}")
+    print(f"fs_default_v = {at_corner[DEFAULT_CODE]:.6f}")
 
 
 if __name__ == "__main__":

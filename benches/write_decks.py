@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes the whole-macro decks: sine, codes, step and the two startup cases."""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -96,6 +97,7 @@ def unit_nodesets(prefix):
 # The reference resistor's joints only exist in the drawn core, so their guesses must be numbers
 # (see below); they take the reference at its 3.3 V level, where it equals the pbias guess.
 OPAMP_REFERENCE_V = 2.2
+VOFF_V = 1.0
 OPAMP_NODES = {"pbias": "{vdd-1.1}", "tail": 2.3, "n1": 0.8, "n2": 0.8, "nres": 0.02, "enb": 0, "nz": 0.8}
 
 
@@ -107,7 +109,7 @@ def bias_nodesets(prefix, opamp=False):
     # the same for the joints of the op-amp's reference resistor, which only the drawn core has
     # (a nodeset on a node that a netlist lacks is left out by ngspice, if its value is a number)
     reference = " ".join(f"v({prefix}.xbias.opres{k})={(8 - k) / 8 * OPAMP_REFERENCE_V:.4f}" for k in range(1, 8))
-    lines = [f".nodeset v({prefix}.drive)=2.35 v({prefix}.xbias.rbtop)=1.2 v({prefix}.voff)=1.3",
+    lines = [f".nodeset v({prefix}.drive)=2.35 v({prefix}.xbias.rbtop)=1.2 v({prefix}.voff)={VOFF_V}",
              f".nodeset v({prefix}.vbp)={{vdd-1.1}} v({prefix}.vbc)={{vdd-1.7}}",
              f".nodeset {string}", f".nodeset {reference}"]
     if opamp:
@@ -116,6 +118,54 @@ def bias_nodesets(prefix, opamp=False):
         # node still failed. Being expressions, they fail on a netlist without those nodes.
         lines.append(".nodeset " + " ".join(f"v({prefix}.xbias.xoa_{net})={value}" for net, value in OPAMP_NODES.items()))
     return lines + unit_nodesets(prefix)
+
+
+def rail(bit):
+    return "{vdd}" if bit else "0"
+
+
+# trim slices are switched in while their bit is low
+SLICE_IN = {"mid": "{vdd-0.56}", "cas": "{vdd-1.08}"}
+
+
+def state_nodesets(prefix, data, slaves, clock_high, trim=0b10000):
+    """Every shifter, clock stage, driver latch and trim slice at the level its inputs give.
+
+    data and slaves map each driver to its data line's bit and its slave's bit; with the clock
+    high the masters follow their data, with it low they hold the data bit. Left to Newton,
+    the static full-scale solve fell back to gmin stepping and spent three times as long.
+    """
+    lines = []
+    for driver, bit in data.items():
+        match = re.fullmatch(r"xdr([ml])(\d+)", driver)
+        if not match:
+            raise ValueError(f"{driver} is not a driver of the array")
+        group, index = match.group(1), int(match.group(2))
+        slave = slaves[driver]
+        node = f"{prefix}.{driver}"
+        values = {f"{prefix}.d{group}{index}": rail(bit), f"{prefix}.db{group}{index}": rail(not bit),
+                  f"{node}.master_q": rail(bit), f"{node}.master_qb": rail(not bit),
+                  f"{node}.clock_b": rail(not clock_high), f"{node}.clock_late": rail(clock_high),
+                  f"{node}.master_tail": 0, f"{node}.slave_q": rail(slave), f"{node}.slave_qb": rail(not slave),
+                  f"{node}.slave_p_mid": "{vdd}", f"{node}.slave_pb_mid": "{vdd}",
+                  f"{node}.slave_n_mid": 0, f"{node}.slave_nb_mid": 0,
+                  f"{prefix}.swp{group}{index}": 0 if slave else VOFF_V,
+                  f"{prefix}.swn{group}{index}": VOFF_V if slave else 0}
+        lines.append(".nodeset " + " ".join(f"v({name})={value}" for name, value in values.items()))
+    clock = {"ckl": clock_high, "cklb": not clock_high, "cka": clock_high, "xckbuf.clock_1": not clock_high,
+             "xckbuf.clock_2": clock_high, "xckbuf.clock_3": not clock_high}
+    lines.append(".nodeset " + " ".join(f"v({prefix}.{name})={rail(bit)}" for name, bit in clock.items()))
+    trims = []
+    for bit in range(5):
+        high = (trim >> bit) & 1
+        trims += [f"v({prefix}.trim{bit}a)={rail(high)}", f"v({prefix}.trim{bit}ab)={rail(not high)}"]
+        for net, value in SLICE_IN.items():
+            trims.append(f"v({prefix}.xbias.{net}{bit})={'{vdd}' if high else value}")
+    lines.append(".nodeset " + " ".join(trims))
+    lines.append(f".nodeset v({prefix}.ena)={{vdd}} v({prefix}.enab)=0 v({prefix}.xbias.mid)={{vdd-0.6}} "
+                 f"v({prefix}.xbias.nbn)=1.0 v({prefix}.xvoff.ref)={{vdd-1.3}} v({prefix}.xvoff.level)=0.97 "
+                 f"v({prefix}.xvoff.sink_ref)=1.14")
+    return lines
 
 
 def initial_state(suffix="", analog=True):

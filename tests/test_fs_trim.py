@@ -1,6 +1,6 @@
 import pytest
 
-from benches import fs_trim, netlist
+from benches import fs_trim, netlist, write_decks
 from benches.netlist import inline, typical_header
 
 HEADER = """* ss_hot vdd=3.0 vddd=1.08
@@ -144,3 +144,40 @@ def test_full_scale_is_code_255_less_code_0(tmp_path, monkeypatch):
 
     monkeypatch.setattr(netlist.subprocess, "run", lambda *args, **kwargs: Result())
     assert fs_trim.full_scale(tmp_path, "", "", 16, "tt") == pytest.approx(0.4 - (-0.393))
+
+
+def nodesets(lines):
+    found = {}
+    for line in lines:
+        assert line.startswith(".nodeset ")
+        for item in line.split()[1:]:
+            name, value = item.split("=")
+            assert name not in found, f"{name} is set twice"
+            found[name] = value
+    return found
+
+
+def test_state_nodesets_follow_data_slave_and_trim():
+    data = {"xdrm00": 1, "xdrl07": 0}
+    slaves = {"xdrm00": 0, "xdrl07": 1}
+    found = nodesets(write_decks.state_nodesets("xa", data, slaves, clock_high=True, trim=0b00110))
+    assert found["v(xa.dm0)"] == "{vdd}" and found["v(xa.dbm0)"] == "0"
+    assert found["v(xa.xdrm00.master_q)"] == "{vdd}" and found["v(xa.xdrl07.master_q)"] == "0"
+    # a slave at 0 leaves SWP at VOFF and SWN on; a slave at 1 the other way round
+    assert found["v(xa.swpm0)"] == str(write_decks.VOFF_V) and found["v(xa.swnm0)"] == "0"
+    assert found["v(xa.swpl7)"] == "0" and found["v(xa.swnl7)"] == str(write_decks.VOFF_V)
+    assert found["v(xa.xdrl07.clock_late)"] == "{vdd}" and found["v(xa.cka)"] == "{vdd}"
+    # bits 1 and 2 high take their slices out
+    assert found["v(xa.trim1a)"] == "{vdd}" and found["v(xa.xbias.mid1)"] == "{vdd}"
+    assert found["v(xa.trim0a)"] == "0" and found["v(xa.xbias.mid0)"] == write_decks.SLICE_IN["mid"]
+
+
+def test_state_nodesets_with_the_clock_low_close_the_masters():
+    found = nodesets(write_decks.state_nodesets("x", {"xdrm03": 0}, {"xdrm03": 0}, clock_high=False))
+    assert found["v(x.cka)"] == "0" and found["v(x.xdrm03.clock_late)"] == "0"
+    assert found["v(x.xdrm03.clock_b)"] == "{vdd}"
+
+
+def test_a_driver_name_outside_the_array_fails():
+    with pytest.raises(ValueError, match="xdrq00"):
+        write_decks.state_nodesets("xa", {"xdrq00": 1}, {"xdrq00": 1}, clock_high=True)
