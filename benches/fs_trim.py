@@ -133,6 +133,27 @@ def full_scale(workdir, header, cells, trim, tag):
     return read_full_scale(run_ngspice(workdir, f"{tag}_trim{trim}", deck(header, cells, trim)))
 
 
+TRIM_ENDS_AT = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": 3.0, "SIGNOFF_VDDD": 1.08}
+
+
+def trim_ends_here(environ):
+    """True at the one point of the run that measures trim codes 0 and 31."""
+    for name, wanted in TRIM_ENDS_AT.items():
+        value = environ.get(name)
+        if value is None:
+            raise RuntimeError(f"{name} is not set")
+        if isinstance(wanted, float):
+            try:
+                value = float(value)
+            except ValueError:
+                raise RuntimeError(f"{name} is {value!r}, not a number") from None
+            if abs(value - wanted) > 1e-9:
+                return False
+        elif value != wanted:
+            return False
+    return True
+
+
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -148,8 +169,9 @@ def main():
     code, taken = pick_code(measure_typical)
     print(f"trim_code = {code}")
     print(f"fs_tt_v = {taken[code]:.6f}")
-    # The trim range ends only need showing once, so they are measured where the run is typical.
-    if os.environ.get("SIGNOFF_CORNER") == "tt":
+    # The trim range ends only need showing once, and every point's typical search is the same
+    # die, so they are measured at one point of the typical corner.
+    if trim_ends_here(os.environ):
         for edge in (0, 31):
             value = taken[edge] if edge in taken else measure_typical(edge)
             print(f"fs_code{edge}_tt_v = {value:.6f}")

@@ -181,3 +181,18 @@ def test_state_nodesets_with_the_clock_low_close_the_masters():
 def test_a_driver_name_outside_the_array_fails():
     with pytest.raises(ValueError, match="xdrq00"):
         write_decks.state_nodesets("xa", {"xdrq00": 1}, {"xdrq00": 1}, clock_high=True)
+
+
+def test_trim_ends_are_measured_at_one_typical_point():
+    point = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.0", "SIGNOFF_VDDD": "1.08"}
+    assert fs_trim.trim_ends_here(point)
+    assert not fs_trim.trim_ends_here(point | {"SIGNOFF_VDD": "3.6"})
+    assert not fs_trim.trim_ends_here(point | {"SIGNOFF_VDDD": "1.32"})
+    assert not fs_trim.trim_ends_here(point | {"SIGNOFF_CORNER": "ss_hot"})
+
+
+def test_trim_ends_without_the_supplies_fail():
+    with pytest.raises(RuntimeError, match="SIGNOFF_VDDD is not set"):
+        fs_trim.trim_ends_here({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.0"})
+    with pytest.raises(RuntimeError, match="not a number"):
+        fs_trim.trim_ends_here({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "three", "SIGNOFF_VDDD": "1.08"})
