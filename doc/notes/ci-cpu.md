@@ -1,0 +1,47 @@
+# CI's CPU
+
+## Failure
+
+A clean clone of 9fdbb42 took 132 minutes of CPU in `.ci/run` on an 8-core machine here (user
+7941 s, 21 min 54 s of wall time), and 301 minutes on another machine of the same kind. At 301 a
+2-core machine needs 150 minutes, past CI's 120. Read from the run folders' file times, the
+sixteen fs_trim points took 60 minutes, the codes walk 29, the two startup cases 14, the sine 7,
+the step 4.5 and the driver bench 4.4.
+
+## Where fs_trim's time went
+
+One fs_trim deck took 38 s at tt with the machine idle: 4 s to read and expand the netlist,
+19 s for the operating point and 14 s for the 19.5 ns transient. The operating point fell
+back to dynamic gmin stepping every time (about 480 iterations). A point ran four or five
+decks: the typical code 16, the typical step to code 17, codes 0 and 31 at tt, and the corner
+deck twice, once for the picked code and once for the default, which were the same code.
+
+## Changes
+
+1. Every level shifter, clock stage, driver latch and trim slice of the analog part gets a
+   starting guess at the level its inputs give (`state_nodesets` in benches/write_decks.py).
+   The solve then converges by Newton in about 30 iterations: 4 to 6 s instead of 14 to 19 s,
+   with the same figures (fs_tt_v 0.799936 V at tt, as before). Guessing the bias core alone,
+   the drivers alone or the nets alone was not enough; each still went to gmin stepping.
+2. The corner deck runs once when the picked code is the default.
+3. Codes 0 and 31 are measured at one typical point instead of at all four, because every
+   point trims the same typical die.
+
+fs_trim at ss_hot (four points, run in parallel) then took 390 s of CPU, 97 s a point,
+against about 200 s a point before.
+
+## Tried and left out
+
+- Looser truncation-error control in the clocked whole-macro decks (chgtol 5e-14 and trtol 10,
+  against the defaults 1e-14 and 7). The codes walk at ss_cold took 282 s instead of 397 s,
+  and at tt the function error moved from 0.046 to 0.047 LSB and the sine's power from 19.00
+  to 19.09 mW. But at ss_cold three LSB lines failed to turn off at the 15 to 16 step and 51
+  units stayed on after the final 255 to 0 step (function error 49 LSB), and with chgtol 1e-13
+  and trtol 14 the same deck stopped with "timestep too small" at 20 ns. Those settings stay
+  out. The lost LSB lines all fall together at that step, where the level shifters' input
+  drivers sink the fight current, so that step is one to watch when the shifters get their
+  VDDD buffers.
+- Starting guesses for the whole-macro decks' operating point (about 23 s of each). The analog
+  part's guesses alone made the codes deck slower (793 iterations against 694), because the
+  logic's flops and gates still left Newton to gmin stepping; only guesses on every logic node
+  as well brought it to about 40 iterations.
