@@ -29,7 +29,7 @@ from model.trim import TARGET, pick_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-LEAVES = ["unit_cell", "switch_driver", "voff_buffer", "level_shifter", "clock_buffer"]
+LEAVES = ["unit_cell", "switch_driver", "voff_buffer", "level_shifter", "clock_buffer", "power_on_reset"]
 EXTRACTED = ROOT / "build/extracted/bias_core.spice"
 # the specification's corners: process, passives, temperature
 CORNERS = {"tt": ("tt", "typ", 27), "ss_hot": ("ss", "wcs", 125), "ss_cold": ("ss", "wcs", -40),
