@@ -18,6 +18,8 @@ VDDAM vdda_msb_src 0 {vdd}
 RDDAM vdda_msb_src vdda_msb 0.2
 VDDAS vdda_lsb_src 0 {vdd}
 RDDAS vdda_lsb_src vdda_lsb 0.2
+VDDAR vdda_reset_src 0 {vdd}
+RDDAR vdda_reset_src vdda_reset 0.2
 VDDD vddd_src 0 {vddd}
 RDDD vddd_src vddd 0.2
 
@@ -26,9 +28,16 @@ VCLK clk_in 0 pwl(0 0 2n 0 2.1n {vddd} 7n {vddd} 7.1n 0 12n 0 12.1n {vddd} 17n {
 + 22n 0 22.1n {vddd} 27n {vddd} 27.1n 0 32n 0 32.1n {vddd} 37n {vddd} 37.1n 0)
 XBUFCLK clk_pin clk_in vddd 0 sg13g2_buf_2
 
+* EN pin high, its shifter and the power-on reset, released as in the analog part
+XBUFEN en_pin vddd vddd 0 sg13g2_buf_2
+XLSEN vddd vdda_reset 0 en_pin ens ens_b level_shifter
+XPOR vdda_reset 0 vddd ens ena rsta power_on_reset
+* reset line wiring along the row, as in the analog part
+CWRST rsta 0 150f
+
 * clock path
 XLSCLK vddd vdda_clock_ls 0 clk_pin clock_ls clock_ls_b level_shifter
-XCKBUF vdda_clock 0 clock_ls cka clock_buffer
+XCKBUF vdda_clock 0 clock_ls ena cka clock_buffer
 
 * data, launched 1 ns after each rising edge, alternating so every capture flips the outputs
 VDAT data_in 0 pwl(0 0 3n 0 3.1n {vddd} 13n {vddd} 13.1n 0 23n 0 23.1n {vddd} 33n {vddd} 33.1n 0)
@@ -64,103 +73,103 @@ XVT vt_gate vt_gate vt_source vt_source sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.
 IVT vt_gate 0 444n
 
 * measured drivers, one on an MSB cell and one on an LSB unit
-XDM vdda_msb 0 voff cka d_msb db_msb swp_msb swn_msb switch_driver
+XDM vdda_msb 0 voff cka rsta d_msb db_msb swp_msb swn_msb switch_driver
 XMSB vdda vbp vbc swp_msb swn_msb outp outn msb_cell
-XDL vdda_lsb 0 voff cka d_lsb db_lsb swp_lsb swn_lsb switch_driver
+XDL vdda_lsb 0 voff cka rsta d_lsb db_lsb swp_lsb swn_lsb switch_driver
 XLSB vdda vbp vbc swp_lsb swn_lsb outp outn unit_cell
 
 * the other 28 drivers, each on one unit cell; the first 14 stand in for MSB drivers
 * and carry 40 fF more on each output, the gate charge of 15 more switches (6.4 fC
 * each over the 2.4 V swing at tt)
-XD01 vdda 0 voff cka d_rest db_rest swp01 swn01 switch_driver
+XD01 vdda 0 voff cka rsta d_rest db_rest swp01 swn01 switch_driver
 XU01 vdda vbp vbc swp01 swn01 outp outn unit_cell
 CP01 swp01 0 40f
 CN01 swn01 0 40f
-XD02 vdda 0 voff cka d_rest db_rest swp02 swn02 switch_driver
+XD02 vdda 0 voff cka rsta d_rest db_rest swp02 swn02 switch_driver
 XU02 vdda vbp vbc swp02 swn02 outp outn unit_cell
 CP02 swp02 0 40f
 CN02 swn02 0 40f
-XD03 vdda 0 voff cka d_rest db_rest swp03 swn03 switch_driver
+XD03 vdda 0 voff cka rsta d_rest db_rest swp03 swn03 switch_driver
 XU03 vdda vbp vbc swp03 swn03 outp outn unit_cell
 CP03 swp03 0 40f
 CN03 swn03 0 40f
-XD04 vdda 0 voff cka d_rest db_rest swp04 swn04 switch_driver
+XD04 vdda 0 voff cka rsta d_rest db_rest swp04 swn04 switch_driver
 XU04 vdda vbp vbc swp04 swn04 outp outn unit_cell
 CP04 swp04 0 40f
 CN04 swn04 0 40f
-XD05 vdda 0 voff cka d_rest db_rest swp05 swn05 switch_driver
+XD05 vdda 0 voff cka rsta d_rest db_rest swp05 swn05 switch_driver
 XU05 vdda vbp vbc swp05 swn05 outp outn unit_cell
 CP05 swp05 0 40f
 CN05 swn05 0 40f
-XD06 vdda 0 voff cka d_rest db_rest swp06 swn06 switch_driver
+XD06 vdda 0 voff cka rsta d_rest db_rest swp06 swn06 switch_driver
 XU06 vdda vbp vbc swp06 swn06 outp outn unit_cell
 CP06 swp06 0 40f
 CN06 swn06 0 40f
-XD07 vdda 0 voff cka d_rest db_rest swp07 swn07 switch_driver
+XD07 vdda 0 voff cka rsta d_rest db_rest swp07 swn07 switch_driver
 XU07 vdda vbp vbc swp07 swn07 outp outn unit_cell
 CP07 swp07 0 40f
 CN07 swn07 0 40f
-XD08 vdda 0 voff cka d_rest db_rest swp08 swn08 switch_driver
+XD08 vdda 0 voff cka rsta d_rest db_rest swp08 swn08 switch_driver
 XU08 vdda vbp vbc swp08 swn08 outp outn unit_cell
 CP08 swp08 0 40f
 CN08 swn08 0 40f
-XD09 vdda 0 voff cka d_rest db_rest swp09 swn09 switch_driver
+XD09 vdda 0 voff cka rsta d_rest db_rest swp09 swn09 switch_driver
 XU09 vdda vbp vbc swp09 swn09 outp outn unit_cell
 CP09 swp09 0 40f
 CN09 swn09 0 40f
-XD10 vdda 0 voff cka d_rest db_rest swp10 swn10 switch_driver
+XD10 vdda 0 voff cka rsta d_rest db_rest swp10 swn10 switch_driver
 XU10 vdda vbp vbc swp10 swn10 outp outn unit_cell
 CP10 swp10 0 40f
 CN10 swn10 0 40f
-XD11 vdda 0 voff cka d_rest db_rest swp11 swn11 switch_driver
+XD11 vdda 0 voff cka rsta d_rest db_rest swp11 swn11 switch_driver
 XU11 vdda vbp vbc swp11 swn11 outp outn unit_cell
 CP11 swp11 0 40f
 CN11 swn11 0 40f
-XD12 vdda 0 voff cka d_rest db_rest swp12 swn12 switch_driver
+XD12 vdda 0 voff cka rsta d_rest db_rest swp12 swn12 switch_driver
 XU12 vdda vbp vbc swp12 swn12 outp outn unit_cell
 CP12 swp12 0 40f
 CN12 swn12 0 40f
-XD13 vdda 0 voff cka d_rest db_rest swp13 swn13 switch_driver
+XD13 vdda 0 voff cka rsta d_rest db_rest swp13 swn13 switch_driver
 XU13 vdda vbp vbc swp13 swn13 outp outn unit_cell
 CP13 swp13 0 40f
 CN13 swn13 0 40f
-XD14 vdda 0 voff cka d_rest db_rest swp14 swn14 switch_driver
+XD14 vdda 0 voff cka rsta d_rest db_rest swp14 swn14 switch_driver
 XU14 vdda vbp vbc swp14 swn14 outp outn unit_cell
 CP14 swp14 0 40f
 CN14 swn14 0 40f
-XD15 vdda 0 voff cka d_rest db_rest swp15 swn15 switch_driver
+XD15 vdda 0 voff cka rsta d_rest db_rest swp15 swn15 switch_driver
 XU15 vdda vbp vbc swp15 swn15 outp outn unit_cell
-XD16 vdda 0 voff cka d_rest db_rest swp16 swn16 switch_driver
+XD16 vdda 0 voff cka rsta d_rest db_rest swp16 swn16 switch_driver
 XU16 vdda vbp vbc swp16 swn16 outp outn unit_cell
-XD17 vdda 0 voff cka d_rest db_rest swp17 swn17 switch_driver
+XD17 vdda 0 voff cka rsta d_rest db_rest swp17 swn17 switch_driver
 XU17 vdda vbp vbc swp17 swn17 outp outn unit_cell
-XD18 vdda 0 voff cka d_rest db_rest swp18 swn18 switch_driver
+XD18 vdda 0 voff cka rsta d_rest db_rest swp18 swn18 switch_driver
 XU18 vdda vbp vbc swp18 swn18 outp outn unit_cell
-XD19 vdda 0 voff cka d_rest db_rest swp19 swn19 switch_driver
+XD19 vdda 0 voff cka rsta d_rest db_rest swp19 swn19 switch_driver
 XU19 vdda vbp vbc swp19 swn19 outp outn unit_cell
-XD20 vdda 0 voff cka d_rest db_rest swp20 swn20 switch_driver
+XD20 vdda 0 voff cka rsta d_rest db_rest swp20 swn20 switch_driver
 XU20 vdda vbp vbc swp20 swn20 outp outn unit_cell
-XD21 vdda 0 voff cka d_rest db_rest swp21 swn21 switch_driver
+XD21 vdda 0 voff cka rsta d_rest db_rest swp21 swn21 switch_driver
 XU21 vdda vbp vbc swp21 swn21 outp outn unit_cell
-XD22 vdda 0 voff cka d_rest db_rest swp22 swn22 switch_driver
+XD22 vdda 0 voff cka rsta d_rest db_rest swp22 swn22 switch_driver
 XU22 vdda vbp vbc swp22 swn22 outp outn unit_cell
-XD23 vdda 0 voff cka d_rest db_rest swp23 swn23 switch_driver
+XD23 vdda 0 voff cka rsta d_rest db_rest swp23 swn23 switch_driver
 XU23 vdda vbp vbc swp23 swn23 outp outn unit_cell
-XD24 vdda 0 voff cka d_rest db_rest swp24 swn24 switch_driver
+XD24 vdda 0 voff cka rsta d_rest db_rest swp24 swn24 switch_driver
 XU24 vdda vbp vbc swp24 swn24 outp outn unit_cell
-XD25 vdda 0 voff cka d_rest db_rest swp25 swn25 switch_driver
+XD25 vdda 0 voff cka rsta d_rest db_rest swp25 swn25 switch_driver
 XU25 vdda vbp vbc swp25 swn25 outp outn unit_cell
-XD26 vdda 0 voff cka d_rest db_rest swp26 swn26 switch_driver
+XD26 vdda 0 voff cka rsta d_rest db_rest swp26 swn26 switch_driver
 XU26 vdda vbp vbc swp26 swn26 outp outn unit_cell
-XD27 vdda 0 voff cka d_rest db_rest swp27 swn27 switch_driver
+XD27 vdda 0 voff cka rsta d_rest db_rest swp27 swn27 switch_driver
 XU27 vdda vbp vbc swp27 swn27 outp outn unit_cell
-XD28 vdda 0 voff cka d_rest db_rest swp28 swn28 switch_driver
+XD28 vdda 0 voff cka rsta d_rest db_rest swp28 swn28 switch_driver
 XU28 vdda vbp vbc swp28 swn28 outp outn unit_cell
 
 * one driver holding its state, for the clock-only power of a driver
 VDDAI vdda_idle_src 0 {vdd}
 RDDAI vdda_idle_src vdda_idle 0.2
-XDI vdda_idle 0 voff cka vdda_idle 0 swp_idle swn_idle switch_driver
+XDI vdda_idle 0 voff cka rsta vdda_idle 0 swp_idle swn_idle switch_driver
 XUI vdda vbp vbc swp_idle swn_idle outp outn unit_cell
 
 * output terminations and next stage
@@ -179,6 +188,10 @@ COUTN outn 0 2.5p
 
 * bias nodes near their levels; without them the solve took four minutes at ss, -40 C
 .nodeset v(voff)=1.3 v(vbp)={vdd-1.1} v(vt_gate)=0.9 v(xvoff.ref)=2.3 v(xvoff.sink_ref)=0.9
+
+* reset released at the operating point, its delay capacitor charged; left free, the solve at
+* ff, -40 C failed in gmin stepping
+.ic v(xpor.timer)={vdd} v(rsta)=0
 
 * master latches held at their data by the operating point, clock low
 * At -40 C an operating point left free to pick the states of 31 latches stalled in gmin stepping.
@@ -217,7 +230,7 @@ COUTN outn 0 2.5p
 .control
 set num_threads=1
 save clk_pin cka swp_msb swn_msb swp_lsb swn_lsb swp_idle swn_idle voff vt_gate xmsb.xu00.com xlsb.com xui.com vdda vddd
-+ vdda#branch vddac#branch vddak#branch vddal#branch vddam#branch vddas#branch vddai#branch vddd#branch
++ rsta ena vdda#branch vddac#branch vddak#branch vddal#branch vddam#branch vddas#branch vddai#branch vddar#branch vddd#branch
 tran 0.02n 42n 0 0.1n
 
 let supply = v(vdda)[length(v(vdda))-1]
@@ -300,7 +313,8 @@ meas tran i_msb avg i(vddam) from=22n to=42n
 meas tran i_lsb avg i(vddas) from=22n to=42n
 meas tran i_idle avg i(vddai) from=22n to=42n
 meas tran i_logic avg i(vddd) from=22n to=42n
-let vdda_ma = -(i_rest+i_clock+i_clock_ls+i_data_ls+i_msb+i_lsb+i_idle)*1e3
+meas tran i_reset avg i(vddar) from=22n to=42n
+let vdda_ma = -(i_rest+i_clock+i_clock_ls+i_data_ls+i_msb+i_lsb+i_idle+i_reset)*1e3
 let vddd_ma = -i_logic*1e3
 let clock_buffer_mw = -i_clock*supply*1e3
 let driver_msb_mw = -i_msb*supply*1e3
@@ -311,6 +325,12 @@ let clock_ls_mw = -i_clock_ls*supply*1e3
 let data_ls_mw = -i_data_ls*supply*1e3
 let level_shifters_mw = clock_ls_mw + 30*data_ls_mw
 
+* the reset released and the bias enabled over the whole run
+meas tran rsta_max max v(rsta) from=0 to=42n
+meas tran ena_min min v(ena) from=0 to=42n
+let released = (rsta_max lt 0.1) * (ena_min gt supply-0.1)
+
+echo "released = $&released"
 echo "clock_path_ns = $&clock_path_ns"
 echo "driver_ns = $&driver_ns"
 echo "driver_msb_ns = $&driver_msb_ns"

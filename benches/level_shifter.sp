@@ -16,9 +16,9 @@ XBUF in in_src vddd 0 sg13g2_buf_2
 
 XLS vddd vdda_ls 0 in out outb level_shifter
 
-* next stage, a switch driver with its master open
+* next stage, a switch driver with its master open and its reset released
 VOFF voff 0 1.3
-XDRV vdda 0 voff vdda out outb swp swn switch_driver
+XDRV vdda 0 voff vdda 0 out outb swp swn switch_driver
 
 .control
 set num_threads=1

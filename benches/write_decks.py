@@ -115,7 +115,18 @@ def bias_nodesets(prefix, opamp=False):
         # with the drawn core needs them at ss_cold, where a guess 0.3 V off for the reference
         # node still failed. Being expressions, they fail on a netlist without those nodes.
         lines.append(".nodeset " + " ".join(f"v({prefix}.xbias.xoa_{net})={value}" for net, value in OPAMP_NODES.items()))
-    return lines + unit_nodesets(prefix)
+    return lines + reset_released(prefix) + unit_nodesets(prefix)
+
+
+def reset_released(prefix):
+    """The power-on reset's delay capacitor charged and the drivers' reset line low at the start.
+
+    Without them gmin stepping failed in every whole-macro solve, because the reset released
+    only at a small gmin, where the bias core then had to jump to its enabled state. The
+    comparator and the VDDD replica are solved free, and a supply that is not good empties the
+    capacitor at once, so a reset that should not be released still shows.
+    """
+    return [f".ic v({prefix}.xpor.timer)={{vdd}} v({prefix}.rsta)=0"]
 
 
 def initial_state(suffix="", analog=True):

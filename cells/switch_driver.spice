@@ -1,13 +1,19 @@
 * daptrim switch driver, falling-edge master-slave latch with a VSSA on level and a VOFF off level
-.subckt switch_driver VDDA VSSA VOFF CKA D DB SWP SWN
+.subckt switch_driver VDDA VSSA VOFF CKA RSTA D DB SWP SWN
 
 * local clocks
 * The master opens on clock_late, two gates after CKA rises, so the slave is shut
 * before new data enters. Small sizes keep the load on the clock spine down.
 XCBP clock_b CKA VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XCBN clock_b CKA VSSA VSSA sg13_hv_nmos w=0.75u l=0.45u as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XCLTP clock_late clock_b VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* RSTA holds clock_late low, so the master's write stays shut while CKA is stuck high
+* without VDDD. XCLTR is twice as wide as XCLTP, so the master still opens about as fast.
+* It sits on the output side because with XCLTP there the whole-macro operating point at
+* ss, -40 C failed in gmin stepping.
+XCLTP clock_late_mid clock_b VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCLTR clock_late RSTA clock_late_mid VDDA sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XCLTN clock_late clock_b VSSA VSSA sg13_hv_nmos w=0.75u l=0.45u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XCLTRN clock_late RSTA VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * master write, open while clock_late is high
 * 1u pair on a 2u tail overrides the keeper at ss and 3.0 V
@@ -22,6 +28,10 @@ XMKP1 master_q master_qb VDDA VDDA sg13_hv_pmos w=0.5u l=0.8u as=0.17p ad=0.17p 
 XMKN1 master_q master_qb VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMKP2 master_qb master_q VDDA VDDA sg13_hv_pmos w=0.6u l=0.8u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMKN2 master_qb master_q VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* master reset to code 0
+* With the write shut it only has to beat the keeper. It adds about 0.4 fF to master_q.
+XMRST master_q RSTA VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * slave write, open while CKA is low
 * The clocked devices sit next to slave_q and slave_qb, with the data devices at the rails.
@@ -43,6 +53,11 @@ XSKP1 slave_q slave_qb VDDA VDDA sg13_hv_pmos w=0.5u l=0.8u as=0.17p ad=0.17p ps
 XSKN1 slave_q slave_qb VSSA VSSA sg13_hv_nmos w=0.5u l=0.8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSKP2 slave_qb slave_q VDDA VDDA sg13_hv_pmos w=0.5u l=0.8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSKN2 slave_qb slave_q VSSA VSSA sg13_hv_nmos w=0.5u l=0.8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* slave reset to code 0
+* While CKA is low the slave already follows the master's code 0; while CKA is high this
+* flips the keeper. It adds about 0.4 fF to slave_q.
+XSRST slave_q RSTA VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SWP, on (VSSA) while slave_q is high
 * 2u pull-down takes an MSB gate load (about 110 fF) down in about 0.4 ns at ss_hot. A faster
