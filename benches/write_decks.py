@@ -126,7 +126,11 @@ def reset_released(prefix):
     comparator and the VDDD replica are solved free, and a supply that is not good empties the
     capacitor at once, so a reset that should not be released still shows.
     """
-    return [f".ic v({prefix}.xpor.timer)={{vdd}} v({prefix}.rsta)=0"]
+    # The node between the two PMOS of each driver's master clock gate sits at VDDA whatever
+    # the clock does while the reset is released; left free, it stopped startup case a's solve
+    # at ss, -40 C.
+    gates = " ".join(f"v({prefix}.{driver}.clock_late_mid)={{vdd}}" for driver in DRIVERS)
+    return [f".ic v({prefix}.xpor.timer)={{vdd}} v({prefix}.rsta)=0", f".ic {gates}"]
 
 
 def initial_state(suffix="", analog=True):

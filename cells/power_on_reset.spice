@@ -2,8 +2,8 @@
 .subckt power_on_reset VDDA VSSA VDDD ENS ENA RSTA
 
 * VDDA divider, rhigh throughout so the ratio holds over corners and temperature
-* The tap sits near 1.14 V at the release level. XRH is shorted while VDDA is not good,
-* so the tap drops by 2.5% once VDDA is good, which is the hysteresis.
+* Unloaded, the tap would sit near 1.18 V at the release level. XRH is shorted while VDDA
+* is not good and adds 2.5% to the lower leg once it is good, which is the hysteresis.
 XRT VDDA tap VSSA rhigh w=0.5u l=79.1u
 XRB tap hysteresis VSSA rhigh w=0.5u l=58.9u
 XRH hysteresis VSSA VSSA rhigh w=0.5u l=3.4u
@@ -11,7 +11,7 @@ XMH hysteresis vgood_b VSSA VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=
 
 * bandgap branches from the tap
 * The branch currents are equal when the current is VT ln 8 over XRN, so the tap trips at a
-* VBE plus a PTAT term that XRA and the divider's own resistance scale to about 1.14 V, flat
+* VBE plus a PTAT term that XRA and the divider's own resistance scale to about 1.18 V, flat
 * over temperature. Below the trip the unit branch node (unit) sits above the other (ratio).
 XRAU tap unit VSSA rhigh w=0.5u l=79.8u
 XQU VSSA VSSA unit pnpMPA a=2p p=6u
@@ -86,6 +86,9 @@ XID1P timer_b timer VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68
 XID1N timer_b timer VSSA VSSA sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XID2P released timer_b VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XID2N released timer_b VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 0.17 pF slows both edges of released to a few ns, so the drivers and the bias core are
+* not all switched within one time step
+XCR released VSSA cap_cmim w=10.6u l=10.6u
 * 30 drivers' reset gates and the row wire, about 0.4 pF
 XIRP RSTA released VDDA VDDA sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XIRN RSTA released VSSA VSSA sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -95,7 +98,8 @@ XEAP1 enable_b ENS VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u
 XEAP2 enable_b released VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XEAN1 enable_b ENS enable_mid VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XEAN2 enable_mid released VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XEP ENA enable_b VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the EN level shifter's own pull-up, which drove the bias core's enable before the reset
+XEP ENA enable_b VDDA VDDA sg13_hv_pmos w=0.5u l=0.8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XEN ENA enable_b VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends power_on_reset

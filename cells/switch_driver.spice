@@ -8,10 +8,10 @@ XCBP clock_b CKA VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u
 XCBN clock_b CKA VSSA VSSA sg13_hv_nmos w=0.75u l=0.45u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 * RSTA holds clock_late low, so the master's write stays shut while CKA is stuck high
 * without VDDD. XCLTR is twice as wide as XCLTP, so the master still opens about as fast.
-* It sits on the output side because with XCLTP there the whole-macro operating point at
-* ss, -40 C failed in gmin stepping.
-XCLTP clock_late_mid clock_b VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XCLTR clock_late RSTA clock_late_mid VDDA sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* It sits on the VDDA side, where its drain hardly moves: on the output side the clock_late
+* edges of 30 drivers coupled RSTA up by 0.5 V.
+XCLTR clock_late_mid RSTA VDDA VDDA sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XCLTP clock_late clock_b clock_late_mid VDDA sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XCLTN clock_late clock_b VSSA VSSA sg13_hv_nmos w=0.75u l=0.45u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 XCLTRN clock_late RSTA VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

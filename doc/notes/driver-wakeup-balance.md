@@ -28,9 +28,10 @@ In the whole configuration the same driver then hung the trim-code-0 deck of fs_
 over 20 minutes, stopped the codes walk at ff_cold with "timestep too small", and sagged VOFF by
 0.91 V at tt in the driver bench, so it was taken out again.
 
+## Fix
+
+The power-on reset now holds every driver latch at code 0 while VDDA is below its release level or VDDD is absent, and for 0.3 to 0.7 us after both are good. RSTA holds clock_late low, so the master's write is shut, and one 0.5u/0.45u NMOS on master_q and one on slave_q flip the keepers (each adds about 0.4 fF to its node). RSTA follows VDDA from 0.3 to 0.6 V of VDDA, below every switch threshold, so no latch has gain before it is held, and the 30 latches never decide together. The master keeper skew stays.
+
 ## State
 
-The supply-ramp case of the startup bench runs at tt and ss_hot and stops at ss_cold and ff_cold.
-The startup row stands in signoff/pending for those two corners. A fix that does not depend on
-the simulator getting through 30 identical latches deciding at once is a power-on reset of the
-driver latches, which the plan does not have yet.
+The supply-ramp case of the startup bench now runs through at ss_cold and ff_cold. In it RSTA follows VDDA from about 0.9 V of the 1 us ramp, VDDA good is read at 1.3 us, 0.3 us after VDDA reached 3.0 V, RSTA falls at 2.0 us and ENA rises with it, the bias starts and the outputs settle at code 0. The deck's five clock cycles end at 0.9 us, before the release (and CKA stays parked while ENA is low), so code 255 is never written and the case reports no figure until it clocks throughout.

@@ -1,0 +1,36 @@
+# Power-on reset: whole-macro operating points
+
+## Failure
+
+With the power-on reset in the analog part, the operating point of every whole-macro deck failed: dynamic gmin stepping, true gmin stepping and source stepping all failed, and the transient operating point stopped at its first point. It failed in fs_trim at tt and ss_cold, in startup case a at ss_cold and in the step deck at ss_hot, where the run fell back on the transient operating point and took 435 s of CPU against 198 s. Before the reset every one of these solves passed in dynamic gmin stepping. The driver bench failed the same way at ff, -40 C only.
+
+## Cause
+
+Three things were found, each by taking the deck's operating point alone (`op` replaced by a 1 ns `tran`, because ngspice applies `.ic` only to a transient's operating point).
+
+- The bias core's ENA from the reset. With ENA fed from an ideal source, or from EN alone through the reset's NAND, the solve passed; fed from the reset it failed. Under heavy gmin every node of the reset that carries 1 uA or less is pulled down, so the reset reads released only once gmin is below about 1e-7 (with explicit 1/gmin resistors on every node of the reset alone, released was 0 at 1e-5 and 1e-6 and 3.3 V from 1e-7). The bias core then has to jump to its enabled state at a small gmin. With EN straight from its level shifter the bias core was enabled from gmin near 1e-4 on.
+- The master clock gate. With ideal RSTA and ENA, the new driver passed with XCLTR (the RSTA PMOS) on the output side of XCLTP and failed with it on the VDDA side. With the fix below both orders solve, and XCLTR went back to the VDDA side, because on the output side the clock_late edges of the 30 drivers coupled RSTA up to 0.5 V in the driver bench.
+- Under KLU a joint between two rhigh devices and nothing else has no matrix entry for a nodeset ("KLU mode cannot create a new element"), and a nodeset there ended the run with "out of memory". The divider's top half and the bias reference resistor are one device each for that reason.
+
+What did not help: `.ic` on RSTA alone (the first version of the fix, in the real decks); nodesets on the clock nodes of all 30 drivers; `itl1=500`; `gminsteps` of 4, 6 and 100; `gminfactor` of 3 and 1.5; `srcsteps=100`; `rshunt` of 1e12 and 1e10; a stronger comparator output (60u) with a short delay resistor; a keeper on the delay node; a half-latch on ENA; moving the delay so that its weak node rests at VSSA when released, with the comparator output inverted (that comparator then read VDDA low under gmin, because its bias copies turn fully on when pbias is pulled down). Note that `.ic` lines tried in an `op` run say nothing, because ngspice ignores them there.
+
+## Fix
+
+The decks now start with the delay capacitor charged and RSTA low (`.ic v(...xpor.timer)={vdd} v(...rsta)=0`, from `reset_released` in benches/write_decks.py, which `bias_nodesets` adds, and the same line in the driver bench), and the node between the two PMOS of each driver's master clock gate starts at VDDA, where it sits whatever the clock does while the reset is released (without it startup case a still failed at ss_cold). The reset then starts released and stays so through gmin stepping. The comparator and the VDDD replica are solved free, and a supply that is not good empties the capacitor at once, so a reset that should not be released still shows. With this, fs_trim at ss_cold, both startup cases at ss_cold and ff_cold and the step deck at ss_hot solve in dynamic gmin stepping again, and the step deck takes 207 s of CPU.
+
+A second failure followed in the supply-ramp case at ff, -40 C: "timestep too small" at 1.304 us, just as the delay inverter starts to switch, naming the reset's unit PNP. What was tried, each in that deck alone:
+
+| change | result |
+|---|---|
+| 20 fF wire load on the tap and branch nodes | fails at 1.304 us |
+| 1 pF on the same nodes | fails at 1.866 us |
+| `bypass=0`, `itl4=50` | fails at 1.304 us |
+| `chgtol` 1e-15 or 1e-16 | runs through (115 and 152 s of CPU) |
+| the PNP as a plain level-1 model with the kit's values, without its temperature coefficients | runs through |
+| RSTA pull-down 0.5u/2u and ENA pull-up 0.5u/4u | runs through, but in the driver bench (XCLTR then on the output side) the clock edges coupled RSTA up to 0.9 V |
+| released pull-up 0.5u/4u and enable NAND pull-downs 0.5u/2u | runs through, but fs_trim's solve failed in gmin stepping again, because released then depends on a weak node |
+| 0.17 pF on released | fails at 1.304 us |
+| 0.17 pF on released and the ENA pull-up 0.5u/0.8u | runs through (74 s of CPU) |
+| 0.17 pF on released and the RSTA pull-down 0.5u/2u | runs through |
+
+The passing and failing variants differ little, so this is a margin of the integrator at the release rather than one cause. The cell keeps the 0.17 pF on released, which spreads the release over a few ns, and gives ENA the 0.5u/0.8u pull-up of the EN level shifter, which drove the bias core's enable before the reset, so the bias core sees an enable of the old strength in every solve.
