@@ -34,4 +34,4 @@ The power-on reset now holds every driver latch at code 0 while VDDA is below it
 
 ## State
 
-The supply-ramp case of the startup bench now runs through at ss_cold and ff_cold. In it RSTA follows VDDA from about 0.9 V of the 1 us ramp, VDDA good is read at 1.3 us, 0.3 us after VDDA reached 3.0 V, RSTA falls at 2.0 us and ENA rises with it, the bias starts and the outputs settle at code 0. The deck's five clock cycles end at 0.9 us, before the release (and CKA stays parked while ENA is low), so code 255 is never written and the case reports no figure until it clocks throughout.
+The supply-ramp case of the startup bench now runs through at ss_cold and ff_cold. In it RSTA stays within 10% of VDDA from 0.89 V (ss_cold) and 0.76 V (ff_cold) of the 1 us ramp, and within 4 mV of it from 1 V on, where the latches used to decide. RSTA falls and ENA rises at 2.00 us (ss_cold) and 1.31 us (ff_cold), the bias starts and the outputs settle at code 0. The deck's five clock cycles end at 0.9 us, before the release, and CKA stays parked while ENA is low, so code 255 is never written and the case reports no figure until it clocks throughout.

@@ -14,4 +14,4 @@ The detector's pull-up is now a copy of XM6 (2u/4u on pbias), so `vdda_low` rise
 
 ## State
 
-In the 1 us supply ramp of the startup bench at ss_cold the comparator still reads VDDA good for about 0.1 us near VDDA = 2.1 V, just after the coarse detector lets go, because its first stage (0.5 uA) lags the ramp. The release delay (0.3 to 0.7 us) filters it, and the delay capacitor is emptied at once when the reading goes away, so RSTA and ENA do not move. A ramp that held VDDA near 2.1 V for longer than the delay would not see it, because the comparator then has time to settle.
+In the 1 us supply ramp of the startup bench the comparator still reads VDDA good for about 0.1 us just after the coarse detector lets go (VDDA 1.86 to 2.16 V at ss_cold, 1.64 to 1.91 V at ff_cold), because its first stage (0.5 uA) lags the ramp. The release delay (0.3 to 0.7 us) filters it, and the delay capacitor is emptied at once when the reading goes away, so RSTA and ENA do not move. The same lag puts the real reading late in a fast ramp: at 1.30 us at ss_cold, 0.3 us after VDDA reached 3.0 V, and at VDDA = 3.56 V at ff_cold. In that ramp RSTA stays within 10% of VDDA from 0.89 V (ss_cold) and 0.76 V (ff_cold), and below that every node of the reset and the drivers only follows VDDA through its capacitances.
