@@ -85,6 +85,15 @@ def window_mean(t, v, start, stop):
     return float(trapezoid(np.interp(times, t, v), times) / (stop - start))
 
 
+def excursion(t, outp, outn, start, stop):
+    """Largest and lowest single-ended output from start to stop."""
+    check_covered(t, start, stop)
+    within = (t > start) & (t < stop)
+    values = np.concatenate((outp[within], outn[within], sample(t, outp, [start, stop]),
+                             sample(t, outn, [start, stop])))
+    return float(np.max(values)), float(np.min(values))
+
+
 def code_samples(t, falls, vdiff, count):
     """Vdiff for each of count bench codes, 0.5 ns before the falling edge after the one that took it."""
     times = falls[WARMUP + 1:WARMUP + 1 + count] - SAMPLE_LEAD
@@ -229,6 +238,13 @@ def step_figures(t, clk, outp, outn, cka, swp, swn, common, voff, vdd, vddd):
         moves.append(float(np.ptp(common[window])))
     figures["common_node_v"] = float(sample(t, common, [falls[fall_at] - FINAL_WINDOW[1]])[0])
     figures["common_move_mv"] = max(moves) * 1e3
+
+    # lowest single-ended output of each write, from its launching edge to the next one
+    rise_floor = excursion(t, outp, outn, falls[rise_at], falls[fall_at])[1]
+    fall_floor = excursion(t, outp, outn, falls[fall_at], falls[end_at])[1]
+    figures["lowest_output_rise_v"] = rise_floor
+    figures["lowest_output_fall_v"] = fall_floor
+    figures["lowest_output_v"] = min(rise_floor, fall_floor)
     return figures
 
 

@@ -242,7 +242,7 @@ COMMON = 1.07
 
 
 def step_record(tau_rise, tau_fall, sag_rise=0.30, sag_fall=0.20, glitch_rise=0.002, glitch_fall=0.001,
-                early=0.0, late_glitch=0.0):
+                early=0.0, late_glitch=0.0, dip_rise=0.0, dip_fall=0.0):
     deck = post.deck_codes([0] + post.step_codes())
     clock_times, clock_values = clock_points(len(deck), VDDD, CLOCK_DELAY)
     cka_times, cka_values = clock_points(len(deck), VDD, CLOCK_DELAY + STEP_CLOCK_PATH)
@@ -274,8 +274,11 @@ def step_record(tau_rise, tau_fall, sag_rise=0.30, sag_fall=0.20, glitch_rise=0.
         voff[after] -= sag * np.exp(-(t[after] - gate) / VOFF_TAU)
         rising_cka = gate - STEP_DRIVER + 5 * NS
         common += glitch * np.exp(-((t - rising_cka) / (0.2 * NS)) ** 2)
-    columns = {"v(clk)": np.interp(t, clock_times, clock_values), "v(outp)": 0.2 + vdiff / 2,
-               "v(outn)": 0.2 - vdiff / 2, "v(xdut.xanalog.cka)": np.interp(t, cka_times, cka_values),
+    # the rising output dips below VSSA as its gates fall, before its switches conduct
+    outp = 0.2 + vdiff / 2 - dip_rise * np.exp(-((t - rise_gate) / (0.1 * NS)) ** 2)
+    outn = 0.2 - vdiff / 2 - dip_fall * np.exp(-((t - fall_gate) / (0.1 * NS)) ** 2)
+    columns = {"v(clk)": np.interp(t, clock_times, clock_values), "v(outp)": outp,
+               "v(outn)": outn, "v(xdut.xanalog.cka)": np.interp(t, cka_times, cka_values),
                "v(xdut.xanalog.swpm14)": np.interp(t, gate_times, swp_values),
                "v(xdut.xanalog.swnm14)": np.interp(t, gate_times, VDD + 1.0 - swp_values),
                "v(xdut.xanalog.xcm14.xu00.com)": common, "v(xdut.xanalog.voff)": voff}
@@ -333,6 +336,14 @@ def test_step_common_node_move_in_both_orders(rise, fall):
     figures = run_step(*step_record(0.4 * NS, 0.5 * NS, glitch_rise=rise, glitch_fall=fall))
     assert figures["common_move_mv"] == pytest.approx(max(rise, fall) * 1e3, rel=1e-2)
     assert figures["common_node_v"] == pytest.approx(COMMON, abs=1e-6)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.020, 0.012), (0.008, 0.015)])
+def test_step_lowest_output_of_a_write_in_both_orders(rise, fall):
+    figures = run_step(*step_record(0.4 * NS, 0.5 * NS, dip_rise=rise, dip_fall=fall))
+    assert figures["lowest_output_rise_v"] == pytest.approx(-rise, abs=2e-4)
+    assert figures["lowest_output_fall_v"] == pytest.approx(-fall, abs=2e-4)
+    assert figures["lowest_output_v"] == pytest.approx(-max(rise, fall), abs=2e-4)
 
 
 def test_step_glitch_one_period_later_sets_the_settling_time():
