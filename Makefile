@@ -21,7 +21,7 @@ decks:
 check-decks:
 	mkdir -p build/decks
 	$(PYTHON) benches/write_decks.py build/decks
-	for deck in sine codes step startup_a startup_b; do cmp build/decks/$$deck.sp benches/$$deck.sp; done
+	for deck in sine codes step startup_a startup_b startup_c startup_d; do cmp build/decks/$$deck.sp benches/$$deck.sp; done
 
 # the whole macro at typical: the full-scale sine
 typical: build

@@ -10,7 +10,7 @@ from scipy.integrate import trapezoid
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.write_decks import (CLOCK_START_NS, PERIOD_NS, RAMP_CLOCK_END, TAIL, WARMUP,  # noqa: E402
+from benches.write_decks import (CLOCK_START_NS, PERIOD_NS, SUPPLY_EVENT, TAIL, WARMUP,  # noqa: E402
                                  sine_codes, step_codes, walk_codes)
 from model.measure import (crossings, line_error_lsb, read_wrdata, settling_time,  # noqa: E402
                            worst_settling)
@@ -32,10 +32,15 @@ SLOPE_AFTER = 4.0 * NS
 SLOPE_SPAN = 0.1 * NS
 COMMON_QUIET = 2.0 * NS
 
-# startup: code 255 must have been reached, and the output must have stopped drifting
-STARTUP_FINAL_WINDOW = 0.5 * US
-STARTUP_QUIET_WINDOW = 1.0 * US
+# startup: code 255 must have been reached, and the output must have stopped drifting. Each
+# deck ends soon after its output settles, so the final level is the mean of the last five
+# clock periods and the drift is taken over the last ten.
+STARTUP_FINAL_WINDOW = 0.05 * US
+STARTUP_QUIET_WINDOW = 0.1 * US
 STARTUP_MIN_FINAL = 0.3
+# d: VDDA's current must fall to the power-down level within 2 us of VDDD falling, and stay there
+POWER_DOWN_CURRENT = 50e-6
+POWER_DOWN_AFTER = 2.0 * US
 
 
 # clocked records
@@ -257,11 +262,13 @@ def startup_case(t, vdiff, start, what):
         raise ValueError(f"{what}: the output ends at {final:.4g} V, so code 255 was never reached")
     band = 0.5 * 2 * final / FULL_CODE
 
+    # Half the band over the last ten periods holds the final level to a small part of the band
+    # for a tail as slow as 0.1 us, so a deck that ends too soon fails here.
     quiet = t >= t[-1] - STARTUP_QUIET_WINDOW
     drift = np.max(np.abs(vdiff[quiet] - final))
-    if drift > band:
+    if drift > band / 2:
         raise ValueError(f"{what}: the output moves {drift * 1e3:.3g} mV in the last "
-                         f"{STARTUP_QUIET_WINDOW / US:g} us, more than the {band * 1e3:.3g} mV band")
+                         f"{STARTUP_QUIET_WINDOW / US:g} us, more than half the {band * 1e3:.3g} mV band")
 
     # An output already inside the band at the start would time nothing.
     if abs(sample(t, vdiff, [start])[0] - final) <= band:
@@ -270,28 +277,99 @@ def startup_case(t, vdiff, start, what):
     return final, settling_time(t[after], vdiff[after], start, final, band)
 
 
-def startup_figures(case_a, case_b, vdd, vddd):
-    """Figures of the two start-up cases, each a record (t, [enable or VDDA, OUTP, OUTN])."""
-    t_a, (enable, outp_a, outn_a) = case_a
-    t_b, (vdda_b, outp_b, outn_b) = case_b
+def supply_event(t, supply, level, edge, what):
+    """When a supply ramping from 0 rises through 90% of its level, or one removed falls through it."""
+    if edge == "rise":
+        ramped, kind = supply[0] <= 0.1 * level and np.max(supply) >= SUPPLY_EVENT * level, "ramp from 0 to"
+    else:
+        ramped, kind = supply[0] >= SUPPLY_EVENT * level and supply[-1] <= 0.1 * level, "removal from"
+    if not ramped:
+        raise ValueError(f"{what} runs {supply[0]:.3g} to {supply[-1]:.3g} V, not a {kind} {level:g} V")
+    return float(crossings(t, supply, SUPPLY_EVENT * level, edge)[0])
 
-    rises = crossings(t_a, enable, vddd / 2, "rise")
-    if rises.size == 0:
-        raise ValueError("EN never rises in case a")
-    final_a, settle_a = startup_case(t_a, outp_a - outn_a, rises[-1], "case a")
 
-    # Case b times from VDDA passing 90%, where its last clock edge writes the drivers.
-    if vdda_b[0] > 0.1 * vdd or np.max(vdda_b) < 0.9 * vdd:
-        raise ValueError(f"VDDA of case b runs {vdda_b[0]:.3g} to {np.max(vdda_b):.3g} V, not a ramp from 0 to {vdd:g} V")
-    ramp = crossings(t_b, vdda_b, RAMP_CLOCK_END * vdd, "rise")[0]
-    final_b, settle_b = startup_case(t_b, outp_b - outn_b, ramp, "case b")
+def enable_case(t, clk, enable, outp, outn, current, vddd):
+    """Case a: settling from EN's rise, and VDDA's current over the whole clock periods before it.
 
-    # largest and lowest single-ended output while IB starts
-    after_a = t_a >= rises[-1]
-    outputs = np.concatenate((outp_a[after_a], outn_a[after_a], outp_b, outn_b))
-    return {"final_a_v": final_a, "final_b_v": final_b, "settle_a_us": settle_a / US,
-            "settle_b_us": settle_b / US, "settle_us": worst_settling(settle_a, settle_b) / US,
-            "peak_output_v": float(np.max(outputs)), "lowest_output_v": float(np.min(outputs))}
+    The first period after the operating point is left out of the current.
+    """
+    rises = crossings(t, enable, vddd / 2, "rise")
+    if rises.size != 1:
+        raise ValueError(f"EN rises {rises.size} times in case a, not once")
+    final, settle = startup_case(t, outp - outn, rises[0], "case a")
+    peak, lowest = excursion(t, outp, outn, t[0], rises[0] + settle)
+
+    edges = crossings(t, clk, vddd / 2, "rise")
+    edges = edges[edges < rises[0]]
+    if edges.size < 3:
+        raise ValueError(f"case a has {max(edges.size - 1, 0)} whole clock periods before EN rises, "
+                         f"and the current needs two after the first")
+    drawn = -window_mean(t, current, edges[1], edges[-1])
+    if drawn <= 0:
+        raise ValueError(f"VDDA delivers {drawn * 1e6:.4g} uA with EN low, so its current has the wrong sign")
+    return {"final_a_v": final, "settle_a_us": settle / US, "vdda_en_low_ua": drawn * 1e6,
+            "peak_a_v": peak, "lowest_a_v": lowest}
+
+
+def ramp_case(t, supply, outp, outn, level, case):
+    """Case b or c: settling from the ramping supply passing 90%, and the outputs from the start until then."""
+    event = supply_event(t, supply, level, "rise", f"the ramping supply of case {case}")
+    final, settle = startup_case(t, outp - outn, event, f"case {case}")
+    peak, lowest = excursion(t, outp, outn, t[0], event + settle)
+    return {f"final_{case}_v": final, f"settle_{case}_us": settle / US, f"peak_{case}_v": peak,
+            f"lowest_{case}_v": lowest}
+
+
+def removal_case(t, supply, outp, outn, current, vddd):
+    """Case d: VDDA's current after VDDD falls through 90%, with the clock stopped high.
+
+    The time is to the last moment the current is above the power-down level; while it is
+    still above at the end of the record there is no such time, and only the current is given.
+    """
+    event = supply_event(t, supply, vddd, "fall", "VDDD of case d")
+    late = event + POWER_DOWN_AFTER
+    if not t[-1] > late:
+        raise ValueError(f"case d ends {(t[-1] - event) / US:.3g} us after VDDD falls, "
+                         f"not after {POWER_DOWN_AFTER / US:g} us")
+    drawn = -current
+    after = t > late
+    figures = {"vdda_vddd_gone_ua": max(float(np.max(drawn[after])), float(sample(t, drawn, [late])[0])) * 1e6}
+
+    above = np.nonzero((t > event) & (drawn > POWER_DOWN_CURRENT))[0]
+    if above.size == 0:
+        figures["off_d_us"] = 0.0
+    elif above[-1] < t.size - 1:
+        k = above[-1]
+        fall = t[k] + (POWER_DOWN_CURRENT - drawn[k]) / (drawn[k + 1] - drawn[k]) * (t[k + 1] - t[k])
+        figures["off_d_us"] = (fall - event) / US
+    figures["peak_d_v"], figures["lowest_d_v"] = excursion(t, outp, outn, event, late)
+    return figures
+
+
+def startup_figures(records, vdd, vddd):
+    """Figures of the start-up cases in records, each case's (t, [vectors in its deck's order]).
+
+    The start-up time is the later of cases a and b, and the excursions cover every case given.
+    """
+    if not records:
+        raise ValueError("no start-up case was run")
+    figures = {}
+    for case, (t, vectors) in sorted(records.items()):
+        if case == "a":
+            figures |= enable_case(t, *vectors, vddd)
+        elif case == "b":
+            figures |= ramp_case(t, *vectors, vdd, "b")
+        elif case == "c":
+            figures |= ramp_case(t, *vectors, vddd, "c")
+        elif case == "d":
+            figures |= removal_case(t, *vectors, vddd)
+        else:
+            raise ValueError(f"there is no start-up case {case}")
+    if "a" in records and "b" in records:
+        figures["settle_us"] = worst_settling(figures["settle_a_us"], figures["settle_b_us"])
+    figures["peak_output_v"] = max(figures[f"peak_{case}_v"] for case in records)
+    figures["lowest_output_v"] = min(figures[f"lowest_{case}_v"] for case in records)
+    return figures
 
 
 # command line

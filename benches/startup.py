@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""startup: the enable-rise and supply-ramp decks, each run on its own, and their figures."""
+"""startup: the start-up cases named on the command line, each deck run on its own, and their figures."""
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -11,21 +12,30 @@ from benches.post import startup_figures  # noqa: E402
 from model.measure import read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-MACRO = ".include $ROOT/cells/daptrim.spice"
+# a deck simulates either the whole macro or the analog part below the logic
+TOPS = ("daptrim", "dac_analog")
 
-# The two cases share nothing, and in one deck each would take the other's time steps, which
-# cost about twice the CPU of the two decks apart.
-CASES = {"a": ("startup_a", ("v(en_a)", "v(outp_a)", "v(outn_a)")),
-         "b": ("startup_b", ("v(vdda)", "v(outp_b)", "v(outn_b)"))}
+# The cases share nothing, and in one deck each would take the others' time steps, which
+# cost about twice the CPU of the decks apart.
+CASES = {"a": ("v(clk_a)", "v(en_a)", "v(outp_a)", "v(outn_a)", "i(vvdda)"),
+         "b": ("v(vdda)", "v(outp_b)", "v(outn_b)"),
+         "c": ("v(vddd)", "v(outp_c)", "v(outn_c)"),
+         "d": ("v(vddd)", "v(outp_d)", "v(outn_d)", "i(vvdda)")}
 
 
-def deck(path, header, cells):
-    """A committed deck with the run's header and cells in place of the macro include."""
+def include(top):
+    return f".include $ROOT/cells/{top}.spice"
+
+
+def deck(path, header, listed):
+    """A committed deck with the run's header, and its top cell inlined around the listed cells."""
     text = Path(path).read_text()
-    if text.count(MACRO) != 1:
-        raise RuntimeError(f"{path} must include the macro exactly once")
+    tops = [top for top in TOPS if include(top) in text]
+    if len(tops) != 1 or text.count(include(tops[0])) != 1:
+        raise RuntimeError(f"{path} must include the macro or its analog part exactly once")
+    cells = listed + "\n" + inline(ROOT / "cells" / f"{tops[0]}.spice", defined_subckts(listed))
     title, rest = text.split("\n", 1)
-    return "\n".join([title, header, rest.replace(MACRO, cells)])
+    return "\n".join([title, header, rest.replace(include(tops[0]), cells)])
 
 
 def columns(path, names):
@@ -38,20 +48,39 @@ def columns(path, names):
     return t, [values[:, found.index(name)] for name in names]
 
 
-def main():
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_cases(workdir, header, listed, cases, vdd, vddd):
+    """Figures of the given cases, and the CPU that each case's ngspice run took."""
+    records, cpu = {}, {}
+    for case in cases:
+        name = f"startup_{case}"
+        before = cpu_seconds()
+        run_ngspice(workdir, name, deck(ROOT / "benches" / f"{name}.sp", header, listed))
+        cpu[case] = cpu_seconds() - before
+        records[case] = columns(workdir / f"{name}.dat", CASES[case])
+    return startup_figures(records, vdd, vddd), cpu
+
+
+def main(argv=None):
+    cases = sys.argv[1:] if argv is None else argv
+    unknown = [case for case in cases if case not in CASES]
+    if not cases or unknown or len(set(cases)) != len(cases):
+        raise SystemExit(f"usage: startup.py CASE... with each of {', '.join(CASES)} at most once")
     workdir = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     listed = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    cells = listed + "\n" + inline(ROOT / "cells/daptrim.spice", defined_subckts(listed))
     write_spiceinit(workdir)
     vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
 
-    records = {}
-    for case, (name, vectors) in CASES.items():
-        run_ngspice(workdir, name, deck(ROOT / "benches" / f"{name}.sp", header, cells))
-        records[case] = columns(workdir / f"{name}.dat", vectors)
-    for name, value in startup_figures(records["a"], records["b"], vdd, vddd).items():
+    figures, cpu = run_cases(workdir, header, listed, cases, vdd, vddd)
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for case, seconds in cpu.items():
+        print(f"case {case}: {seconds:.0f} s of CPU", file=sys.stderr)
 
 
 if __name__ == "__main__":

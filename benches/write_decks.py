@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the whole-macro decks: sine, codes, step and the two startup cases."""
+"""Writes the whole-macro decks: sine, codes, step and the four startup cases."""
 import math
 import sys
 from pathlib import Path
@@ -136,24 +136,24 @@ def initial_state(suffix="", analog=True):
     return lines
 
 
-def header(title, vdda_source="{vdd}"):
+def header(title, vdda_source="{vdd}", vddd_source="{vddd}", top="daptrim"):
     return [
         title,
         GENERATED,
         "",
-        ".include $ROOT/cells/daptrim.spice",
+        f".include $ROOT/cells/{top}.spice",
         f".include {STDCELLS}",
         "",
         "* supplies through 0.2 ohm",
         f"VVDDA vdda_src 0 {vdda_source}",
         "RVDDA vdda_src vdda 0.2",
-        "VVDDD vddd_src 0 {vddd}",
+        f"VVDDD vddd_src 0 {vddd_source}",
         "RVDDD vddd_src vddd 0.2",
         "RVSSA vssa 0 0.2",
         "RVSSD vssd 0 0.2",
         "",
         "* bench buffer supply, kept out of the macro's power",
-        "VVDDB vddb 0 {vddd}",
+        f"VVDDB vddb 0 {vddd_source}",
         "",
         "* reference through 1 kohm",
         "VREF vref_src 0 1.2",
@@ -161,8 +161,8 @@ def header(title, vdda_source="{vdd}"):
     ]
 
 
-def clock(suffix="", delay_ns=CLOCK_START_NS + 5.0, cycles=None):
-    """Clock rising at delay + k periods; with cycles set, it stops low after them."""
+def clock(suffix="", delay_ns=CLOCK_START_NS + 5.0, cycles=None, stop_high=False):
+    """Clock rising at delay + k periods; with cycles set, it stops low after them, or high."""
     if cycles is None:
         source = f"PULSE(0 {{vddd}} {delay_ns:g}n 100p 100p 4.9n 10n)"
     else:
@@ -170,6 +170,9 @@ def clock(suffix="", delay_ns=CLOCK_START_NS + 5.0, cycles=None):
         for k in range(cycles):
             rise = delay_ns + k * PERIOD_NS
             points.append(f"{rise:g}n 0 {rise + EDGE_NS:g}n {{vddd}} {rise + 5:g}n {{vddd}} {rise + 5 + EDGE_NS:g}n 0")
+        if stop_high:
+            rise = delay_ns + cycles * PERIOD_NS
+            points.append(f"{rise:g}n 0 {rise + EDGE_NS:g}n {{vddd}}")
         source = f"PWL({' '.join(points)})"
     return [
         f"VCLK{suffix} clk{suffix}_src 0 {source}",
@@ -206,43 +209,106 @@ def clocked_deck(title, codes, data, extra_vectors=(), step_ns=0.1, max_step_ns=
     return lines + control(stop, step_ns, vectors, data, max_step_ns, reltol)
 
 
-# startup: case a drops EN after the code is in and raises it again, case b ramps VDDA
-EN_FALL_NS = 100.0
-EN_RISE_NS = 1100.0
+# startup: four cases, each its own deck, with the clock running from the start of each
 RAMP_NS = 1000.0
-RAMP_CLOCK_END = 0.9
-STARTUP_CYCLES = 5
-STARTUP_STOP_NS = 4000.0
+# b and c are timed from their ramping supply passing 90%, d from VDDD falling through it
+SUPPLY_EVENT = 0.9
+EN_RISE_NS = 57.5
+# The logic releases its synchroniser on two rising edges after EN rises and loads the code on
+# the third, so the analog-part decks raise the thermometer lines just after that edge.
+LOAD_EDGE = 3
+LOGIC_DELAY_NS = 1.0
+# d: four cycles load and write code 255, the clock stops high, then VDDD falls
+STOP_CYCLES = 4
+VDDD_FALL_NS = 60.0
+# Each case ends 0.1 to 0.3 us after its output settles at the slowest corner. With the
+# power-on reset, b and c release 0.8 to 1 us after their supply is good and settle about
+# 0.7 us later, so they run to 3 us; d reads VDDA's current from 2 us after VDDD falls.
+STARTUP_STOP_NS = {"a": EN_RISE_NS + 1000.0, "b": 3000.0, "c": 3000.0,
+                   "d": VDDD_FALL_NS + (1 - SUPPLY_EVENT) * RAMP_NS + 2500.0}
+# reltol 2e-3 holds every start-up figure within 2% of a run at 1e-3, at two thirds of the CPU
+STARTUP_RELTOL = 2e-3
+
+
+def load_time(enable_ns):
+    """When the logic's thermometer lines take code 255, for EN rising at enable_ns."""
+    first = CLOCK_START_NS + 5.0
+    first += max(0, math.ceil((enable_ns - first) / PERIOD_NS)) * PERIOD_NS
+    return first + (LOAD_EDGE - 1) * PERIOD_NS + LOGIC_DELAY_NS
+
+
+def analog_pins(suffix, en, load_ns, trim=0b10000):
+    """Pins of the analog part through kit buffers, with the thermometer lines at code 255 from load_ns."""
+    lines = ["", "* pins through kit buffers, the thermometer lines as the logic drives them",
+             f"VEN{suffix} en{suffix}_src 0 {en}",
+             f"XBEN{suffix} en{suffix} en{suffix}_src vddb 0 sg13g2_buf_2"]
+    for bit in range(5):
+        level = "{vddd}" if (trim >> bit) & 1 else "0"
+        lines.append(f"VTR{bit}{suffix} trim{bit}{suffix}_src 0 {level}")
+        lines.append(f"XBTR{bit}{suffix} trim{bit}{suffix} trim{bit}{suffix}_src vddb 0 sg13g2_buf_2")
+    lines.append(f"VTH{suffix} th{suffix}_src 0 PWL(0 0 {load_ns:g}n 0 {load_ns + EDGE_NS:g}n {{vddd}})")
+    for group in ("thm", "thl"):
+        for i in range(15):
+            lines.append(f"XB{group.upper()}{i}{suffix} {group}{i}{suffix} th{suffix}_src vddb 0 sg13g2_buf_2")
+    return lines
+
+
+def analog_part(suffix):
+    trims = " ".join(f"trim{bit}{suffix}" for bit in range(5))
+    thermometer = " ".join([f"thm{i}{suffix}" for i in range(15)] + [f"thl{i}{suffix}" for i in range(15)])
+    return [
+        "",
+        "* analog part below the logic and its next stage",
+        f"XA{suffix} vdda vssa vddd vref en{suffix} {trims} clk{suffix} {thermometer} outp{suffix} outn{suffix} dac_analog",
+        f"CNP{suffix} outp{suffix} 0 0.5p",
+        f"CNN{suffix} outn{suffix} 0 0.5p",
+    ]
+
+
+def startup_control(case, vectors):
+    return control(STARTUP_STOP_NS[case], 10, vectors, f"startup_{case}.dat", max_step_ns=10,
+                   reltol=STARTUP_RELTOL)
 
 
 def startup_enable_deck():
-    """Case a: code 255 clocked in, clock stopped low, EN low while IB collapses, then EN rising."""
-    lines = header("daptrim startup bench, case a: enable rise with code 255 held in the drivers")
-
-    # EN resets only the logic, so the drivers keep the code through the EN pulse.
-    lines += ["", "* clock, five cycles then low"] + clock("_a", cycles=STARTUP_CYCLES)
-    en = f"PWL(0 {{vddd}} {EN_FALL_NS:g}n {{vddd}} {EN_FALL_NS + EDGE_NS:g}n 0 {EN_RISE_NS:g}n 0 {EN_RISE_NS + EDGE_NS:g}n {{vddd}})"
-    lines += pin_sources([255], "_a", en=en)
-    lines += macro("_a") + initial_state("_a")
-    vectors = ["v(en_a)", "v(outp_a)", "v(outn_a)"]
-    return lines + control(STARTUP_STOP_NS, 10, vectors, "startup_a.dat", max_step_ns=10)
+    """Case a, on the analog part: EN rises with both supplies up."""
+    lines = header("daptrim startup bench, case a: EN rising with both supplies up", top="dac_analog")
+    lines += ["", "* 100 MHz clock"] + clock("_a")
+    en = f"PWL(0 0 {EN_RISE_NS:g}n 0 {EN_RISE_NS + EDGE_NS:g}n {{vddd}})"
+    lines += analog_pins("_a", en, load_time(EN_RISE_NS)) + analog_part("_a")
+    lines += ["", "* operating point with EN low and the driver masters at code 0"]
+    lines += [f".ic v(xa_a.{driver}.master_q)=0 v(xa_a.{driver}.master_qb)={{vdd}}" for driver in DRIVERS]
+    return lines + startup_control("a", ["v(clk_a)", "v(en_a)", "v(outp_a)", "v(outn_a)", "i(vvdda)"])
 
 
 def startup_ramp_deck():
-    """Case b: VDDA ramps with EN high, five clock cycles ending as VDDA passes 90%."""
-    lines = header("daptrim startup bench, case b: supply ramp, code 255 clocked in as VDDA comes up",
-                   vdda_source=f"PWL(0 0 {RAMP_NS:g}n {{vdd}})")
+    """Case b, on the analog part: VDDA ramps from 0 with VDDD and EN up."""
+    lines = header("daptrim startup bench, case b: VDDA ramping from 0 with VDDD and EN up",
+                   vdda_source=f"PWL(0 0 {RAMP_NS:g}n {{vdd}})", top="dac_analog")
+    lines += ["", "* 100 MHz clock"] + clock("_b")
+    lines += analog_pins("_b", "{vddd}", load_time(0.0)) + analog_part("_b")
+    return lines + startup_control("b", ["v(vdda)", "v(outp_b)", "v(outn_b)"])
 
-    # Five cycles cover the worst wake-up of the logic: two edges release the synchroniser,
-    # one loads the code and the last falling edge writes the drivers.
-    last_fall = RAMP_CLOCK_END * RAMP_NS
-    first_rise = last_fall - (STARTUP_CYCLES - 1) * PERIOD_NS - PERIOD_NS / 2
-    lines += ["", "* clock, five cycles ending as VDDA passes 90%"]
-    lines += clock("_b", delay_ns=first_rise, cycles=STARTUP_CYCLES)
-    lines += pin_sources([255], "_b")
-    lines += macro("_b") + initial_state("_b", analog=False)
-    vectors = ["v(vdda)", "v(outp_b)", "v(outn_b)"]
-    return lines + control(STARTUP_STOP_NS, 10, vectors, "startup_b.dat", max_step_ns=10)
+
+def startup_logic_supply_deck():
+    """Case c, on the whole macro: VDDD ramps from 0 with VDDA up, EN and every pin following it."""
+    # The pin buffers stand for the logic that drives the macro, so they run from the ramp too.
+    lines = header("daptrim startup bench, case c: VDDD ramping from 0 with VDDA up and EN following it",
+                   vddd_source=f"PWL(0 0 {RAMP_NS:g}n {{vddd}})")
+    lines += ["", "* 100 MHz clock"] + clock("_c")
+    lines += pin_sources([255], "_c") + macro("_c")
+    return lines + startup_control("c", ["v(vddd)", "v(outp_c)", "v(outn_c)"])
+
+
+def startup_removal_deck():
+    """Case d, on the whole macro: VDDD removed while code 255 runs, with the clock stopped high first."""
+    removal = f"PWL(0 {{vddd}} {VDDD_FALL_NS:g}n {{vddd}} {VDDD_FALL_NS + RAMP_NS:g}n 0)"
+    lines = header("daptrim startup bench, case d: VDDD removed while running, the clock stopped high first",
+                   vddd_source=removal)
+    lines += ["", "* clock, four cycles that write code 255, then high"]
+    lines += clock("_d", cycles=STOP_CYCLES, stop_high=True)
+    lines += pin_sources([255], "_d") + macro("_d") + initial_state("_d")
+    return lines + startup_control("d", ["v(vddd)", "v(outp_d)", "v(outn_d)", "i(vvdda)"])
 
 
 def main(folder):
@@ -264,6 +330,8 @@ def main(folder):
             step_ns=0.05, max_step_ns=0.2, reltol=1e-4),
         "startup_a.sp": startup_enable_deck(),
         "startup_b.sp": startup_ramp_deck(),
+        "startup_c.sp": startup_logic_supply_deck(),
+        "startup_d.sp": startup_removal_deck(),
     }
     for name, lines in decks.items():
         (folder / name).write_text("\n".join(lines))

@@ -393,104 +393,238 @@ def test_step_parts_take_the_falling_cka_edge():
 # startup
 
 STARTUP_FINAL = 0.41
-EN_RISE = 2000.05 * NS
+EN_RISE = 57.55 * NS
+OFF_CURRENT = 30e-6
+EDGE_CHARGE = 2e-15
 
 
-def startup_record(tau_a, tau_b, final_a=STARTUP_FINAL, final_b=0.405, drift=0.0, ignore_enable=False,
-                   peak_a=0.0, peak_b=0.0):
-    en_times = np.array([0, 200, 200.1, 2000, 2000.1, 8000]) * 1e-9
-    en_values = np.array([VDDD, VDDD, 0, 0, VDDD, VDDD])
-    ramp_times, ramp_values = np.array([0, 1 * US, 8 * US]), np.array([0, VDD, VDD])
-    t = time_grid(8 * US, np.concatenate((en_times, ramp_times)), smallest=5 * NS, largest=15 * NS)
-
-    vdiff_a = np.where(t < 200.1 * NS, final_a, final_a * np.exp(-(t - 200.1 * NS) / (50 * NS)))
-    start_a = 2.3 * US
-    after = t > start_a
-    vdiff_a[after] = final_a * -np.expm1(-(t[after] - start_a) / tau_a)
-    if ignore_enable:
-        vdiff_a = np.full_like(t, final_a)
-    vdiff_a += drift * np.clip(t - 6.5 * US, 0, None) / US
-
-    start_b = 1.52 * US
-    vdiff_b = np.where(t > start_b, final_b * -np.expm1(-(t - start_b) / tau_b), 0.0)
-    columns = {"v(en_a)": np.interp(t, en_times, en_values), "v(outp_a)": 0.2 + vdiff_a / 2,
-               "v(outn_a)": 0.2 - vdiff_a / 2, "v(vdda_b)": np.interp(t, ramp_times, ramp_values),
-               "v(outp_b)": 0.2 + vdiff_b / 2, "v(outn_b)": 0.2 - vdiff_b / 2}
-
-    # a common-mode bump on both outputs while IB starts, as an overshooting array would give
-    for case, peak, start in (("a", peak_a, start_a), ("b", peak_b, start_b)):
-        bump = peak * np.exp(-((t - start - 0.1 * US) / (0.05 * US)) ** 2)
-        columns[f"v(outp_{case})"] = columns[f"v(outp_{case})"] + bump
-        columns[f"v(outn_{case})"] = columns[f"v(outn_{case})"] + bump
-    return t, columns
+def startup_grid(stop, breaks):
+    return time_grid(stop, breaks, smallest=1 * NS, largest=3 * NS)
 
 
-def run_startup(t, columns):
-    case_a = (t, [columns["v(en_a)"], columns["v(outp_a)"], columns["v(outn_a)"]])
-    case_b = (t, [columns["v(vdda_b)"], columns["v(outp_b)"], columns["v(outn_b)"]])
-    return post.startup_figures(case_a, case_b, VDD, VDDD)
+def settling(t, start, final, tau):
+    return np.where(t > start, final * -np.expm1(-(t - start) / tau), 0.0)
 
 
-@pytest.mark.parametrize("tau_a, tau_b", [(0.5 * US, 0.2 * US), (0.2 * US, 0.5 * US), (0.4 * US, 0.3 * US)])
-def test_startup_settling_in_both_orders(tau_a, tau_b):
-    figures = run_startup(*startup_record(tau_a, tau_b))
-    # from 0 V to a final F within F / 255
-    settle_a = (2.3 * US - EN_RISE + tau_a * math.log(255)) / US
-    settle_b = (1.52 * US - 0.9 * US + tau_b * math.log(255)) / US
-    assert figures["final_a_v"] == pytest.approx(STARTUP_FINAL, rel=1e-4)
-    assert figures["final_b_v"] == pytest.approx(0.405, rel=1e-4)
-    assert figures["settle_a_us"] == pytest.approx(settle_a, abs=0.01)
-    assert figures["settle_b_us"] == pytest.approx(settle_b, abs=0.01)
-    assert figures["settle_us"] == pytest.approx(max(settle_a, settle_b), abs=0.01)
+def bump(t, at, height):
+    """A 50 ns bump, as an overshooting array would give, or a dip below VSSA for a negative height."""
+    return height * np.exp(-((t - at) / (25 * NS)) ** 2)
 
 
-@pytest.mark.parametrize("peak_a, peak_b", [(0.5, 0.2), (0.1, 0.6)])
-def test_startup_largest_output_in_both_orders(peak_a, peak_b):
-    t, columns = startup_record(0.2 * US, 0.2 * US, peak_a=peak_a, peak_b=peak_b)
-    figures = run_startup(t, columns)
-    expected = max(np.max(columns[f"v(out{side}_{case})"]) for side in "pn" for case in "ab")
-    assert expected > 0.2 + max(peak_a, peak_b)
-    assert figures["peak_output_v"] == pytest.approx(expected)
+def enable_record(tau=0.1 * US, final=STARTUP_FINAL, start=EN_RISE + 0.05 * US, peak=0.0, dip=0.0,
+                  off_current=OFF_CURRENT, stop=1.06 * US):
+    """Case a: EN rises at 57.55 ns with a 100 MHz clock running from 10 ns, code 255 settling after.
+
+    VDDA draws off_current with EN low, plus EDGE_CHARGE at every clock edge, 1 mA in the first
+    period after the operating point, and 4 mA once EN is up.
+    """
+    clock_times, clock_values = clock_points(int(stop / (10 * NS)) + 1, VDDD, start=10.0)
+    edges = clock_times[1::2]
+    spike_times = np.sort(np.concatenate((edges, edges + 0.25 * NS, edges + 0.5 * NS)))
+    en_times = np.array([0, EN_RISE - 0.05 * NS, EN_RISE + 0.05 * NS, stop])
+    t = startup_grid(stop, np.concatenate((clock_times, spike_times, en_times,
+                                           [10 * NS, start, start + 0.1 * US, start + 0.2 * US])))
+
+    outp = settling(t, start, final, tau)
+    outn = bump(t, start + 0.1 * US, peak) + bump(t, start + 0.2 * US, dip)
+
+    drawn = np.full_like(t, off_current)
+    drawn[t < 10 * NS] = 1e-3
+    for edge in edges:
+        drawn += EDGE_CHARGE / (0.25 * NS) * np.clip(1 - np.abs(t - edge - 0.25 * NS) / (0.25 * NS), 0, None)
+    drawn[t > EN_RISE] = 4e-3
+    return t, {"v(clk_a)": np.interp(t, clock_times, clock_values),
+               "v(en_a)": np.interp(t, en_times, [0, 0, VDDD, VDDD]),
+               "v(outp_a)": outp, "v(outn_a)": outn, "i(vvdda)": -drawn}
 
 
-def test_startup_lowest_output_counts_case_a_only_after_en_rises():
-    t, columns = startup_record(0.2 * US, 0.2 * US)
-    # case a dips below ground while EN is low, which is not a start-up
-    columns["v(outn_a)"] = np.where((t > 0.5 * US) & (t < 0.6 * US), -0.3, columns["v(outn_a)"])
-    figures = run_startup(t, columns)
-    assert figures["lowest_output_v"] > -0.01
+def ramp_record(case, tau=0.1 * US, final=0.405, start=1.2 * US, peak=0.0, dip=0.0, stop=2.0 * US):
+    """Case b or c: the supply ramps from 0 in 1 us, code 255 settling from start."""
+    level = VDD if case == "b" else VDDD
+    ramp_times = np.array([0, 1 * US, stop])
+    t = startup_grid(stop, np.concatenate((ramp_times, [start, start + 0.1 * US, start + 0.2 * US])))
+    supply = "v(vdda)" if case == "b" else "v(vddd)"
+    return t, {supply: np.interp(t, ramp_times, [0, level, level]), f"v(outp_{case})": settling(t, start, final, tau),
+               f"v(outn_{case})": bump(t, start + 0.1 * US, peak) + bump(t, start + 0.2 * US, dip)}
+
+
+VDDD_FALL = 60 * NS
+REMOVAL_EVENT = VDDD_FALL + 0.1 * US
+
+
+def removal_record(off_at=0.5 * US, tau=0.1 * US, rest=20e-6, late_current=0.0, peak=0.0, dip=0.0,
+                   stop=2.66 * US):
+    """Case d: VDDD falls from 60 ns over 1 us; VDDA's 5 mA decays from off_at toward rest."""
+    fall_times = np.array([0, VDDD_FALL, VDDD_FALL + 1 * US, stop])
+    t = startup_grid(stop, np.concatenate((fall_times, [off_at, off_at + 0.1 * US, off_at + 0.2 * US, 2.4 * US, 2.5 * US])))
+    decay = np.where(t > off_at, np.exp(-np.clip(t - off_at, 0, None) / tau), 1.0)
+    drawn = rest + (5e-3 - rest) * decay + late_current * ((t > 2.4 * US) & (t < 2.5 * US))
+    outn = bump(t, off_at + 0.1 * US, peak) + bump(t, off_at + 0.2 * US, dip)
+    return t, {"v(vddd)": np.interp(t, fall_times, [VDDD, VDDD, 0, 0]), "v(outp_d)": STARTUP_FINAL * decay,
+               "v(outn_d)": outn, "i(vvdda)": -drawn}
+
+
+VECTORS = {"a": ("v(clk_a)", "v(en_a)", "v(outp_a)", "v(outn_a)", "i(vvdda)"),
+           "b": ("v(vdda)", "v(outp_b)", "v(outn_b)"), "c": ("v(vddd)", "v(outp_c)", "v(outn_c)"),
+           "d": ("v(vddd)", "v(outp_d)", "v(outn_d)", "i(vvdda)")}
+
+
+def run_startup(**records):
+    cases = {case: (t, [columns[name] for name in VECTORS[case]]) for case, (t, columns) in records.items()}
+    return post.startup_figures(cases, VDD, VDDD)
+
+
+def settle_time(event, start, tau):
+    """From event to a first-order rise from start reaching its final within final / 255."""
+    return (start - event + tau * math.log(255)) / US
+
+
+@pytest.mark.parametrize("tau_a, tau_b", [(0.08 * US, 0.06 * US), (0.05 * US, 0.08 * US)])
+def test_startup_takes_the_later_of_cases_a_and_b(tau_a, tau_b):
+    figures = run_startup(a=enable_record(tau=tau_a), b=ramp_record("b", tau=tau_b))
+    settle_a = settle_time(EN_RISE, EN_RISE + 0.05 * US, tau_a)
+    settle_b = settle_time(0.9 * US, 1.2 * US, tau_b)
+    assert figures["final_a_v"] == pytest.approx(STARTUP_FINAL, rel=1e-3)
+    assert figures["final_b_v"] == pytest.approx(0.405, rel=1e-3)
+    assert figures["settle_a_us"] == pytest.approx(settle_a, abs=0.005)
+    assert figures["settle_b_us"] == pytest.approx(settle_b, abs=0.005)
+    assert figures["settle_us"] == pytest.approx(max(settle_a, settle_b), abs=0.005)
+
+
+def test_startup_case_c_is_timed_from_vddd_passing_90_percent():
+    figures = run_startup(c=ramp_record("c", tau=0.08 * US, start=1.5 * US, stop=2.3 * US))
+    assert figures["settle_c_us"] == pytest.approx(settle_time(0.9 * US, 1.5 * US, 0.08 * US), abs=0.005)
+    assert "settle_us" not in figures
+
+
+def test_startup_current_with_en_low_over_whole_clock_periods():
+    figures = run_startup(a=enable_record())
+    # the base current and two edges of charge each period; the first period and EN high are left out
+    expected = OFF_CURRENT + 2 * EDGE_CHARGE / (10 * NS)
+    assert figures["vdda_en_low_ua"] == pytest.approx(expected * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("peak_a, peak_b, peak_d", [(0.5, 0.45, 0.0), (0.45, 0.6, 0.0), (0.0, 0.45, 0.7)])
+def test_startup_largest_output_in_every_order(peak_a, peak_b, peak_d):
+    figures = run_startup(a=enable_record(peak=peak_a), b=ramp_record("b", peak=peak_b),
+                          d=removal_record(peak=peak_d))
+    expected = {"a": max(peak_a, STARTUP_FINAL), "b": max(peak_b, 0.405), "d": max(peak_d, STARTUP_FINAL)}
+    # an output without a bump peaks within the band of its final level
+    for case, peak in expected.items():
+        assert figures[f"peak_{case}_v"] == pytest.approx(peak, abs=2e-3)
+    assert figures["peak_output_v"] == pytest.approx(max(expected.values()), abs=2e-3)
+
+
+@pytest.mark.parametrize("dip_a, dip_b, dip_d", [(-0.02, -0.01, 0.0), (-0.005, -0.03, 0.0), (0.0, -0.01, -0.05)])
+def test_startup_lowest_output_in_every_order(dip_a, dip_b, dip_d):
+    figures = run_startup(a=enable_record(dip=dip_a), b=ramp_record("b", dip=dip_b), d=removal_record(dip=dip_d))
+    for case, dip in (("a", dip_a), ("b", dip_b), ("d", dip_d)):
+        assert figures[f"lowest_{case}_v"] == pytest.approx(dip, abs=1e-5)
+    assert figures["lowest_output_v"] == pytest.approx(min(dip_a, dip_b, dip_d), abs=1e-5)
+
+
+def test_startup_excursion_ends_where_the_output_has_settled():
+    # A common-mode dip 0.2 us after case a has settled is a later event, not part of the
+    # start-up, and the removal case counts only from VDDD falling.
+    t, columns = enable_record()
+    for side in "pn":
+        columns[f"v(out{side}_a)"] = columns[f"v(out{side}_a)"] - bump(t, 0.86 * US, 0.05)
+    t_d, columns_d = removal_record()
+    columns_d["v(outn_d)"] = columns_d["v(outn_d)"] - bump(t_d, 0.05 * US, 0.05)
+    figures = run_startup(a=(t, columns), d=(t_d, columns_d))
+    assert figures["lowest_a_v"] > -1e-6
+    assert figures["lowest_d_v"] > -1e-6
+
+
+def test_startup_removal_times_the_current_to_the_power_down_level():
+    figures = run_startup(d=removal_record(off_at=0.5 * US, tau=0.1 * US))
+    fall = 0.5 * US + 0.1 * US * math.log((5e-3 - 20e-6) / (50e-6 - 20e-6))
+    assert figures["off_d_us"] == pytest.approx((fall - REMOVAL_EVENT) / US, abs=0.005)
+    assert figures["vdda_vddd_gone_ua"] == pytest.approx(20 + 4980 * math.exp(-(2 * US + REMOVAL_EVENT - 0.5 * US) / (0.1 * US)), rel=1e-3)
+
+
+def test_startup_removal_counts_a_current_that_comes_back():
+    figures = run_startup(d=removal_record(late_current=60e-6))
+    assert figures["vdda_vddd_gone_ua"] == pytest.approx(80, rel=1e-3)
+    assert figures["off_d_us"] == pytest.approx((2.5 * US - REMOVAL_EVENT) / US, abs=0.005)
+
+
+def test_startup_removal_that_never_powers_down_gives_only_its_current():
+    figures = run_startup(d=removal_record(off_at=5 * US))
+    assert "off_d_us" not in figures
+    assert figures["vdda_vddd_gone_ua"] == pytest.approx(5000, rel=1e-6)
 
 
 @pytest.mark.parametrize("options, message", [
-    ({"final_a": 0.25}, "never reached"),
-    ({"final_b": -0.41}, "never reached"),
-    ({"drift": 0.003}, "last 1 us"),
-    ({"ignore_enable": True}, "already settled"),
+    ({"final": 0.25}, "never reached"),
+    ({"final": -0.41}, "never reached"),
+    ({"stop": 0.62 * US}, "last 0.1 us"),
+    ({"stop": 0.75 * US}, "last 0.1 us"),
+    ({"start": 0.0, "tau": 1 * NS}, "already settled"),
 ])
-def test_startup_failures(options, message):
+def test_startup_case_a_failures(options, message):
     with pytest.raises(ValueError, match=message):
-        run_startup(*startup_record(0.5 * US, 0.3 * US, **options))
+        run_startup(a=enable_record(**options))
 
 
 def test_startup_with_swapped_outputs_fails():
-    t, columns = startup_record(0.5 * US, 0.3 * US)
-    columns["v(outp_a)"], columns["v(outn_a)"] = columns["v(outn_a)"], columns["v(outp_a)"]
+    t, columns = ramp_record("b")
+    columns["v(outp_b)"], columns["v(outn_b)"] = columns["v(outn_b)"], columns["v(outp_b)"]
     with pytest.raises(ValueError, match="never reached"):
-        run_startup(t, columns)
+        run_startup(b=(t, columns))
 
 
 def test_startup_without_enable_rise_fails():
-    t, columns = startup_record(0.5 * US, 0.3 * US)
+    t, columns = enable_record()
     columns["v(en_a)"] = np.full_like(t, VDDD)
-    with pytest.raises(ValueError, match="EN never rises"):
-        run_startup(t, columns)
+    with pytest.raises(ValueError, match="EN rises 0 times"):
+        run_startup(a=(t, columns))
 
 
-def test_startup_without_supply_ramp_fails():
-    t, columns = startup_record(0.5 * US, 0.3 * US)
-    columns["v(vdda_b)"] = np.full_like(t, VDD)
+def test_startup_without_clock_before_enable_fails():
+    t, columns = enable_record()
+    columns["v(clk_a)"] = np.where(t < EN_RISE, 0.0, columns["v(clk_a)"])
+    with pytest.raises(ValueError, match="whole clock periods"):
+        run_startup(a=(t, columns))
+
+
+def test_startup_current_of_the_wrong_sign_fails():
+    t, columns = enable_record()
+    columns["i(vvdda)"] = -columns["i(vvdda)"]
+    with pytest.raises(ValueError, match="wrong sign"):
+        run_startup(a=(t, columns))
+
+
+@pytest.mark.parametrize("case", ["b", "c"])
+def test_startup_without_supply_ramp_fails(case):
+    t, columns = ramp_record(case)
+    supply = "v(vdda)" if case == "b" else "v(vddd)"
+    columns[supply] = np.full_like(t, VDD if case == "b" else VDDD)
     with pytest.raises(ValueError, match="not a ramp"):
-        run_startup(t, columns)
+        run_startup(**{case: (t, columns)})
+
+
+def test_startup_removal_without_vddd_falling_fails():
+    t, columns = removal_record()
+    columns["v(vddd)"] = np.full_like(t, VDDD)
+    with pytest.raises(ValueError, match="not a removal"):
+        run_startup(d=(t, columns))
+
+
+def test_startup_removal_ending_too_soon_fails():
+    with pytest.raises(ValueError, match="not after 2 us"):
+        run_startup(d=removal_record(stop=2.1 * US))
+
+
+def test_startup_without_cases_fails():
+    with pytest.raises(ValueError, match="no start-up case"):
+        post.startup_figures({}, VDD, VDDD)
+
+
+def test_startup_unknown_case_fails():
+    t, columns = ramp_record("b")
+    with pytest.raises(ValueError, match="no start-up case e"):
+        post.startup_figures({"e": (t, [columns[name] for name in VECTORS["b"]])}, VDD, VDDD)
 
 
 # helpers

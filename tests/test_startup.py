@@ -3,33 +3,63 @@ import pytest
 
 from benches import netlist, startup
 
-from tests.test_post import US, VDD, VDDD, startup_record, write_wrdata
+from tests.test_post import EN_RISE, US, VDD, VDDD, enable_record, ramp_record, removal_record, write_wrdata
 
 
-def test_deck_puts_header_and_cells_in_place_of_the_macro(tmp_path):
+@pytest.mark.parametrize("top", startup.TOPS)
+def test_deck_inlines_its_top_cell_around_the_listed_cells(tmp_path, top):
     path = tmp_path / "case.sp"
-    path.write_text("title line\n.include $ROOT/cells/daptrim.spice\nX1 a b daptrim\n.end\n")
-    text = startup.deck(path, "* header", "* cells")
-    assert text.splitlines() == ["title line", "* header", "* cells", "X1 a b daptrim", ".end"]
+    path.write_text(f"title line\n.include $ROOT/cells/{top}.spice\nX1 a b {top}\n.end\n")
+    lines = startup.deck(path, "* header", "* cells").splitlines()
+    assert lines[:3] == ["title line", "* header", "* cells"]
+    assert f".subckt {top} " in "\n".join(lines).lower()
+    assert lines[-2:] == [f"X1 a b {top}", ".end"]
+    assert not any(line.startswith(".include $ROOT") for line in lines)
 
 
-def test_deck_without_the_macro_include_fails(tmp_path):
+@pytest.mark.parametrize("body", [
+    "X1 a b daptrim\n",
+    ".include $ROOT/cells/daptrim.spice\n.include $ROOT/cells/dac_analog.spice\n",
+    ".include $ROOT/cells/dac_analog.spice\n.include $ROOT/cells/dac_analog.spice\n",
+])
+def test_deck_without_exactly_one_top_fails(tmp_path, body):
     path = tmp_path / "case.sp"
-    path.write_text("title line\nX1 a b daptrim\n.end\n")
+    path.write_text("title line\n" + body + ".end\n")
     with pytest.raises(RuntimeError, match="exactly once"):
         startup.deck(path, "", "")
 
 
-def test_committed_decks_include_the_macro_once():
-    for name, _ in startup.CASES.values():
-        assert startup.deck(startup.ROOT / "benches" / f"{name}.sp", "", "")
+def test_committed_decks_include_one_top_each():
+    tops = {case: next(top for top in startup.TOPS if startup.include(top) in
+                       (startup.ROOT / "benches" / f"startup_{case}.sp").read_text()) for case in startup.CASES}
+    assert tops == {"a": "dac_analog", "b": "dac_analog", "c": "daptrim", "d": "daptrim"}
+    for case in startup.CASES:
+        assert startup.deck(startup.ROOT / "benches" / f"startup_{case}.sp", "", "")
+
+
+def test_committed_decks_save_the_vectors_the_bench_reads():
+    for case, vectors in startup.CASES.items():
+        text = (startup.ROOT / "benches" / f"startup_{case}.sp").read_text()
+        saved = next(line for line in text.splitlines() if line.startswith("wrdata")).split()[2:]
+        assert saved == list(vectors)
 
 
 def test_columns_refuses_a_missing_vector(tmp_path):
-    t, columns = startup_record(0.3 * US, 0.3 * US)
-    write_wrdata(tmp_path / "startup_a.dat", t, {name: columns[name] for name in ("v(en_a)", "v(outp_a)")})
+    t, columns = enable_record()
+    del columns["v(outn_a)"]
+    write_wrdata(tmp_path / "startup_a.dat", t, columns)
     with pytest.raises(RuntimeError, match="no column v\\(outn_a\\)"):
-        startup.columns(tmp_path / "startup_a.dat", startup.CASES["a"][1])
+        startup.columns(tmp_path / "startup_a.dat", startup.CASES["a"])
+
+
+def test_columns_refuses_a_garbled_record(tmp_path):
+    t, columns = enable_record()
+    write_wrdata(tmp_path / "startup_a.dat", t, columns)
+    lines = (tmp_path / "startup_a.dat").read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    (tmp_path / "startup_a.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="not numeric"):
+        startup.columns(tmp_path / "startup_a.dat", startup.CASES["a"])
 
 
 def fake_ngspice(monkeypatch, returncode=0, stderr=""):
@@ -49,11 +79,9 @@ def test_a_failed_simulation_fails(tmp_path, monkeypatch, returncode, stderr):
         netlist.run_ngspice(tmp_path, "startup_a", "deck")
 
 
-def test_main_prints_the_figures_of_both_records(tmp_path, monkeypatch, capsys):
-    t, columns = startup_record(0.5 * US, 0.3 * US)
-    write_wrdata(tmp_path / "startup_a.dat", t, {name: columns[name] for name in startup.CASES["a"][1]})
-    ramp = {"v(vdda)": columns["v(vdda_b)"], "v(outp_b)": columns["v(outp_b)"], "v(outn_b)": columns["v(outn_b)"]}
-    write_wrdata(tmp_path / "startup_b.dat", t, ramp)
+def bench_folder(tmp_path, monkeypatch, records):
+    for case, (t, columns) in records.items():
+        write_wrdata(tmp_path / f"startup_{case}.dat", t, {name: columns[name] for name in startup.CASES[case]})
     (tmp_path / "header").write_text("* header\n")
     (tmp_path / "netlist").write_text("* cells\n")
     fake_ngspice(monkeypatch)
@@ -62,8 +90,40 @@ def test_main_prints_the_figures_of_both_records(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist"))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
-    startup.main()
+
+
+def test_main_prints_the_figures_of_the_cases_it_is_given(tmp_path, monkeypatch, capsys):
+    bench_folder(tmp_path, monkeypatch, {"a": enable_record(tau=0.08 * US), "b": ramp_record("b")})
+    startup.main(["a", "b"])
+    output = capsys.readouterr()
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in output.out.splitlines())}
+    settle_a = (0.05 * US + 0.08 * US * np.log(255)) / US
+    assert printed["settle_a_us"] == pytest.approx(settle_a, abs=0.005)
+    assert printed["settle_us"] == max(printed["settle_a_us"], printed["settle_b_us"])
+    assert "off_d_us" not in printed and "settle_c_us" not in printed
+    assert "case a:" in output.err and "case b:" in output.err
+
+
+def test_main_runs_the_removal_case_alone(tmp_path, monkeypatch, capsys):
+    bench_folder(tmp_path, monkeypatch, {"d": removal_record()})
+    startup.main(["d"])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    settle_a = 2.3 - 2.0 + 0.5 * np.log(255)
-    assert float(printed["settle_a_us"]) == pytest.approx(settle_a, abs=0.01)
-    assert float(printed["settle_us"]) == max(float(printed["settle_a_us"]), float(printed["settle_b_us"]))
+    assert float(printed["vdda_vddd_gone_ua"]) == pytest.approx(20, abs=0.5)
+    assert "settle_us" not in printed
+
+
+def test_main_fails_on_a_missing_record(tmp_path, monkeypatch):
+    bench_folder(tmp_path, monkeypatch, {"a": enable_record()})
+    with pytest.raises(ValueError, match="cannot read"):
+        startup.main(["a", "b"])
+
+
+@pytest.mark.parametrize("cases", [[], ["e"], ["a", "a"]])
+def test_main_refuses_unknown_or_repeated_cases(cases):
+    with pytest.raises(SystemExit, match="usage"):
+        startup.main(cases)
+
+
+def test_enable_record_rises_where_the_decks_raise_en():
+    from benches.write_decks import EN_RISE_NS
+    assert EN_RISE == pytest.approx((EN_RISE_NS + 0.05) * 1e-9)
