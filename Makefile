@@ -6,7 +6,7 @@ YOSYS ?= yosys
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: setup build logic layout layout-png decks check-decks typical test crossings trim-yield
+.PHONY: setup build logic layout layout-png decks check-decks typical test crossings trim-yield supply-order
 
 # set-up: Python packages the benches, model and tests import
 setup:
@@ -80,6 +80,17 @@ crossings: build
 	$(SIM) fs_trim --corner ff_cold --at vdd=3.6 --at vddd=1.32 > /dev/null
 	$(PYTHON) benches/crossing.py build/signoff/daptrim.sim.fs_trim/spec/fs_trim/ff_cold*/corner_trim16.sp res=wcs cap=wcs \
 	  > $(CROSSED)/fs_default.ff_cold_passives_wcs.txt
+
+# start-up case c (VDDD ramping with VDDA up) at the four corners, recorded in
+# doc/supply_order.md (not CI: the whole macro clocked for 2 us, about 20 CPU minutes a corner)
+ORDER = build/supply_order
+supply-order: build
+	mkdir -p $(ORDER)
+	for corner in tt ss_hot ss_cold ff_cold; do \
+	  $(SIM) supply_order --corner $$corner > $(ORDER)/$$corner.txt && \
+	  cp build/signoff/daptrim.sim.supply_order/spec/supply_order/$$corner/command.log $(ORDER)/$$corner.log || exit 1; \
+	done
+	$(PYTHON) benches/supply_order.py $(ORDER) doc/supply_order.md
 
 # trim yield over 40 fixed-seed mismatch samples, recorded in doc/trim_yield.md (not CI:
 # about 13 CPU minutes a sample, 70 minutes on 8 cores)

@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Record of make supply-order: the figures of start-up case c at each corner, from its bench logs.
+
+    python3 benches/supply_order.py FOLDER OUT [CORNER...]
+
+FOLDER holds CORNER.log, the command log of signoff sim supply_order at that corner.
+"""
+import datetime
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+# heading, scale and decimals of each column
+FIGURES = {"settle_c_us": ("settling from VDDD passing 90% (us)", 1, 3), "final_c_v": ("final Vdiff (V)", 1, 4),
+           "peak_c_v": ("largest output (V)", 1, 3), "lowest_c_v": ("lowest output (mV)", 1e3, 2)}
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+CPU = re.compile(r"^case c: (\d+) s of CPU$", re.MULTILINE)
+
+
+def read_log(path):
+    """Figures and CPU seconds of case c from one command log; a missing or short log fails."""
+    text = Path(path).read_text()
+    figures = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}: {name} reads {value!r}, not a number") from None
+        if not math.isfinite(figures[name]):
+            raise ValueError(f"{path}: {name} reads {value!r}, not a number")
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise ValueError(f"{path} has no {', '.join(missing)}")
+    cpu = CPU.findall(text)
+    if len(cpu) != 1:
+        raise ValueError(f"{path} gives the CPU of case c {len(cpu)} times, not once")
+    return figures, int(cpu[0])
+
+
+def table(rows):
+    lines = ["| corner | " + " | ".join(heading for heading, _, _ in FIGURES.values()) + " | CPU (min) |",
+             "|---" * (len(FIGURES) + 2) + "|"]
+    for corner, (figures, cpu) in rows.items():
+        values = " | ".join(f"{figures[name] * scale:.{decimals}f}" for name, (_, scale, decimals) in FIGURES.items())
+        lines.append(f"| {corner} | {values} | {cpu / 60:.1f} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise SystemExit(__doc__)
+    folder, out, corners = Path(argv[0]), Path(argv[1]), argv[2:] or list(CORNERS)
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown:
+        raise SystemExit(f"no corner {', '.join(unknown)}")
+    rows = {corner: read_log(folder / f"{corner}.log") for corner in corners}
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            check=True).stdout.strip()
+    out.write_text("\n".join([
+        "# Supply order: VDDD ramping with VDDA up",
+        "",
+        "Start-up case c ramps VDDD from 0 in 1 us with VDDA up, EN and every pin following VDDD, and",
+        "the 100 MHz clock running from the start, on the whole macro with its logic. It is timed from",
+        "VDDD passing 90%, to code 255 within 0.5 LSB. It is too long for CI, so `make supply-order`",
+        "runs it at each corner and writes this page; the power-on-reset bench covers the release",
+        "levels in CI.",
+        "",
+        table(rows),
+        "",
+        f"Written by `make supply-order` at commit {commit} on {datetime.date.today().isoformat()}, "
+        f"corners {', '.join(corners)}.",
+        "",
+    ]))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
