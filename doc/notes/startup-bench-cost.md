@@ -1,0 +1,73 @@
+# Startup bench: the clocked cases overrun their CPU
+
+## Failure
+
+The startup bench runs cases a (EN rising) and b (VDDA ramping) on the analog part below the
+logic, with the 100 MHz clock running from the start of each case. Against 8 CPU minutes for
+the whole bench at each corner, signoff sim startup took:
+
+| corner | case a | case b | bench |
+|---|---|---|---|
+| tt | 677 s | 1574 s | 2256 s |
+| ss_hot | 610 s | 1497 s | 2111 s |
+
+Both were run before the power-on reset was added.
+
+## Cost of a clocked cycle
+
+Each figure below is the transient CPU of a deck of 10 to 30 clock periods with the code
+static, divided by its periods, at tt on this machine with one ngspice thread and KLU.
+
+| deck and state | reltol 1e-3 | reltol 2e-3 |
+|---|---|---|
+| whole macro, bias running, clock buffer running | 8.3 s | |
+| analog part, bias running, clock buffer running | 7.0 s | 4.2 to 4.8 s |
+| analog part, EN low, clock buffer running | 7.0 s | 4.5 s |
+| analog part, EN low, clock buffer held (pin buffer and clock shifter still switching) | 2.9 s | |
+| analog part, clock stopped | under 0.1 s | |
+
+Nearly all of the time is the loading of about 2200 PSP devices (12 to 16 ms an iteration for
+16 500 equations), and the number of iterations is set by the clock edges, not by what the
+bias does. About 40 accepted time points follow each edge, most of them forced by the pin
+buffer's and the shifter's 100 ps edges. A held clock buffer therefore cuts a period to about
+40% of its cost, and a powered-down bias alone saves nothing. With the power-on reset as it stood in its own
+worktree (clock buffer held while ENA is low), case b at tt took 2.7 s a period while the
+reset held the macro and 5.0 s once it ran, at reltol 2e-3.
+
+The solve of the EN-low state takes a further 90 to 100 s, because Newton, gmin stepping and
+source stepping all fail on the floating nodes of the powered-down array, and ngspice's
+transient operating point is what succeeds. The VDDA-at-zero solve of case b takes 3 s.
+
+## Tolerances tried
+
+Case a at tt, from its deck, with each setting:
+
+| setting | CPU | settle (us) | peak (V) | lowest (mV) | VDDA current, EN low (uA) |
+|---|---|---|---|---|---|
+| reltol 1e-3 | 1008 s | 0.5702 | 0.4453 | -8.55 | 557 |
+| reltol 2e-3 | 722 s | 0.5701 | 0.4453 | -8.41 | 563 |
+| reltol 2e-3, trtol 40 | 428 s | 0.5698 | 0.4453 | -6.14 | 757 |
+| reltol 2e-3, 1 Tohm shunt on every node | 615 s | 0.5894 | 0.4729 | -0.22 | 563 |
+
+A larger trtol keeps the settling and the peak but loses a third of the write's dip and adds a
+third to the clock's supply charge, so it cannot serve the floor or the 50 uA rows. The shunt
+made the operating point converge in 11 s, but it pulled the powered-down units' source nodes
+to 0.53 V, which moved the start-up itself (note on the start-up with the clock running). The
+decks run at reltol 2e-3, which holds every figure within 2% of reltol 1e-3.
+
+## Length of each case
+
+Case a ends 1.0 us after EN rises, which covers a settling of 0.8 us with some margin and the
+0.1 us over which the bench checks that the output has stopped moving. Cases b and c end at 3 us: with the
+reset as it stood, b at ss_hot released at 1.95 us and settled 1.78 us after VDDA passed 90%,
+and at tt 1.20 us after. Case d needs 5 clocked periods, and the clock is stopped for the rest,
+so it takes 70 to 90 s.
+
+## State
+
+Cases a and b together need 35 to 38 CPU minutes a corner, where the bench may spend 8, and
+the power-on reset makes b cheaper by about an eighth only (1133 s for the first 2.5 us at tt). The startup row can only take
+its figure from one bench, so a and b cannot be split. What would bring them near the budget
+is fewer clock edges per simulated microsecond (the plan fixes 100 MHz and 100 ps edges) or a
+case b that ends as soon as its output has settled, which needs ngspice to stop on a measured
+condition. Case d runs in CI as its own bench, supply_loss, and case c is `make supply-order`.
