@@ -221,9 +221,9 @@ LOGIC_DELAY_NS = 1.0
 # d: four cycles load and write code 255, the clock stops high, then VDDD falls
 STOP_CYCLES = 4
 VDDD_FALL_NS = 60.0
-# Each case ends 0.1 to 0.3 us after its output settles at the slowest corner. With the
-# power-on reset, b and c release 0.8 to 1 us after their supply is good and settle about
-# 0.7 us later, so they run to 3 us; d reads VDDA's current from 2 us after VDDD falls.
+# Each case ends 0.2 to 0.3 us after its output settles at ss_hot, the slowest corner run. The
+# power-on reset releases b and c up to 1 us after their supply is good, and they settle about
+# 0.75 us later, so they run to 3 us; d reads VDDA's current from 2 us after VDDD falls.
 STARTUP_STOP_NS = {"a": EN_RISE_NS + 1000.0, "b": 3000.0, "c": 3000.0,
                    "d": VDDD_FALL_NS + (1 - SUPPLY_EVENT) * RAMP_NS + 2500.0}
 # reltol 2e-3 holds every start-up figure within 2% of a run at 1e-3, at two thirds of the CPU
