@@ -70,8 +70,8 @@ def main(argv):
         "",
         table(rows),
         "",
-        f"Written by `make supply-order` at commit {commit} on {datetime.date.today().isoformat()}, "
-        f"corners {', '.join(corners)}.",
+        f"Written by benches/supply_order.py from signoff sim supply_order at commit {commit} on "
+        f"{datetime.date.today().isoformat()}, corners {', '.join(corners)}.",
         "",
     ]))
 

@@ -61,7 +61,7 @@ Case a ends 1.0 us after EN rises, which covers a settling of 0.8 us with some m
 0.1 us over which the bench checks that the output has stopped moving. Cases b and c end at 3 us: with the
 reset as it stood, b at ss_hot released at 1.95 us and settled 1.78 us after VDDA passed 90%,
 and at tt 1.20 us after. Case d needs 5 clocked periods, and the clock is stopped for the rest,
-so it takes 70 to 90 s.
+so it takes 70 to 90 s. Case c, on the whole macro, took 1767 s at tt.
 
 ## State
 
