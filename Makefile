@@ -82,7 +82,7 @@ crossings: build
 	  > $(CROSSED)/fs_default.ff_cold_passives_wcs.txt
 
 # start-up case c (VDDD ramping with VDDA up) at the four corners, recorded in
-# doc/supply_order.md (not CI: the whole macro clocked for 2 us, about 20 CPU minutes a corner)
+# doc/supply_order.md (not CI: the whole macro clocked for 3 us, about 30 CPU minutes a corner)
 ORDER = build/supply_order
 supply-order: build
 	mkdir -p $(ORDER)
