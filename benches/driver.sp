@@ -65,7 +65,7 @@ CVBP vbp 0 200f
 CVBC vbc 0 200f
 
 * drivers' off level, from its own buffer on the bench mirror
-XVOFF vdda 0 vbp voff voff_buffer
+XVOFF vdda 0 vbp ena voff voff_buffer
 
 * switch threshold: a 2u/0.45u switch, body on source as in the cell, at 100 nA per square
 VVTS vt_source 0 1.5

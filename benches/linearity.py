@@ -28,7 +28,7 @@ def deck(header, cells, extra_control=()):
              "VVDDA vdda 0 {vdd}",
              "VREF vref 0 1.2",
              f"VMID mid 0 {MID_SWING}",
-             "XVOFF vdda 0 vbp voff voff_buffer",
+             "XVOFF vdda 0 vbp vdda voff voff_buffer",
              "",
              "* bias core at the default trim code, its loop closed, its terminations on mid-swing",
              f"XBIAS vdda 0 vref vdda {trims} drive drive vbp vbc mid mid bias_core",

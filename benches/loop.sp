@@ -15,7 +15,7 @@ RREF vref_in vref 1k
 XCORE vdda_core vssa vref vdda vdda vssa vssa vssa vssa drive gate vbp vbc outp outn bias_core
 
 * array at code 255, off gates on VOFF from its own buffer
-XVOFF vdda vssa vbp voff voff_buffer
+XVOFF vdda vssa vbp vdda voff voff_buffer
 XM00 vdda vbp vbc vssa voff outp outn msb_cell
 XM01 vdda vbp vbc vssa voff outp outn msb_cell
 XM02 vdda vbp vbc vssa voff outp outn msb_cell

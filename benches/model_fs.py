@@ -28,7 +28,7 @@ def block_deck(header, cells):
     trims = trim_pins(DEFAULT_CODE)
     return "\n".join([
         "model_fs: unit current, output resistance and termination", header, cells, "",
-        "VVDDA vdda 0 {vdd}", "VREF vref 0 1.2", "XVOFF vdda 0 vbp voff voff_buffer",
+        "VVDDA vdda 0 {vdd}", "VREF vref 0 1.2", "XVOFF vdda 0 vbp vdda voff voff_buffer",
         "* bias core at the default trim code, its loop closed; OUTP fed a test current",
         f"XBIAS vdda 0 vref vdda {trims} drive drive vbp vbc outp 0 bias_core",
         f"ITERM 0 outp {TEST_CURRENT:g}",

@@ -289,22 +289,25 @@ def supply_event(t, supply, level, edge, what):
 
 
 def enable_case(t, clk, enable, outp, outn, current, vddd):
-    """Case a: settling from EN's rise, and VDDA's current over the whole clock periods before it.
+    """Case a: settling from EN's rise, and VDDA's current with EN low.
 
-    The first period after the operating point is left out of the current.
+    EN falls once and rises once. The current is the mean over the whole clock periods of the
+    second half of the time EN is low, by when IB has collapsed.
     """
+    falls = crossings(t, enable, vddd / 2, "fall")
     rises = crossings(t, enable, vddd / 2, "rise")
-    if rises.size != 1:
-        raise ValueError(f"EN rises {rises.size} times in case a, not once")
+    if falls.size != 1 or rises.size != 1 or not falls[0] < rises[0]:
+        raise ValueError(f"EN falls {falls.size} and rises {rises.size} times in case a, "
+                         f"not once each in that order")
     final, settle = startup_case(t, outp - outn, rises[0], "case a")
     peak, lowest = excursion(t, outp, outn, t[0], rises[0] + settle)
 
     edges = crossings(t, clk, vddd / 2, "rise")
-    edges = edges[edges < rises[0]]
-    if edges.size < 3:
-        raise ValueError(f"case a has {max(edges.size - 1, 0)} whole clock periods before EN rises, "
-                         f"and the current needs two after the first")
-    drawn = -window_mean(t, current, edges[1], edges[-1])
+    edges = edges[(edges > (falls[0] + rises[0]) / 2) & (edges < rises[0])]
+    if edges.size < 2:
+        raise ValueError(f"case a has {max(edges.size - 1, 0)} whole clock periods in the second half "
+                         f"of EN low, and the current needs one at least")
+    drawn = -window_mean(t, current, edges[0], edges[-1])
     if drawn <= 0:
         raise ValueError(f"VDDA delivers {drawn * 1e6:.4g} uA with EN low, so its current has the wrong sign")
     return {"final_a_v": final, "settle_a_us": settle / US, "vdda_en_low_ua": drawn * 1e6,

@@ -47,7 +47,7 @@ def switching_deck(header, cells, cell, units):
         f"spectrum: switching of one {cell}", header, cells, "",
         "VVDDA vdda 0 {vdd}", "VREF vref 0 1.2",
         f"XBIAS vdda 0 vref vdda {trims} drive drive vbp vbc outp outn bias_core",
-        "XVOFF vdda 0 vbp voff voff_buffer",
+        "XVOFF vdda 0 vbp vdda voff voff_buffer",
         "* bias and output lines as in the analog part",
         "CWBP vbp 0 200f", "CWBC vbc 0 200f", "CWVOFF voff 0 200f",
         "XCOUTP outp 0 cap_cmim w=36.5u l=36.5u", "XCOUTN outn 0 cap_cmim w=36.5u l=36.5u",

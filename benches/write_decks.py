@@ -177,7 +177,8 @@ def state_nodesets(prefix, data, slaves, clock_high, trim=0b10000):
         for net, value in SLICE_IN.items():
             trims.append(f"v({prefix}.xbias.{net}{bit})={'{vdd}' if high else value}")
     lines.append(".nodeset " + " ".join(trims))
-    lines.append(f".nodeset v({prefix}.ena)={{vdd}} v({prefix}.enab)=0 v({prefix}.xbias.mid)={{vdd-0.6}} "
+    lines.append(f".nodeset v({prefix}.ens)={{vdd}} v({prefix}.ensb)=0 v({prefix}.ena)={{vdd}} "
+                 f"v({prefix}.xbias.mid)={{vdd-0.6}} "
                  f"v({prefix}.xbias.nbn)=1.0 v({prefix}.xvoff.ref)={{vdd-1.3}} v({prefix}.xvoff.level)=0.97 "
                  f"v({prefix}.xvoff.sink_ref)=1.14")
     return lines
@@ -278,7 +279,10 @@ def clocked_deck(title, codes, data, extra_vectors=(), step_ns=0.1, max_step_ns=
 RAMP_NS = 1000.0
 # b and c are timed from their ramping supply passing 90%, d from VDDD falling through it
 SUPPLY_EVENT = 0.9
-EN_RISE_NS = 57.5
+# a: the bias runs at the operating point, EN falls after two clock periods and rises again
+# once IB has collapsed, so the powered-down state is reached as the macro reaches it
+EN_FALL_NS = 27.5
+EN_RISE_NS = 327.5
 # The logic releases its synchroniser on two rising edges after EN rises and loads the code on
 # the third, so the analog-part decks raise the thermometer lines just after that edge.
 LOAD_EDGE = 3
@@ -302,8 +306,12 @@ def load_time(enable_ns):
     return first + (LOAD_EDGE - 1) * PERIOD_NS + LOGIC_DELAY_NS
 
 
-def analog_pins(suffix, en, load_ns, trim=0b10000):
-    """Pins of the analog part through kit buffers, with the thermometer lines at code 255 from load_ns."""
+def analog_pins(suffix, en, load_ns, trim=0b10000, clear_ns=None):
+    """Pins of the analog part through kit buffers, with the thermometer lines at code 255 from load_ns.
+
+    With clear_ns set, the lines start at code 255 and fall to code 0 at clear_ns, as the logic's
+    register does when EN falls, before they take code 255 again at load_ns.
+    """
     lines = ["", "* pins through kit buffers, the thermometer lines as the logic drives them",
              f"VEN{suffix} en{suffix}_src 0 {en}",
              f"XBEN{suffix} en{suffix} en{suffix}_src vddb 0 sg13g2_buf_2"]
@@ -311,7 +319,11 @@ def analog_pins(suffix, en, load_ns, trim=0b10000):
         level = "{vddd}" if (trim >> bit) & 1 else "0"
         lines.append(f"VTR{bit}{suffix} trim{bit}{suffix}_src 0 {level}")
         lines.append(f"XBTR{bit}{suffix} trim{bit}{suffix} trim{bit}{suffix}_src vddb 0 sg13g2_buf_2")
-    lines.append(f"VTH{suffix} th{suffix}_src 0 PWL(0 0 {load_ns:g}n 0 {load_ns + EDGE_NS:g}n {{vddd}})")
+    if clear_ns is None:
+        lines.append(f"VTH{suffix} th{suffix}_src 0 PWL(0 0 {load_ns:g}n 0 {load_ns + EDGE_NS:g}n {{vddd}})")
+    else:
+        lines.append(f"VTH{suffix} th{suffix}_src 0 PWL(0 {{vddd}} {clear_ns:g}n {{vddd}} {clear_ns + EDGE_NS:g}n 0 "
+                     f"{load_ns:g}n 0 {load_ns + EDGE_NS:g}n {{vddd}})")
     for group in ("thm", "thl"):
         for i in range(15):
             lines.append(f"XB{group.upper()}{i}{suffix} {group}{i}{suffix} th{suffix}_src vddb 0 sg13g2_buf_2")
@@ -339,10 +351,16 @@ def startup_enable_deck():
     """Case a, on the analog part: EN rises with both supplies up."""
     lines = header("daptrim startup bench, case a: EN rising with both supplies up", top="dac_analog")
     lines += ["", "* 100 MHz clock"] + clock("_a")
-    en = f"PWL(0 0 {EN_RISE_NS:g}n 0 {EN_RISE_NS + EDGE_NS:g}n {{vddd}})"
-    lines += analog_pins("_a", en, load_time(EN_RISE_NS)) + analog_part("_a")
-    lines += ["", "* operating point with EN low and the driver masters at code 0"]
-    lines += [f".ic v(xa_a.{driver}.master_q)=0 v(xa_a.{driver}.master_qb)={{vdd}}" for driver in DRIVERS]
+    en = (f"PWL(0 {{vddd}} {EN_FALL_NS:g}n {{vddd}} {EN_FALL_NS + EDGE_NS:g}n 0 "
+          f"{EN_RISE_NS:g}n 0 {EN_RISE_NS + EDGE_NS:g}n {{vddd}})")
+    clear = EN_FALL_NS + LOGIC_DELAY_NS
+    lines += analog_pins("_a", en, load_time(EN_RISE_NS), clear_ns=clear) + analog_part("_a")
+    # The powered-down array has no operating point that Newton, gmin or source stepping finds,
+    # so the deck solves the running macro and lets EN take it down.
+    lines += ["", "* operating point with the bias running and every driver at code 255"]
+    ones = dict.fromkeys(DRIVERS, 1)
+    lines += bias_nodesets("xa_a", opamp=True) + state_nodesets("xa_a", ones, ones, clock_high=False)
+    lines += [f".ic v(xa_a.{driver}.master_q)={{vdd}} v(xa_a.{driver}.master_qb)=0" for driver in DRIVERS]
     return lines + startup_control("a", ["v(clk_a)", "v(en_a)", "v(outp_a)", "v(outn_a)", "i(vvdda)"])
 
 

@@ -20,7 +20,7 @@ XPOR VDDA VSSA VDDD ENS ENA RSTA power_on_reset
 XBIAS VDDA VSSA VREF ENA TRIM4A TRIM3A TRIM2A TRIM1A TRIM0A DRIVE DRIVE VBP VBC OUTP OUTN bias_core
 
 * drivers' off level
-XVOFF VDDA VSSA VBP VOFF voff_buffer
+XVOFF VDDA VSSA VBP ENA VOFF voff_buffer
 
 * clock path
 XLSCK VDDD VDDA VSSA CLKIN CKL CKLB level_shifter

@@ -1,5 +1,5 @@
 * daptrim VOFF buffer, off level of the switch drivers
-.subckt voff_buffer VDDA VSSA VBP VOFF
+.subckt voff_buffer VDDA VSSA VBP ENA VOFF
 
 * level reference
 * Four unit copies of IB into an rppd resistor set the level as VREF times a resistor
@@ -22,6 +22,15 @@ XMF VDDA ref VOFF VSSA sg13_hv_nmos w=96u l=0.5u as=32.64p ad=32.64p ps=192.68u 
 XMSR sink_ref VBP VDDA VDDA sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 XMSD sink_ref sink_ref VSSA VSSA sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSK VOFF sink_ref VSSA VSSA sg13_hv_nmos w=30u l=1u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+
+* power-down
+* With the bias down nothing drives VOFF or ref, so both are pulled to VSSA. The rail then has a
+* defined level, and a write while IB comes back up swings the off gates from VSSA instead of
+* from wherever VOFF had drifted. Each pull-down adds under 1 fF to its node.
+XMPI enable_b ENA VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNI enable_b ENA VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPR ref enable_b VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPV VOFF enable_b VSSA VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * rail decoupling, 4 pF beside the drivers
 XCOFF VOFF VSSA cap_cmim w=51.6u l=51.6u

@@ -393,7 +393,8 @@ def test_step_parts_take_the_falling_cka_edge():
 # startup
 
 STARTUP_FINAL = 0.41
-EN_RISE = 57.55 * NS
+EN_FALL = 27.55 * NS
+EN_RISE = 327.55 * NS
 OFF_CURRENT = 30e-6
 EDGE_CHARGE = 2e-15
 
@@ -412,29 +413,31 @@ def bump(t, at, height):
 
 
 def enable_record(tau=0.1 * US, final=STARTUP_FINAL, start=EN_RISE + 0.05 * US, peak=0.0, dip=0.0,
-                  off_current=OFF_CURRENT, stop=1.06 * US):
-    """Case a: EN rises at 57.55 ns with a 100 MHz clock running from 10 ns, code 255 settling after.
+                  off_current=OFF_CURRENT, stop=EN_RISE + 1.0 * US):
+    """Case a: code 255 running, EN falling at 27.55 ns and rising at 327.55 ns with a 100 MHz clock
+    running from 10 ns, the output collapsing after the fall and settling again from start.
 
-    VDDA draws off_current with EN low, plus EDGE_CHARGE at every clock edge, 1 mA in the first
-    period after the operating point, and 4 mA once EN is up.
+    VDDA draws 4 mA while the bias runs and for 30 ns after EN falls, then off_current plus
+    EDGE_CHARGE at every clock edge until EN rises.
     """
     clock_times, clock_values = clock_points(int(stop / (10 * NS)) + 1, VDDD, start=10.0)
     edges = clock_times[1::2]
     spike_times = np.sort(np.concatenate((edges, edges + 0.25 * NS, edges + 0.5 * NS)))
-    en_times = np.array([0, EN_RISE - 0.05 * NS, EN_RISE + 0.05 * NS, stop])
+    en_times = np.array([0, EN_FALL - 0.05 * NS, EN_FALL + 0.05 * NS, EN_RISE - 0.05 * NS, EN_RISE + 0.05 * NS, stop])
     t = startup_grid(stop, np.concatenate((clock_times, spike_times, en_times,
                                            [10 * NS, start, start + 0.1 * US, start + 0.2 * US])))
 
-    outp = settling(t, start, final, tau)
+    collapse = final * np.exp(-np.clip(t - EN_FALL, 0, None) / (20 * NS))
+    running = np.where(t < min(start, EN_FALL), final, np.where(t < start, collapse, 0.0))
+    outp = running + settling(t, start, final, tau)
     outn = bump(t, start + 0.1 * US, peak) + bump(t, start + 0.2 * US, dip)
 
     drawn = np.full_like(t, off_current)
-    drawn[t < 10 * NS] = 1e-3
     for edge in edges:
         drawn += EDGE_CHARGE / (0.25 * NS) * np.clip(1 - np.abs(t - edge - 0.25 * NS) / (0.25 * NS), 0, None)
-    drawn[t > EN_RISE] = 4e-3
+    drawn[(t < EN_FALL + 30 * NS) | (t > EN_RISE)] = 4e-3
     return t, {"v(clk_a)": np.interp(t, clock_times, clock_values),
-               "v(en_a)": np.interp(t, en_times, [0, 0, VDDD, VDDD]),
+               "v(en_a)": np.interp(t, en_times, [VDDD, VDDD, 0, 0, VDDD, VDDD]),
                "v(outp_a)": outp, "v(outn_a)": outn, "i(vvdda)": -drawn}
 
 
@@ -499,7 +502,7 @@ def test_startup_case_c_is_timed_from_vddd_passing_90_percent():
 
 def test_startup_current_with_en_low_over_whole_clock_periods():
     figures = run_startup(a=enable_record())
-    # the base current and two edges of charge each period; the first period and EN high are left out
+    # the base current and two edges of charge each period; EN high and the collapse are left out
     expected = OFF_CURRENT + 2 * EDGE_CHARGE / (10 * NS)
     assert figures["vdda_en_low_ua"] == pytest.approx(expected * 1e6, rel=1e-3)
 
@@ -528,7 +531,7 @@ def test_startup_excursion_ends_where_the_output_has_settled():
     # start-up, and the removal case counts only from VDDD falling.
     t, columns = enable_record()
     for side in "pn":
-        columns[f"v(out{side}_a)"] = columns[f"v(out{side}_a)"] - bump(t, 0.86 * US, 0.05)
+        columns[f"v(out{side}_a)"] = columns[f"v(out{side}_a)"] - bump(t, EN_RISE + 0.8 * US, 0.05)
     t_d, columns_d = removal_record()
     columns_d["v(outn_d)"] = columns_d["v(outn_d)"] - bump(t_d, 0.05 * US, 0.05)
     figures = run_startup(a=(t, columns), d=(t_d, columns_d))
@@ -558,8 +561,8 @@ def test_startup_removal_that_never_powers_down_gives_only_its_current():
 @pytest.mark.parametrize("options, message", [
     ({"final": 0.25}, "never reached"),
     ({"final": -0.41}, "never reached"),
-    ({"stop": 0.62 * US}, "last 0.1 us"),
-    ({"stop": 0.75 * US}, "last 0.1 us"),
+    ({"stop": EN_RISE + 0.56 * US}, "last 0.1 us"),
+    ({"stop": EN_RISE + 0.69 * US}, "last 0.1 us"),
     ({"start": 0.0, "tau": 1 * NS}, "already settled"),
 ])
 def test_startup_case_a_failures(options, message):
@@ -577,7 +580,21 @@ def test_startup_with_swapped_outputs_fails():
 def test_startup_without_enable_rise_fails():
     t, columns = enable_record()
     columns["v(en_a)"] = np.full_like(t, VDDD)
-    with pytest.raises(ValueError, match="EN rises 0 times"):
+    with pytest.raises(ValueError, match="rises 0 times"):
+        run_startup(a=(t, columns))
+
+
+def test_startup_enable_that_never_falls_fails():
+    t, columns = enable_record()
+    columns["v(en_a)"] = np.where(t < EN_RISE, 0.0, VDDD)
+    with pytest.raises(ValueError, match="EN falls 0 and rises 1 times"):
+        run_startup(a=(t, columns))
+
+
+def test_startup_enable_rising_before_it_falls_fails():
+    t, columns = enable_record()
+    columns["v(en_a)"] = np.where((t > 0.1 * US) & (t < 0.5 * US), VDDD, 0.0)
+    with pytest.raises(ValueError, match="in that order"):
         run_startup(a=(t, columns))
 
 

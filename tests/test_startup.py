@@ -3,7 +3,7 @@ import pytest
 
 from benches import netlist, startup
 
-from tests.test_post import EN_RISE, US, VDD, VDDD, enable_record, ramp_record, removal_record, write_wrdata
+from tests.test_post import EN_FALL, EN_RISE, US, VDD, VDDD, enable_record, ramp_record, removal_record, write_wrdata
 
 
 @pytest.mark.parametrize("top", startup.TOPS)
@@ -125,5 +125,6 @@ def test_main_refuses_unknown_or_repeated_cases(cases):
 
 
 def test_enable_record_rises_where_the_decks_raise_en():
-    from benches.write_decks import EN_RISE_NS
+    from benches.write_decks import EN_FALL_NS, EN_RISE_NS
     assert EN_RISE == pytest.approx((EN_RISE_NS + 0.05) * 1e-9)
+    assert EN_FALL == pytest.approx((EN_FALL_NS + 0.05) * 1e-9)
