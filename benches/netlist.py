@@ -71,6 +71,11 @@ def write_spiceinit(workdir):
     (Path(workdir) / ".spiceinit").write_text(kit.read_text())
 
 
+def failed(returncode, log):
+    """An exit code, an error line or an aborted analysis."""
+    return returncode != 0 or bool(re.search(r"^\s*Error", log, re.MULTILINE)) or "aborted" in log
+
+
 def run_ngspice(workdir, name, text):
     """Runs one deck in workdir and returns its log; an exit code, error line or abort fails."""
     path = Path(workdir) / f"{name}.sp"
@@ -81,9 +86,32 @@ def run_ngspice(workdir, name, text):
                             env=environment)
     log = result.stdout + result.stderr
     (Path(workdir) / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE) or "aborted" in log:
+    if failed(result.returncode, log):
         raise RuntimeError(f"ngspice failed on {path}")
     return log
+
+
+def run_ngspice_together(workdir, texts):
+    """Runs several decks in workdir at once, one single-threaded ngspice each, and returns the CPU
+    seconds of each; any run that fails fails them all, after every run has ended."""
+    workdir = Path(workdir)
+    environment = os.environ | {"PDK": "ihp-sg13g2"}
+    running = {}
+    for name, text in texts.items():
+        (workdir / f"{name}.sp").write_text(text)
+        with open(workdir / f"{name}.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log,
+                                       stderr=subprocess.STDOUT, env=environment)
+        running[name] = process.pid
+    cpu, bad = {}, []
+    for name, pid in running.items():
+        _, status, usage = os.wait4(pid, 0)
+        cpu[name] = usage.ru_utime + usage.ru_stime
+        if failed(os.waitstatus_to_exitcode(status), (workdir / f"{name}.log").read_text()):
+            bad.append(str(workdir / f"{name}.sp"))
+    if bad:
+        raise RuntimeError(f"ngspice failed on {', '.join(bad)}")
+    return cpu
 
 
 def trim_pins(code):

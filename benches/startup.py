@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """startup: the start-up cases named on the command line, each deck run on its own, and their figures."""
 import os
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.netlist import defined_subckts, inline, run_ngspice, write_spiceinit  # noqa: E402
+from benches.netlist import defined_subckts, inline, run_ngspice_together, write_spiceinit  # noqa: E402
 from benches.post import startup_figures  # noqa: E402
 from model.measure import read_wrdata  # noqa: E402
 
@@ -48,21 +47,16 @@ def columns(path, names):
     return t, [values[:, found.index(name)] for name in names]
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run_cases(workdir, header, listed, cases, vdd, vddd):
-    """Figures of the given cases, and the CPU that each case's ngspice run took."""
-    records, cpu = {}, {}
-    for case in cases:
-        name = f"startup_{case}"
-        before = cpu_seconds()
-        run_ngspice(workdir, name, deck(ROOT / "benches" / f"{name}.sp", header, listed))
-        cpu[case] = cpu_seconds() - before
-        records[case] = columns(workdir / f"{name}.dat", CASES[case])
-    return startup_figures(records, vdd, vddd), cpu
+    """Figures of the given cases, and the CPU that each case's ngspice run took.
+
+    Each case is its own deck in its own single-threaded ngspice, and the decks run at once, so
+    the bench takes the time of its longest case.
+    """
+    decks = {f"startup_{case}": deck(ROOT / "benches" / f"startup_{case}.sp", header, listed) for case in cases}
+    cpu = run_ngspice_together(workdir, decks)
+    records = {case: columns(workdir / f"startup_{case}.dat", CASES[case]) for case in cases}
+    return startup_figures(records, vdd, vddd), {case: cpu[f"startup_{case}"] for case in cases}
 
 
 def main(argv=None):

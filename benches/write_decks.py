@@ -246,11 +246,11 @@ def clock(suffix="", delay_ns=CLOCK_START_NS + 5.0, cycles=None, stop_high=False
     ]
 
 
-def control(stop_ns, step_ns, vectors, data, max_step_ns=1.0, reltol=1e-3):
+def control(stop_ns, step_ns, vectors, data, max_step_ns=1.0, reltol=1e-3, method="gear"):
     return [
         "",
         "* KLU cuts the whole-macro transient by a third",
-        f".option method=gear klu reltol={reltol:g}",
+        f".option method={method} klu reltol={reltol:g}",
         ".control",
         "set num_threads=1",
         f"save {' '.join(vectors)}",
@@ -282,7 +282,7 @@ SUPPLY_EVENT = 0.9
 # a: the bias runs at the operating point, EN falls after two clock periods and rises again
 # once IB has collapsed, so the powered-down state is reached as the macro reaches it
 EN_FALL_NS = 27.5
-EN_RISE_NS = 327.5
+EN_RISE_NS = 177.5
 # The logic releases its synchroniser on two rising edges after EN rises and loads the code on
 # the third, so the analog-part decks raise the thermometer lines just after that edge.
 LOAD_EDGE = 3
@@ -293,10 +293,15 @@ VDDD_FALL_NS = 60.0
 # Each case ends 0.2 to 0.3 us after its output settles at ss_hot, the slowest corner run. The
 # power-on reset releases b and c up to 1 us after their supply is good, and they settle about
 # 0.75 us later, so they run to 3 us; d reads VDDA's current from 2 us after VDDD falls.
-STARTUP_STOP_NS = {"a": EN_RISE_NS + 1000.0, "b": 3000.0, "c": 3000.0,
+STARTUP_STOP_NS = {"a": EN_RISE_NS + 900.0, "b": 3000.0, "c": 3000.0,
                    "d": VDDD_FALL_NS + (1 - SUPPLY_EVENT) * RAMP_NS + 2500.0}
 # reltol 2e-3 holds every start-up figure within 2% of a run at 1e-3, at two thirds of the CPU
 STARTUP_RELTOL = 2e-3
+# Trapezoidal integration takes a and b, on the analog part, with a quarter and a sixth less CPU
+# than gear and every figure within 1.3%. c and d, on the whole macro, stay on gear: d stopped with
+# "timestep too small" in the reset's bipolar devices as VDDD fell, and a codes walk on trap
+# found no operating point at ss_cold.
+STARTUP_METHOD = {"a": "trap", "b": "trap", "c": "gear", "d": "gear"}
 
 
 def load_time(enable_ns):
@@ -344,7 +349,7 @@ def analog_part(suffix):
 
 def startup_control(case, vectors):
     return control(STARTUP_STOP_NS[case], 10, vectors, f"startup_{case}.dat", max_step_ns=10,
-                   reltol=STARTUP_RELTOL)
+                   reltol=STARTUP_RELTOL, method=STARTUP_METHOD[case])
 
 
 def startup_enable_deck():

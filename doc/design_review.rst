@@ -275,3 +275,88 @@ flow benches were built. Running them on the extracted core turned up the cases 
        switch threshold or a standing current in the outputs, and both break a requirement, so
        the row stays open with its figure.
      - step bench and startup bench; note on the output floor
+
+Review of the built specification
+---------------------------------
+
+Every row of the specification was built when this review began. It ran ``.ci/run`` on a clean
+clone with an empty HOME on a second 8-core machine, read the cells, benches and documents
+against that run, and reviewed the plan's new supervision. The cases below are those that the
+power-on reset and CI's cost answer; the block benches, the routed loads and the drawn array
+follow in later work, with their own findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 34
+     - With VDDA up, EN high and VDDD removed, both input devices of every level shifter are
+       off and each holds its last state: ENA stays high, the macro draws about 5 mA, and EN
+       cannot turn it off. No deck ramped or removed VDDD.
+     - the macro cannot be powered down
+     - A power-on reset in the VDDA domain (``cells/power_on_reset.spice``) holds RSTA high and
+       ENA low while VDDA is below its release level or VDDD is too low for the shifters, and
+       for a delay after both are good. The VOFF buffer pulls VOFF to VSSA while ENA is low, so
+       no switch gate is left at its off level with the bias down.
+     - power_on_reset bench at four corners; supply_loss bench (case d) at four corners, row
+       vddd_loss_current
+   * - 35
+     - In the VDDA ramp the 30 identical driver latches wake balanced near VDDA = 1.2 V and flip
+       together through a crowbar current; the ramp deck stopped with "timestep too small" at
+       ss_cold and ff_cold, so the binding startup row had no value there.
+     - blocks startup at two corners
+     - RSTA holds every master and slave at code 0 until release, so no latch wakes balanced.
+     - startup bench, case b, at four corners
+   * - 36
+     - In the same ramp the op-amp sat on its upper rail until the loop closed near VDDA = 2.5 V,
+       and the outputs peaked at 0.474 V (tt) and 0.519 V (ss_hot) against 0.44 V.
+     - startup_peak unmet
+     - The reset keeps the bias powered down until VDDA is above its release level, so a ramp
+       starts the bias as EN does.
+     - startup bench, cases a and b, row startup_peak
+   * - 37
+     - The start-up floor counted the dip of the full-scale write at the end of the ramp, which
+       every full-scale write shows (finding 33), not a fault of the bias start.
+     - a start-up row measured a switching glitch
+     - With the reset and the clock running from the start of each case, code 255 is written
+       at the first falling edge after release, before IB and VOFF are up. The step bench prints
+       a full-scale write's lowest output as its own figure (``step.lowest_output_v``), and the
+       datasheet gives it with its cause.
+     - startup bench, row startup_floor; step bench
+   * - 45
+     - The same commit took 119 CPU minutes on one 8-core machine and 301 on another. At 301
+       a 2-core machine needs 150 minutes, past CI's 120.
+     - CI may not finish on a later machine
+     - fs_trim's operating points start from the known state of every latch (4 to 6 s instead of
+       14 to 19 s), its corner deck runs once when the picked code is the default, and codes 0
+       and 31 are measured at one typical point. The start-up decks are as short as their
+       settling allows (note on CI's CPU; note on the startup bench's cost).
+     - CI's CPU, in the pending row ci_cpu while it is over 80 minutes
+   * - 48
+     - A VDDD-good level of 0.7 V releases before the level shifters work at ss_cold (about
+       0.78 V), so with a slow VDDD ramp ENA follows a stale or random EN shifter.
+     - the macro can start with EN low, or with a random code
+     - VDDD-good comes from a replica shifter with a half-width input device, and the delay
+       counts from it.
+     - power_on_reset bench at four corners with a VDDD ramp of 100 us, row reset_vddd_margin
+   * - 49
+     - Without VDDD the clock shifter holds CKA high, so every master's write stays open; a reset
+       device that overpowers an open write stack takes a few hundred uA a driver.
+     - case d's 50 uA fails; a fight every clock-high half period
+     - RSTA gates the master's write clock (clock_late), so the reset devices only flip keepers,
+       and they add at most 2 fF to a latch node.
+     - supply_loss bench (case d, CLK stopped high) at four corners; driver bench at four corners
+   * - 50
+     - With the clock running, the start-up cases need 100 to 300 clocked periods each, and a
+       clocked period costs 2.7 to 8 s of CPU, so the cases overrun CI's budget.
+     - the startup cases overrun CI
+     - Each case is budgeted as its simulated length times the measured CPU of a period. Cases a
+       and b run in CI on the analog part below the logic, each deck in its own process; case d
+       runs in CI as supply_loss; case c, on the whole macro, is ``make supply-order`` and its
+       results are in the supply-order page.
+     - startup and supply_loss benches at four corners; ``make supply-order``

@@ -291,7 +291,8 @@ def main(out):
                    + [(2.0, 0.45, 1, "VBP", f"TRIM{k}A", f"cas{k}") for k in range(5)]
                    + [(2.0, 0.4, 1, "VBP", "ENA", "VDDA"),
                       (2.0, 0.4, 1, "pbias", "ENA", "VDDA"),
-                      (2.0, 0.4, 1, "enb", "ENA", "VDDA")])
+                      (2.0, 0.4, 1, "enb", "ENA", "VDDA"),
+                      (0.5, 10.0, 1, "VSSA", "ENA", "VBC")])  # VBC's rest level
     pair_row = [(10.0, 2.0, 1, "n1", "VREF", "tail"), (10.0, 2.0, 1, "n2", "rbtop", "tail"),
                 (10.0, 2.0, 1, "n2", "rbtop", "tail"), (10.0, 2.0, 1, "n1", "VREF", "tail")]
 

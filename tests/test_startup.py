@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 import pytest
 
@@ -79,12 +81,45 @@ def test_a_failed_simulation_fails(tmp_path, monkeypatch, returncode, stderr):
         netlist.run_ngspice(tmp_path, "startup_a", "deck")
 
 
+def fake_ngspice_on_path(tmp_path, monkeypatch):
+    """An ngspice that writes its deck's last line to the log and exits with the code in its name."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text('#!/bin/sh\ntail -n 1 "$2"\ncase "$2" in *fail*) exit 3;; esac\nexit 0\n')
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+def test_decks_run_together_give_each_its_cpu(tmp_path, monkeypatch):
+    fake_ngspice_on_path(tmp_path, monkeypatch)
+    cpu = netlist.run_ngspice_together(tmp_path, {"startup_a": "* a\nran a", "startup_b": "* b\nran b"})
+    assert sorted(cpu) == ["startup_a", "startup_b"]
+    assert all(seconds >= 0 for seconds in cpu.values())
+    assert (tmp_path / "startup_a.log").read_text() == "ran a"
+    assert (tmp_path / "startup_b.log").read_text() == "ran b"
+
+
+@pytest.mark.parametrize("texts, bad", [
+    ({"startup_a": "* a\nok", "startup_fail": "* b\nok"}, "startup_fail.sp"),
+    ({"startup_a": "* a\nError: timestep too small", "startup_b": "* b\nok"}, "startup_a.sp"),
+    ({"startup_a": "* a\nok", "startup_b": "* b\ntran simulation(s) aborted"}, "startup_b.sp"),
+])
+def test_decks_run_together_fail_if_any_fails(tmp_path, monkeypatch, texts, bad):
+    fake_ngspice_on_path(tmp_path, monkeypatch)
+    with pytest.raises(RuntimeError, match=f"ngspice failed on .*{bad}") as failure:
+        netlist.run_ngspice_together(tmp_path, texts)
+    good = [name for name in texts if f"{name}.sp" != bad]
+    assert all(f"{name}.sp" not in str(failure.value) for name in good)
+    assert all((tmp_path / f"{name}.log").exists() for name in texts)
+
+
 def bench_folder(tmp_path, monkeypatch, records):
     for case, (t, columns) in records.items():
         write_wrdata(tmp_path / f"startup_{case}.dat", t, {name: columns[name] for name in startup.CASES[case]})
     (tmp_path / "header").write_text("* header\n")
     (tmp_path / "netlist").write_text("* cells\n")
-    fake_ngspice(monkeypatch)
+    monkeypatch.setattr(startup, "run_ngspice_together", lambda workdir, texts: dict.fromkeys(texts, 1.0))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist"))
