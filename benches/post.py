@@ -263,11 +263,14 @@ def startup_case(t, vdiff, start, what):
     band = 0.5 * 2 * final / FULL_CODE
 
     # Half the band over the last ten periods holds the final level to a small part of the band
-    # for a tail as slow as 0.1 us, so a deck that ends too soon fails here.
-    quiet = t >= t[-1] - STARTUP_QUIET_WINDOW
-    drift = np.max(np.abs(vdiff[quiet] - final))
+    # for a tail as slow as 0.1 us, so a deck that ends too soon fails here. Each period's mean is
+    # held to it, not each point, because the clock's own ripple on a settled output (1.3 mV from
+    # peak to peak at ff_cold) is no tail; the settling itself is still timed on every point.
+    ends = t[-1] - PERIOD * np.arange(round(STARTUP_QUIET_WINDOW / PERIOD) + 1)[::-1]
+    means = np.array([window_mean(t, vdiff, a, b) for a, b in zip(ends[:-1], ends[1:])])
+    drift = np.max(np.abs(means - final))
     if drift > band / 2:
-        raise ValueError(f"{what}: the output moves {drift * 1e3:.3g} mV in the last "
+        raise ValueError(f"{what}: the output's period means move {drift * 1e3:.3g} mV in the last "
                          f"{STARTUP_QUIET_WINDOW / US:g} us, more than half the {band * 1e3:.3g} mV band")
 
     # An output already inside the band at the start would time nothing.

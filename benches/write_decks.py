@@ -246,7 +246,58 @@ def clock(suffix="", delay_ns=CLOCK_START_NS + 5.0, cycles=None, stop_high=False
     ]
 
 
-def control(stop_ns, step_ns, vectors, data, max_step_ns=1.0, reltol=1e-3, method="gear"):
+# A start-up deck may end before its stop time once its output has settled: from first_ns on,
+# every CHECK_NS it takes the means of the last QUIET_PERIODS clock periods of Vdiff and ends when
+# they lie within a quarter LSB of each other (half the 0.5 LSB band) above QUIET_MIN_V. This only
+# saves time; post.py's own checks on the record decide whether it settled.
+CHECK_NS = 100.0
+QUIET_PERIODS = 20
+QUIET_MIN_V = 0.3
+
+
+def settle_stop(stop_ns, outp, outn, first_ns):
+    """ngspice control lines that run the transient in pieces and end it once Vdiff has settled."""
+    return [
+        f"stop when time > {first_ns:g}n",
+        f"tran {{step}}n {stop_ns:g}n 0 {{max_step}}n",
+        "let tnow = time[length(time)-1]",
+        f"while tnow < {stop_ns - 1:g}n",
+        "  let lo = 1e9",
+        "  let hi = -1e9",
+        "  let k = 0",
+        f"  while k < {QUIET_PERIODS}",
+        f"    let ta = tnow - (k + 1) * {PERIOD_NS:g}n",
+        f"    let tb = tnow - k * {PERIOD_NS:g}n",
+        f"    meas tran quiet_p avg {outp} from=$&ta to=$&tb",
+        f"    meas tran quiet_n avg {outn} from=$&ta to=$&tb",
+        "    let quiet = quiet_p - quiet_n",
+        "    if quiet < lo",
+        "      let lo = quiet",
+        "    end",
+        "    if quiet > hi",
+        "      let hi = quiet",
+        "    end",
+        "    let k = k + 1",
+        "  end",
+        f"  if lo > {QUIET_MIN_V:g} and hi - lo < lo / 255 / 2",
+        "    break",
+        "  end",
+        "  delete all",
+        f"  let tnext = tnow + {CHECK_NS:g}n",
+        "  stop when time > $&tnext",
+        "  resume",
+        "  let tnow = time[length(time)-1]",
+        "end",
+    ]
+
+
+def control(stop_ns, step_ns, vectors, data, max_step_ns=1.0, reltol=1e-3, method="gear", until_settled=None):
+    """The deck's options and control block; until_settled=(outp, outn, first_ns) may end it early."""
+    if until_settled is None:
+        run = [f"tran {step_ns:g}n {stop_ns:g}n 0 {max_step_ns:g}n"]
+    else:
+        run = [line.replace("{step}", f"{step_ns:g}").replace("{max_step}", f"{max_step_ns:g}")
+               for line in settle_stop(stop_ns, *until_settled)]
     return [
         "",
         "* KLU cuts the whole-macro transient by a third",
@@ -254,7 +305,7 @@ def control(stop_ns, step_ns, vectors, data, max_step_ns=1.0, reltol=1e-3, metho
         ".control",
         "set num_threads=1",
         f"save {' '.join(vectors)}",
-        f"tran {step_ns:g}n {stop_ns:g}n 0 {max_step_ns:g}n",
+        *run,
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data} {' '.join(vectors)}",
@@ -282,7 +333,7 @@ SUPPLY_EVENT = 0.9
 # a: the bias runs at the operating point, EN falls after two clock periods and rises again
 # once IB has collapsed, so the powered-down state is reached as the macro reaches it
 EN_FALL_NS = 27.5
-EN_RISE_NS = 177.5
+EN_RISE_NS = 127.5
 # The logic releases its synchroniser on two rising edges after EN rises and loads the code on
 # the third, so the analog-part decks raise the thermometer lines just after that edge.
 LOAD_EDGE = 3
@@ -302,6 +353,8 @@ STARTUP_RELTOL = 2e-3
 # "timestep too small" in the reset's bipolar devices as VDDD fell, and a codes walk on trap
 # found no operating point at ss_cold.
 STARTUP_METHOD = {"a": "trap", "b": "trap", "c": "gear", "d": "gear"}
+# a, b and c may end once settled, checked from these times on; d reads a current to its end
+STARTUP_FIRST_CHECK_NS = {"a": EN_RISE_NS + 400.0, "b": 1500.0, "c": 1500.0}
 
 
 def load_time(enable_ns):
@@ -348,8 +401,9 @@ def analog_part(suffix):
 
 
 def startup_control(case, vectors):
+    outputs = (f"v(outp_{case})", f"v(outn_{case})", STARTUP_FIRST_CHECK_NS[case]) if case in STARTUP_FIRST_CHECK_NS else None
     return control(STARTUP_STOP_NS[case], 10, vectors, f"startup_{case}.dat", max_step_ns=10,
-                   reltol=STARTUP_RELTOL, method=STARTUP_METHOD[case])
+                   reltol=STARTUP_RELTOL, method=STARTUP_METHOD[case], until_settled=outputs)
 
 
 def startup_enable_deck():

@@ -394,7 +394,7 @@ def test_step_parts_take_the_falling_cka_edge():
 
 STARTUP_FINAL = 0.41
 EN_FALL = 27.55 * NS
-EN_RISE = 177.55 * NS
+EN_RISE = 127.55 * NS
 OFF_CURRENT = 30e-6
 EDGE_CHARGE = 2e-15
 
@@ -414,7 +414,7 @@ def bump(t, at, height):
 
 def enable_record(tau=0.1 * US, final=STARTUP_FINAL, start=EN_RISE + 0.05 * US, peak=0.0, dip=0.0,
                   off_current=OFF_CURRENT, stop=EN_RISE + 1.0 * US):
-    """Case a: code 255 running, EN falling at 27.55 ns and rising at 177.55 ns with a 100 MHz clock
+    """Case a: code 255 running, EN falling at 27.55 ns and rising at 127.55 ns with a 100 MHz clock
     running from 10 ns, the output collapsing after the fall and settling again from start.
 
     VDDA draws 4 mA while the bias runs and for 30 ns after EN falls, then off_current plus
@@ -744,3 +744,24 @@ def test_main_fails_on_damaged_input(tmp_path, capsys, damage, message):
 def test_main_refuses_an_unknown_bench(tmp_path, capsys):
     assert post.main(["ramp"], environment(tmp_path)) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def with_clock_ripple(record, height=2.0e-3):
+    """A ripple of height from peak to peak in step with the clock, as a settled output carries."""
+    t, columns = record
+    ripple = height * (columns["v(clk_a)"] / VDDD - 0.5)
+    columns["v(outp_a)"] = columns["v(outp_a)"] + ripple
+    return t, columns
+
+
+def test_startup_clock_ripple_on_a_settled_output_is_no_tail():
+    plain = run_startup(a=enable_record())
+    rippled = run_startup(a=with_clock_ripple(enable_record()))
+    assert rippled["final_a_v"] == pytest.approx(plain["final_a_v"], abs=2e-5)
+    # the ripple eats into the band, so the last exit comes later, never sooner
+    assert plain["settle_a_us"] <= rippled["settle_a_us"] < plain["settle_a_us"] + 0.1
+
+
+def test_startup_clock_ripple_does_not_hide_a_deck_that_ends_too_soon():
+    with pytest.raises(ValueError, match="last 0.1 us"):
+        run_startup(a=with_clock_ripple(enable_record(stop=EN_RISE + 0.56 * US)))

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import netlist, startup
+from model.measure import read_wrdata
 
 from tests.test_post import EN_FALL, EN_RISE, US, VDD, VDDD, enable_record, ramp_record, removal_record, write_wrdata
 
@@ -163,3 +164,34 @@ def test_enable_record_rises_where_the_decks_raise_en():
     from benches.write_decks import EN_FALL_NS, EN_RISE_NS
     assert EN_RISE == pytest.approx((EN_RISE_NS + 0.05) * 1e-9)
     assert EN_FALL == pytest.approx((EN_FALL_NS + 0.05) * 1e-9)
+
+
+def settling_deck(final, tau_ns, ripple=0.0):
+    """A Vdiff that settles to final from 0 with time constant tau_ns, with a 100 MHz ripple of
+    the given peak size, under the start-up decks' control block with its early end."""
+    from benches.write_decks import control
+    source = f"V = {final} * (1 - exp(-time / {tau_ns}n)) + {ripple} * sin(2 * 3.14159265 * 1e8 * time)"
+    lines = ["* settling test", f"BP outp 0 {source}", "RP outp 0 1k", "VN outn 0 0"]
+    lines += control(3000, 1, ["v(outp)", "v(outn)"], "settle.dat", max_step_ns=1, method="trap",
+                     until_settled=("v(outp)", "v(outn)", 300))
+    return "\n".join(lines)
+
+
+def record_end(tmp_path, text):
+    netlist.run_ngspice(tmp_path, "settle", text)
+    t, _, _ = read_wrdata(tmp_path / "settle.dat")
+    return t[-1] * 1e9
+
+
+@pytest.mark.parametrize("ripple", [0.0, 0.6e-3])
+def test_a_deck_ends_once_its_output_has_settled(tmp_path, ripple):
+    # 20 period means within 0.78 mV of each other: 0.4 exp(-(t - 0.2 us) / 0.1 us) (e^2 - 1)
+    # falls below 0.78 mV near 0.82 us, checked every 0.1 us from 0.3 us on
+    end = record_end(tmp_path, settling_deck(0.4, 100, ripple))
+    assert 800 < end < 1001
+
+
+@pytest.mark.parametrize("final, tau_ns", [(0.25, 100), (0.4, 1000)])
+def test_a_deck_that_does_not_settle_runs_to_its_stop(tmp_path, final, tau_ns):
+    # below code 255's level, or still moving at 3 us
+    assert record_end(tmp_path, settling_deck(final, tau_ns)) == pytest.approx(3000, abs=1)

@@ -48,3 +48,19 @@ startup_peak and startup_floor stay unmet in case a, and both rows stand in sign
 The power-on reset should not change case a, because the supplies are up and the reset is
 released when EN rises. Pulling VOFF to VSSA while ENA is low would both define the
 powered-down state and take most of the swing out of the first write; it is not tried yet.
+
+## Fix: VOFF pulled down with the bias, and a case a that starts running
+
+The VOFF buffer now pulls VOFF and its reference node to VSSA while ENA is low (an inverter on
+ENA and two small NMOS devices, under 1 fF on each node), so the powered-down state is defined
+and the first write swings the off gates from VSSA. Case a also starts from the running macro
+(bias up, code 255 in every driver), so its operating point is the one every whole-macro deck
+solves; EN falls at 27.5 ns, the logic's lines clear 1 ns later as its register resets, and EN
+rises again 150 ns later, by when VDDA's current has fallen to within a few uA of its powered-
+down level (31 to 33 uA at tt against 30.5 uA after 300 ns). The EN-low current is read over
+the whole clock periods of the second half of that window.
+
+With both changes, in signoff sim case a (a configuration that ran startup.py a alone), the
+lowest output was -1.36 mV at tt and -0.70 mV at ss_hot, the peak 0.431 V and 0.435 V, and the
+settling 0.579 us and 0.750 us, with EN low for 300 ns. The remaining dip is the first write's
+gate overlap while IB is still near zero; startup_floor stays open with it.
