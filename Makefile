@@ -82,14 +82,15 @@ crossings: build
 	  > $(CROSSED)/fs_default.ff_cold_passives_wcs.txt
 
 # start-up case c (VDDD ramping with VDDA up) at the four corners, recorded in
-# doc/supply_order.md (not CI: the whole macro clocked for 3 us, about 30 CPU minutes a corner)
+# doc/supply_order.md (not CI: the whole macro clocked for up to 3 us, about 30 CPU minutes a
+# corner); the four corners run at once, each in its own folder
 ORDER = build/supply_order
 supply-order: build
-	mkdir -p $(ORDER)
+	rm -rf $(ORDER) && mkdir -p $(ORDER)
 	for corner in tt ss_hot ss_cold ff_cold; do \
-	  $(SIM) supply_order --corner $$corner > $(ORDER)/$$corner.txt && \
-	  cp build/signoff/daptrim.sim.supply_order/spec/supply_order/$$corner/command.log $(ORDER)/$$corner.log || exit 1; \
-	done
+	  ( $(SIM) supply_order --corner $$corner --out $(ORDER)/$$corner > $(ORDER)/$$corner.txt; \
+	    cp $(ORDER)/$$corner/spec/supply_order/$$corner/command.log $(ORDER)/$$corner.log ) & \
+	done; wait
 	$(PYTHON) benches/supply_order.py $(ORDER) doc/supply_order.md
 
 # trim yield over 40 fixed-seed mismatch samples, recorded in doc/trim_yield.md (not CI:

@@ -43,10 +43,22 @@ def read_log(path):
 def table(rows):
     lines = ["| corner | " + " | ".join(heading for heading, _, _ in FIGURES.values()) + " | CPU (min) |",
              "|---" * (len(FIGURES) + 2) + "|"]
-    for corner, (figures, cpu) in rows.items():
+    for corner, row in rows.items():
+        if isinstance(row, str):
+            lines.append(f"| {corner} | no value: {row} |" + " |" * len(FIGURES))
+            continue
+        figures, cpu = row
         values = " | ".join(f"{figures[name] * scale:.{decimals}f}" for name, (_, scale, decimals) in FIGURES.items())
         lines.append(f"| {corner} | {values} | {cpu / 60:.1f} |")
     return "\n".join(lines)
+
+
+def failure(folder, corner):
+    """Why a corner gave no figures: the last line of signoff sim's output, or its missing log."""
+    printed = folder / f"{corner}.txt"
+    lines = printed.read_text().splitlines() if printed.exists() else []
+    reason = next((line for line in lines if line.startswith(f"supply_order {corner}:")), None)
+    return (reason or (lines[-1] if lines else f"no log in {folder}")).replace("|", "/")
 
 
 def main(argv):
@@ -56,7 +68,14 @@ def main(argv):
     unknown = [corner for corner in corners if corner not in CORNERS]
     if unknown:
         raise SystemExit(f"no corner {', '.join(unknown)}")
-    rows = {corner: read_log(folder / f"{corner}.log") for corner in corners}
+    # a corner that failed keeps its row, with the reason, and the run then fails
+    rows, failed = {}, []
+    for corner in corners:
+        try:
+            rows[corner] = read_log(folder / f"{corner}.log")
+        except (OSError, ValueError):
+            rows[corner] = failure(folder, corner)
+            failed.append(corner)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                             check=True).stdout.strip()
     out.write_text("\n".join([
@@ -74,6 +93,8 @@ def main(argv):
         f"{datetime.date.today().isoformat()}, corners {', '.join(corners)}.",
         "",
     ]))
+    if failed:
+        raise SystemExit(f"case c gave no figures at {', '.join(failed)}; see {out}")
 
 
 if __name__ == "__main__":

@@ -333,7 +333,7 @@ SUPPLY_EVENT = 0.9
 # a: the bias runs at the operating point, EN falls after two clock periods and rises again
 # once IB has collapsed, so the powered-down state is reached as the macro reaches it
 EN_FALL_NS = 27.5
-EN_RISE_NS = 127.5
+EN_RISE_NS = 177.5
 # The logic releases its synchroniser on two rising edges after EN rises and loads the code on
 # the third, so the analog-part decks raise the thermometer lines just after that edge.
 LOAD_EDGE = 3

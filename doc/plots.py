@@ -140,6 +140,34 @@ def full_scale(folder, out):
     figure.savefig(out / "full_scale.png", dpi=100)
 
 
+def startup(folder, out):
+    """Vdiff in cases a and b at the four corners, each from its own event."""
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3), sharey=True)
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        base = Path(folder) / "startup" / corner
+        t, values, names = read_wrdata(base / "startup_a.dat")
+        a = dict(zip(names, values.T))
+        en = a["v(en_a)"]
+        low = int(np.argmin(en))
+        rise = t[low + int(np.argmax(en[low:] > en.max() / 2))]
+        axes[0].plot((t - rise) / 1e-6, a["v(outp_a)"] - a["v(outn_a)"], lw=0.8, label=corner)
+        t, values, names = read_wrdata(base / "startup_b.dat")
+        b = dict(zip(names, values.T))
+        good = t[np.argmax(b["v(vdda)"] >= 0.9 * b["v(vdda)"].max())]
+        axes[1].plot((t - good) / 1e-6, b["v(outp_b)"] - b["v(outn_b)"], lw=0.8, label=corner)
+    axes[0].set_title("a: EN rising, from EN's rise", fontsize=9)
+    axes[1].set_title("b: VDDA ramping in 1 us, from VDDA at 90%", fontsize=9)
+    axes[0].set_ylabel("V(OUTP) - V(OUTN) (V)")
+    for a in axes:
+        a.set_xlabel("time (us)")
+        a.grid(alpha=0.3)
+    axes[0].set_xlim(-0.1, 0.9)
+    axes[1].set_xlim(-0.9, 2.1)
+    axes[1].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "startup.png", dpi=100)
+
+
 def main(folder):
     out = Path(__file__).resolve().parent / "img"
     out.mkdir(exist_ok=True)
@@ -149,6 +177,7 @@ def main(folder):
     spectrum(folder, out)
     loop(folder, out)
     full_scale(folder, out)
+    startup(folder, out)
 
 
 if __name__ == "__main__":

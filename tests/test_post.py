@@ -394,7 +394,7 @@ def test_step_parts_take_the_falling_cka_edge():
 
 STARTUP_FINAL = 0.41
 EN_FALL = 27.55 * NS
-EN_RISE = 127.55 * NS
+EN_RISE = 177.55 * NS
 OFF_CURRENT = 30e-6
 EDGE_CHARGE = 2e-15
 
@@ -414,7 +414,7 @@ def bump(t, at, height):
 
 def enable_record(tau=0.1 * US, final=STARTUP_FINAL, start=EN_RISE + 0.05 * US, peak=0.0, dip=0.0,
                   off_current=OFF_CURRENT, stop=EN_RISE + 1.0 * US):
-    """Case a: code 255 running, EN falling at 27.55 ns and rising at 127.55 ns with a 100 MHz clock
+    """Case a: code 255 running, EN falling at 27.55 ns and rising at 177.55 ns with a 100 MHz clock
     running from 10 ns, the output collapsing after the fall and settling again from start.
 
     VDDA draws 4 mA while the bias runs and for 30 ns after EN falls, then off_current plus

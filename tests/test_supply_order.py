@@ -40,5 +40,10 @@ def test_main_writes_a_row_for_each_corner_and_fails_on_a_missing_one(tmp_path):
     supply_order.main([str(tmp_path), str(out), "tt", "ss_hot"])
     rows = [line for line in out.read_text().splitlines() if line.startswith("| tt") or line.startswith("| ss_hot")]
     assert rows == ["| tt | 0.287 | 0.3999 | 0.503 | 0.00 | 28.5 |", "| ss_hot | 0.500 | 0.3999 | 0.503 | 0.00 | 28.5 |"]
-    with pytest.raises(FileNotFoundError):
+    (tmp_path / "ss_cold.txt").write_text("supply_order ss_cold: ngspice failed on x.sp\nNot a sign-off.\n")
+    with pytest.raises(SystemExit, match="ss_cold, ff_cold"):
         supply_order.main([str(tmp_path), str(out)])
+    text = out.read_text()
+    assert "| ss_cold | no value: supply_order ss_cold: ngspice failed on x.sp |" in text
+    assert "| ff_cold | no value: no log in" in text
+    assert "| tt | 0.287 |" in text

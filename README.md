@@ -16,6 +16,7 @@ cancels. A 5-bit static trim, picked once at typical, takes out what remains.
  VREF --> op-amp --> NMOS follower -+--> cascoded PMOS mirror master with trim slices ----------------------+
             ^            |          |                                          VBP --> VOFF buffer --> VOFF
             +---- RB <---+   bias resistor, rppd array with the OUTP and OUTN terminations (100 ohm each)
+ VDDA, VDDD, EN --> power-on reset --> ENA (bias core, VOFF buffer, clock buffer), RSTA (drivers held at code 0)
 ```
 
 ## Results

@@ -22,6 +22,7 @@ and the analog part from 3.3 V.
  VREF --> op-amp --> NMOS follower -+--> cascoded PMOS mirror master with trim slices ----------------------+
             ^            |          |                                          VBP --> VOFF buffer --> VOFF
             +---- RB <---+   bias resistor, rppd array with the OUTP and OUTN terminations (100 ohm each)
+ VDDA, VDDD, EN --> power-on reset --> ENA (bias core, VOFF buffer, clock buffer), RSTA (drivers held at code 0)
 ```
 
 ## Pins

@@ -35,3 +35,18 @@ outputs also dip 19 to 30 mV below VSSA during the ramp.
 The dip below VSSA is not part of the bias start. It is the gate feedthrough of the full-scale
 write at the last clock edge of the ramp, and the note on the output floor gives its cause, the
 attempts and the change that took about a third off it.
+
+## With the power-on reset
+
+The reset keeps the bias powered down until VDDA is above its release level, so the op-amp no
+longer comes off its upper rail as the loop closes. But the supply-ramp case (startup case b,
+the clock running from the start) then peaked at 0.540 V at ss_hot, worse than before. VBC rests
+on XMBC, which can only pull it up, and the 10 pF to VBP carries it up with VBP and VDDA through
+the whole ramp, so at release it sat near VDDA and had 0.65 V to come down: the state that fix 1
+above had taken out of the enable case. After an EN fall VBC starts from its operating level and
+only rises to a threshold below VDDA, which is why case a peaks lower (0.43 V at every corner).
+
+4. A pull-down on VBC while ENA is low (XMRC in the bias core, a PMOS with ENA on its gate, off
+   when ENA is high), so that VBC rests where XMBC holds it at that current. At 0.5u/10u case b
+   peaked at 0.468 V (tt), 0.485 V (ss_hot), 0.463 V (ss_cold) and 0.452 V (ff_cold). At 0.5u/3u
+   the ss_hot peak fell to 0.448 V and VDDA's current with EN low rose by about 1 uA (34.5 uA).

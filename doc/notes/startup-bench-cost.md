@@ -63,11 +63,37 @@ reset as it stood, b at ss_hot released at 1.95 us and settled 1.78 us after VDD
 and at tt 1.20 us after. Case d needs 5 clocked periods, and the clock is stopped for the rest,
 so it takes 70 to 90 s. Case c, on the whole macro, took 1767 s at tt.
 
-## State
+## State before the changes below
 
-Cases a and b together need 35 to 38 CPU minutes a corner, where the bench may spend 8, and
-the power-on reset makes b cheaper by about an eighth only (1133 s for the first 2.5 us at tt). The startup row can only take
-its figure from one bench, so a and b cannot be split. What would bring them near the budget
-is fewer clock edges per simulated microsecond (the plan fixes 100 MHz and 100 ps edges) or a
-case b that ends as soon as its output has settled, which needs ngspice to stop on a measured
-condition. Case d runs in CI as its own bench, supply_loss, and case c is `make supply-order`.
+Cases a and b together needed 35 to 38 CPU minutes a corner, where the bench may spend 8, and
+the power-on reset made b cheaper by about an eighth only (1133 s for the first 2.5 us at tt).
+The startup row can only take its figure from one bench, so a and b cannot be split into two.
+
+## Changes
+
+1. Trapezoidal integration for a and b. Case a at tt took 495 s instead of 665 s, and case b
+   at ss_hot 896 s instead of 1051 s, with every figure within 1.3% (settling 0.5714 against
+   0.5786 us, peak 0.4314 against 0.4313 V, EN-low current 32.6 against 32.1 uA). Cases c and d
+   stay on gear: d on trap stopped with "timestep too small" in the reset's PNP as VDDD fell, and
+   the codes walk on trap found no operating point at ss_cold (at tt it took 264 s instead of
+   about 400 s, function error 0.0471 LSB).
+2. EN is low for 150 ns in case a instead of 300 ns; VDDA's current is within about 3 uA of its
+   powered-down level by then. 100 ns was tried and read 56 uA at ss_hot, where the current
+   was still falling, so it went back to 150 ns.
+3. Each of a, b and c ends once its output has settled: from a fixed time on, ngspice stops
+   every 0.1 us, takes the means of the last 20 clock periods of Vdiff and ends when they lie
+   within half the 0.5 LSB band of each other (`settle_stop` in benches/write_decks.py). The
+   stop time stays as the limit, and post.py's checks on the record decide. This saves most at
+   the fast corners: case b at ff_cold took 562 s, at ss_hot 797 s.
+4. The bench runs a and b at once, each in its own single-threaded ngspice, so it takes the
+   time of b rather than of a and b.
+5. Newton tolerances (abstol 1e-10, vntol 1e-5) saved nothing; reltol 4e-3 and 300 ps source
+   edges cut a 100 ns piece's iterations by 14% and 8%, but 4e-3 is a fifth of the 0.5 LSB band
+   at 0.4 V and the edges are the plan's, so neither went in.
+
+With these, one corner of the bench (a and b) took 882 to 1249 s of CPU and 565 to 808 s of
+wall time with all four corners running at once (signoff sim startup on this machine, 8 cores,
+EN low for 100 ns). That is still over the 8 CPU minutes that a run may spend, and the run's
+wall time is that of case b alone, 9 to 13.5 minutes against the bench's 20-minute limit; a
+machine 2.5 times slower would exceed that limit. The row stands in signoff/pending as
+startup_cpu with these figures.
