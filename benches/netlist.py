@@ -72,8 +72,9 @@ def write_spiceinit(workdir):
 
 
 def failed(returncode, log):
-    """An exit code, an error line or an aborted analysis."""
-    return returncode != 0 or bool(re.search(r"^\s*Error", log, re.MULTILINE)) or "aborted" in log
+    """An exit code, an error line, a step that collapsed or an aborted analysis."""
+    return (returncode != 0 or bool(re.search(r"^\s*Error", log, re.MULTILINE)) or "aborted" in log
+            or "Timestep too small" in log)
 
 
 def run_ngspice(workdir, name, text):

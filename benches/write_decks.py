@@ -285,8 +285,14 @@ def settle_stop(stop_ns, outp, outn, first_ns):
         "  delete all",
         f"  let tnext = tnow + {CHECK_NS:g}n",
         "  stop when time > $&tnext",
+        "  let tlast = tnow",
         "  resume",
         "  let tnow = time[length(time)-1]",
+        # a transient that no longer advances (an analysis error) must end the run as a failure
+        f"  if tnow < tlast + {CHECK_NS / 2:g}n and tnow < {stop_ns - 1:g}n",
+        "    echo Error: the transient stopped at $&tnow s",
+        "    break",
+        "  end",
         "end",
     ]
 
@@ -352,7 +358,10 @@ STARTUP_RELTOL = 2e-3
 # than gear and every figure within 1.3%. c and d, on the whole macro, stay on gear: d stopped with
 # "timestep too small" in the reset's bipolar devices as VDDD fell, and a codes walk on trap
 # found no operating point at ss_cold.
-STARTUP_METHOD = {"a": "trap", "b": "trap", "c": "gear", "d": "gear"}
+STARTUP_METHOD = {"a": "trap", "b": "gear", "c": "gear", "d": "gear"}
+# d takes steps of at most 1 ns: with 10 ns, every corner stopped with "timestep too small" in the
+# reset's PNP as VDDD fell through VDDD-good (0.55 to 0.61 us), and chgtol 1e-15 alone did not help
+STARTUP_MAX_STEP_NS = {"a": 10, "b": 10, "c": 10, "d": 1}
 # a, b and c may end once settled, checked from these times on; d reads a current to its end
 STARTUP_FIRST_CHECK_NS = {"a": EN_RISE_NS + 400.0, "b": 1500.0, "c": 1500.0}
 
@@ -402,7 +411,7 @@ def analog_part(suffix):
 
 def startup_control(case, vectors):
     outputs = (f"v(outp_{case})", f"v(outn_{case})", STARTUP_FIRST_CHECK_NS[case]) if case in STARTUP_FIRST_CHECK_NS else None
-    return control(STARTUP_STOP_NS[case], 10, vectors, f"startup_{case}.dat", max_step_ns=10,
+    return control(STARTUP_STOP_NS[case], 10, vectors, f"startup_{case}.dat", max_step_ns=STARTUP_MAX_STEP_NS[case],
                    reltol=STARTUP_RELTOL, method=STARTUP_METHOD[case], until_settled=outputs)
 
 
@@ -450,6 +459,10 @@ def startup_removal_deck():
     lines += ["", "* clock, four cycles that write code 255, then high"]
     lines += clock("_d", cycles=STOP_CYCLES, stop_high=True)
     lines += pin_sources([255], "_d") + macro("_d") + initial_state("_d")
+    # With the logic in reset every data line is low at the start; without these guesses the
+    # solve at ss_cold failed in gmin stepping, source stepping and the transient operating point.
+    zeros = dict.fromkeys(DRIVERS, 0)
+    lines += state_nodesets("xdut_d.xanalog", zeros, zeros, clock_high=False)
     return lines + startup_control("d", ["v(vddd)", "v(outp_d)", "v(outn_d)", "i(vvdda)"])
 
 

@@ -75,7 +75,8 @@ def fake_ngspice(monkeypatch, returncode=0, stderr=""):
 
 
 @pytest.mark.parametrize("returncode, stderr", [(1, ""), (0, "Error: timestep too small\n"),
-                                                (0, "tran simulation(s) aborted\n")])
+                                                (0, "tran simulation(s) aborted\n"),
+                                                (0, "doAnalyses: TRAN:  Timestep too small; time = 1.3e-06\n")])
 def test_a_failed_simulation_fails(tmp_path, monkeypatch, returncode, stderr):
     fake_ngspice(monkeypatch, returncode, stderr)
     with pytest.raises(RuntimeError, match="ngspice failed"):
