@@ -92,21 +92,30 @@ def run_ngspice(workdir, name, text):
     return log
 
 
-def run_ngspice_together(workdir, texts):
+def run_ngspice_together(workdir, texts, niceness=None):
     """Runs several decks in workdir at once, one single-threaded ngspice each, and returns the CPU
-    seconds of each; any run that fails fails them all, after every run has ended."""
+    seconds of each; any run that fails fails them all, after every run has ended.
+
+    niceness maps a deck's name to a scheduling niceness, so that a short deck can yield the cores
+    to a long one while other runs share the machine.
+    """
     workdir = Path(workdir)
     environment = os.environ | {"PDK": "ihp-sg13g2"}
+    niceness = niceness or {}
     running = {}
     for name, text in texts.items():
         (workdir / f"{name}.sp").write_text(text)
+        lower = niceness.get(name, 0)
         with open(workdir / f"{name}.log", "w") as log:
             process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log,
-                                       stderr=subprocess.STDOUT, env=environment)
-        running[name] = process.pid
+                                       stderr=subprocess.STDOUT, env=environment,
+                                       preexec_fn=(lambda: os.nice(lower)) if lower else None)
+        # the Popen objects are kept, so that subprocess never reaps a child before wait4 does
+        running[name] = process
     cpu, bad = {}, []
-    for name, pid in running.items():
-        _, status, usage = os.wait4(pid, 0)
+    for name, process in running.items():
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
         cpu[name] = usage.ru_utime + usage.ru_stime
         if failed(os.waitstatus_to_exitcode(status), (workdir / f"{name}.log").read_text()):
             bad.append(str(workdir / f"{name}.sp"))

@@ -227,8 +227,22 @@ def header(title, vdda_source="{vdd}", vddd_source="{vddd}", top="daptrim"):
     ]
 
 
-def clock(suffix="", delay_ns=CLOCK_START_NS + 5.0, cycles=None, stop_high=False):
-    """Clock rising at delay + k periods; with cycles set, it stops low after them, or high."""
+# The smooth clock's tanh steepness: 10% to 90% in 2.2 / 35 rad of the period, 100 ps at 100 MHz
+SMOOTH_STEEPNESS = 35
+
+
+def clock(suffix="", delay_ns=CLOCK_START_NS + 5.0, cycles=None, stop_high=False, smooth=False):
+    """Clock rising at delay + k periods; with cycles set, it stops low after them, or high.
+
+    smooth gives the same 100 MHz clock with 100 ps edges crossing mid-swing at the same times, as
+    a tanh of a sine, which has no corners for ngspice to stop at: the powered-down part of the
+    supply-ramp case then took a sixth less CPU. It also toggles before delay.
+    """
+    if smooth:
+        middle = delay_ns + EDGE_NS / 2
+        shape = f"{{vddd}} * 0.5 * (1 + tanh({SMOOTH_STEEPNESS} * sin({2e9 * math.pi / PERIOD_NS:.10g} * (time - {middle:g}n))))"
+        return [f"BCLK{suffix} clk{suffix}_src 0 V = {shape}",
+                f"XBCLK{suffix} clk{suffix} clk{suffix}_src vddb 0 sg13g2_buf_2"]
     if cycles is None:
         source = f"PULSE(0 {{vddd}} {delay_ns:g}n 100p 100p 4.9n 10n)"
     else:
@@ -247,11 +261,11 @@ def clock(suffix="", delay_ns=CLOCK_START_NS + 5.0, cycles=None, stop_high=False
 
 
 # A start-up deck may end before its stop time once its output has settled: from first_ns on,
-# every CHECK_NS it takes the means of the last QUIET_PERIODS clock periods of Vdiff and ends when
+# every CHECK_NS it takes the means of the last QUIET_PERIODS clock periods (0.1 us, post.py's quiet window) of Vdiff and ends when
 # they lie within a quarter LSB of each other (half the 0.5 LSB band) above QUIET_MIN_V. This only
 # saves time; post.py's own checks on the record decide whether it settled.
 CHECK_NS = 100.0
-QUIET_PERIODS = 20
+QUIET_PERIODS = 10
 QUIET_MIN_V = 0.3
 
 
@@ -436,7 +450,7 @@ def startup_ramp_deck():
     """Case b, on the analog part: VDDA ramps from 0 with VDDD and EN up."""
     lines = header("daptrim startup bench, case b: VDDA ramping from 0 with VDDD and EN up",
                    vdda_source=f"PWL(0 0 {RAMP_NS:g}n {{vdd}})", top="dac_analog")
-    lines += ["", "* 100 MHz clock"] + clock("_b")
+    lines += ["", "* 100 MHz clock"] + clock("_b", smooth=True)
     lines += analog_pins("_b", "{vddd}", load_time(0.0)) + analog_part("_b")
     return lines + startup_control("b", ["v(vdda)", "v(outp_b)", "v(outn_b)"])
 

@@ -121,7 +121,7 @@ def bench_folder(tmp_path, monkeypatch, records):
         write_wrdata(tmp_path / f"startup_{case}.dat", t, {name: columns[name] for name in startup.CASES[case]})
     (tmp_path / "header").write_text("* header\n")
     (tmp_path / "netlist").write_text("* cells\n")
-    monkeypatch.setattr(startup, "run_ngspice_together", lambda workdir, texts: dict.fromkeys(texts, 1.0))
+    monkeypatch.setattr(startup, "run_ngspice_together", lambda workdir, texts, niceness=None: dict.fromkeys(texts, 1.0))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist"))
@@ -186,13 +186,42 @@ def record_end(tmp_path, text):
 
 @pytest.mark.parametrize("ripple", [0.0, 0.6e-3])
 def test_a_deck_ends_once_its_output_has_settled(tmp_path, ripple):
-    # 20 period means within 0.78 mV of each other: 0.4 exp(-(t - 0.2 us) / 0.1 us) (e^2 - 1)
-    # falls below 0.78 mV near 0.82 us, checked every 0.1 us from 0.3 us on
+    # 10 period means within 0.78 mV of each other: 0.4 exp(-(t - 0.1 us) / 0.1 us) (e - 1)
+    # falls below 0.78 mV near 0.72 us, checked every 0.1 us from 0.3 us on
     end = record_end(tmp_path, settling_deck(0.4, 100, ripple))
-    assert 800 < end < 1001
+    assert 700 < end < 901
 
 
 @pytest.mark.parametrize("final, tau_ns", [(0.25, 100), (0.4, 1000)])
 def test_a_deck_that_does_not_settle_runs_to_its_stop(tmp_path, final, tau_ns):
     # below code 255's level, or still moving at 3 us
     assert record_end(tmp_path, settling_deck(final, tau_ns)) == pytest.approx(3000, abs=1)
+
+
+def test_decks_run_together_at_their_niceness(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\nnice\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    base = os.nice(0)
+    netlist.run_ngspice_together(tmp_path, {"startup_a": "* a", "startup_b": "* b"}, {"startup_a": 5})
+    assert int((tmp_path / "startup_a.log").read_text()) == base + 5
+    assert int((tmp_path / "startup_b.log").read_text()) == base
+
+
+def test_the_smooth_clock_has_the_pulse_clock_s_edges():
+    from benches.write_decks import SMOOTH_STEEPNESS, clock
+    line = clock("_b", smooth=True)[0]
+    assert line.startswith("BCLK_b clk_b_src 0 V = ") and "tanh(35 * sin(628318530.7 * (time - 10.05n)))" in line
+    t = np.linspace(0, 40e-9, 400001)
+    v = 0.5 * (1 + np.tanh(SMOOTH_STEEPNESS * np.sin(2 * np.pi * 1e8 * (t - 10.05e-9))))
+    rising = t[1:][(v[:-1] < 0.5) & (v[1:] >= 0.5)]
+    falling = t[1:][(v[:-1] > 0.5) & (v[1:] <= 0.5)]
+    assert rising[1:] == pytest.approx([10.05e-9, 20.05e-9, 30.05e-9], abs=2e-13)
+    assert falling[1:] == pytest.approx([15.05e-9, 25.05e-9, 35.05e-9], abs=2e-13)
+    edge = t[(t > 19e-9) & (t < 21e-9)]
+    level = v[(t > 19e-9) & (t < 21e-9)]
+    ten, ninety = edge[np.argmax(level >= 0.1)], edge[np.argmax(level >= 0.9)]
+    assert ninety - ten == pytest.approx(100e-12, rel=0.05)

@@ -73,8 +73,11 @@ which also holds loop_pm on the drawn core alone (81.3 deg). `make trim-yield` (
 | VREF | analog | 1.2 V reference, one op-amp gate, no DC current |
 | OUTP, OUTN | analog | 0 to 0.40 V each, into the macro's own 100 ohm and 2 pF |
 
-The driver latches wake at code 0 as VDDA comes up, but the output is defined only from the first
-falling CLK edge after VDDA is up, so a code must be clocked in after power-up.
+A power-on reset supervises both supplies: while VDDA is below its release level (2.55 to 2.95 V)
+or VDDD is too low for the level shifters, and for a delay after both are good, it powers the
+bias down and holds every driver at code 0. The output is defined from the first falling CLK edge
+after the reset releases; the clock may run throughout. With VDDD removed while VDDA stays up,
+the reset powers the macro down on its own (datasheet, Power-up, supervision and enable).
 
 ## Set-up
 
@@ -98,9 +101,10 @@ configuration in `signoff/`, and prints `signoff/pending`. Only a run whose last
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, with its reason.
 
-Two longer runs are make targets that CI does not call: `make crossings` reruns the crossings
-outside the locked corners (doc/crossings.md), and `make trim-yield` trims 40 mismatch samples
-(doc/trim_yield.md).
+Three longer runs are make targets that CI does not call: `make crossings` reruns the crossings
+outside the locked corners (doc/crossings.md), `make trim-yield` trims 40 mismatch samples
+(doc/trim_yield.md), and `make supply-order` runs start-up case c, VDDD ramping with VDDA up, on
+the whole macro at the four corners (doc/supply_order.md).
 
 ## Layout of the repository
 

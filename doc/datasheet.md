@@ -68,19 +68,31 @@ The trim is picked once, at typical and 27 C: measure codes 0 and 255 at the def
 predict the code from the slice ratios, measure again, and move one step if that comes closer
 (`model/trim.py`). The code is then held over supply and temperature.
 
-## Power-up and enable
+## Power-up, supervision and enable
 
-EN low powers the bias down, parks the array current at zero (VBP goes to VDDA) and resets the
-logic. The drivers keep the code they hold, so a code clocked in before EN falls comes back with
-the bias. After EN rises the bias restarts by itself, because the op-amp's tail is set by its own
-resistor and has no zero-current state; full scale is back within 0.5 LSB 0.57 us after EN
-rises at tt.
+A power-on reset in the VDDA domain supervises both supplies. It holds RSTA high, and the bias
+core's enable ENA low, while VDDA is below its release level or VDDD is too low for the level
+shifters, and for a delay after both are good. VDDD-good comes from a replica level shifter with
+a half-width input device, so it flips only after every real shifter can. While RSTA is high the
+bias core, the VOFF buffer and the clock buffer are powered down, VBC is held near its operating
+level, and every driver latch, master and slave, is held at code 0; the reset gates each master's
+write clock rather than overpowering it, because without VDDD the clock shifter holds CKA high.
+A VDDA dip below the release level resets the macro, and it starts again as after a ramp.
 
-The driver latches wake at an undefined code as VDDA comes up, and the output is defined only from
-the first falling CLK edge after VDDA is up, so a code must be clocked in after power-up. Five
-clock cycles cover the worst wake-up of the logic: two edges release the EN synchroniser, one loads
-the code and the last falling edge writes the drivers. While VDDA ramps, the array current
-overshoots: an output reaches 0.474 V at tt, against the 0.44 V that the design plan allows.
+The output is defined from the first falling CLK edge after the reset releases, which writes the
+code that the logic holds; the clock may run throughout. EN low powers the bias down (VBP to
+VDDA, VOFF to VSSA), parks the clock buffer, parks the array current at zero and resets the
+logic; after EN rises the bias restarts by itself, because the op-amp's tail is set by its own
+resistor and has no zero-current state. With VDDD removed while VDDA stays up, the reset
+powers the macro down on its own.
+
+@@STARTUP@@
+
+Every full-scale write pulls the rising output briefly below VSSA, because the on gates fall
+through the off part of their swing, about 1.0 V from VOFF to VSSA, before their switches conduct,
+and draw charge from the output through the gate-drain overlap: @@STEPDIP@@ in the step bench at
+ss_hot. The same glitch, smaller because IB is still coming up, is the start-up floor below, and
+at VDDD loss the reset's write of code 0 dips the outputs likewise.
 
 ## Specifications
 

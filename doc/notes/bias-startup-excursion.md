@@ -50,3 +50,12 @@ only rises to a threshold below VDDA, which is why case a peaks lower (0.43 V at
    when ENA is high), so that VBC rests where XMBC holds it at that current. At 0.5u/10u case b
    peaked at 0.468 V (tt), 0.485 V (ss_hot), 0.463 V (ss_cold) and 0.452 V (ff_cold). At 0.5u/3u
    the ss_hot peak fell to 0.448 V and VDDA's current with EN low rose by about 1 uA (34.5 uA).
+5. The pull-down gated by RSTA instead of ENA, and stronger (an NMOS, 0.5u/12u). It draws 7 to
+   24 uA through XMBC while the reset holds, which puts VBC 0.99 to 1.23 V below VDDA, near its
+   operating level, and it is off whenever the reset is released, so EN low with the supplies up
+   draws nothing through it. (A PMOS of 0.5u/1u on ENA did as well for the peak, 0.415 to 0.428 V,
+   but added 25 uA to the EN-low current at ff_cold, 62.9 uA against 50.) With it, case b peaks at
+   0.422 V (tt), 0.437 V (ss_hot), 0.413 V (ss_cold) and 0.419 V (ff_cold), and case a at 0.430 to
+   0.433 V, so startup_peak is met at every corner (signoff sim startup at each corner). When
+   VDDD goes the reset is asserted, so case d's VDDA current carries the pull-down's current:
+   17.4 to 38.0 uA against 50.

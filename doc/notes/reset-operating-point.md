@@ -34,3 +34,22 @@ A second failure followed in the supply-ramp case at ff, -40 C: "timestep too sm
 | 0.17 pF on released and the RSTA pull-down 0.5u/2u | runs through |
 
 The passing and failing variants differ little, so this is a margin of the integrator at the release rather than one cause. The cell keeps the 0.17 pF on released, which spreads the release over a few ns, and gives ENA the 0.5u/0.8u pull-up of the EN level shifter, which drove the bias core's enable before the reset, so the bias core sees an enable of the old strength in every solve.
+
+## Case d after the bias core's VBC pull-down
+
+With the bias core redrawn for the VBC pull-down on RSTA, case d (VDDD removed) stopped at every
+corner with "timestep too small" in the reset's unit PNP as VDDD fell through VDDD-good (0.55 to
+0.61 us), with or without the pull-down itself in the netlist, so the redrawn core's parasitics
+had moved the integrator's margin again. chgtol 1e-15 alone still stopped; steps of at most 1 ns
+(2 ns with chgtol 1e-15 also) ran through, and case d now takes steps of at most 1 ns (its clock is
+stopped, so the limit decides its steps). At ss_cold the solve then failed at the start, in gmin
+stepping, source stepping and the transient operating point alike; starting guesses for every
+shifter, clock stage and driver latch at code 0 (`state_nodesets`, as fs_trim uses) made it
+converge in dynamic gmin stepping.
+
+Case b on trapezoidal integration stopped the same way at ff_cold, in the same PNP, at the
+release (1.313 us); on gear, or on trap with chgtol 1e-15, it ran through. Case b is on gear,
+which costs it about a sixth more CPU; case a stays on trap, which ran through at every corner.
+Inside the deck's early-end loop such a stop had made ngspice resume without advancing until the
+bench's 20-minute limit; the loop now ends with an error line when the transient has not moved,
+and a log with "Timestep too small" fails the run.

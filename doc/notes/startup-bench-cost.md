@@ -71,12 +71,14 @@ The startup row can only take its figure from one bench, so a and b cannot be sp
 
 ## Changes
 
-1. Trapezoidal integration for a and b. Case a at tt took 495 s instead of 665 s, and case b
+1. Trapezoidal integration for a (and, at first, b). Case a at tt took 495 s instead of 665 s, and case b
    at ss_hot 896 s instead of 1051 s, with every figure within 1.3% (settling 0.5714 against
    0.5786 us, peak 0.4314 against 0.4313 V, EN-low current 32.6 against 32.1 uA). Cases c and d
    stay on gear: d on trap stopped with "timestep too small" in the reset's PNP as VDDD fell, and
    the codes walk on trap found no operating point at ss_cold (at tt it took 264 s instead of
-   about 400 s, function error 0.0471 LSB).
+   about 400 s, function error 0.0471 LSB). Once the bias core had its VBC pull-down, b on trap
+   stopped the same way at ff_cold at the reset's release, so b went back to gear (note on the
+   reset's operating points).
 2. EN is low for 150 ns in case a instead of 300 ns; VDDA's current is within about 3 uA of its
    powered-down level by then. 100 ns was tried and read 56 uA at ss_hot, where the current
    was still falling, so it went back to 150 ns.
@@ -91,9 +93,9 @@ The startup row can only take its figure from one bench, so a and b cannot be sp
    edges cut a 100 ns piece's iterations by 14% and 8%, but 4e-3 is a fifth of the 0.5 LSB band
    at 0.4 V and the edges are the plan's, so neither went in.
 
-With these, one corner of the bench (a and b) took 882 to 1249 s of CPU and 565 to 808 s of
-wall time with all four corners running at once (signoff sim startup on this machine, 8 cores,
-EN low for 100 ns). That is still over the 8 CPU minutes that a run may spend, and the run's
-wall time is that of case b alone, 9 to 13.5 minutes against the bench's 20-minute limit; a
-machine 2.5 times slower would exceed that limit. The row stands in signoff/pending as
-startup_cpu with these figures.
+With these, and b on gear, one corner of the bench (a and b) took 1133 s of CPU at ff_cold
+(a 338 s, b 792 s) in signoff sim startup with the machine otherwise nearly idle; the CI run's
+figures for every corner are in the closing record of this work and in the pending row
+startup_cpu. That is over the 8 CPU minutes that a run may spend, and the run's wall time is that
+of case b alone, which comes within a few minutes of the bench's 20-minute limit when CI's other
+runs share the cores; a machine 2.5 times slower would exceed it.
