@@ -31,7 +31,7 @@ def deck(header, cells, extra_control=()):
              "XVOFF vdda 0 vbp vdda voff voff_buffer",
              "",
              "* bias core at the default trim code, its loop closed, its terminations on mid-swing",
-             f"XBIAS vdda 0 vref vdda 0 {trims} drive drive vbp vbc mid mid bias_core",
+             f"XBIAS vdda 0 vref vdda {trims} drive drive vbp vbc mid mid bias_core",
              "",
              "* every unit on into its own OUTP source, OUTN on the common mid-swing node"]
     for unit in range(UNITS):

@@ -12,7 +12,7 @@ VREFIN vref_in 0 1.2
 RREF vref_in vref 1k
 
 * bias core, trim code 16
-XCORE vdda_core vssa vref vdda vssa vdda vssa vssa vssa vssa drive gate vbp vbc outp outn bias_core
+XCORE vdda_core vssa vref vdda vdda vssa vssa vssa vssa drive gate vbp vbc outp outn bias_core
 
 * array at code 255, off gates on VOFF from its own buffer
 XVOFF vdda vssa vbp vdda voff voff_buffer

@@ -30,7 +30,7 @@ def block_deck(header, cells):
         "model_fs: unit current, output resistance and termination", header, cells, "",
         "VVDDA vdda 0 {vdd}", "VREF vref 0 1.2", "XVOFF vdda 0 vbp vdda voff voff_buffer",
         "* bias core at the default trim code, its loop closed; OUTP fed a test current",
-        f"XBIAS vdda 0 vref vdda 0 {trims} drive drive vbp vbc outp 0 bias_core",
+        f"XBIAS vdda 0 vref vdda {trims} drive drive vbp vbc outp 0 bias_core",
         f"ITERM 0 outp {TEST_CURRENT:g}",
         "* one unit on, output held low and high",
         f"XULOW vdda vbp vbc 0 voff olow 0 unit_cell", f"VLOW olow 0 {LOW}",

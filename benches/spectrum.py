@@ -46,7 +46,7 @@ def switching_deck(header, cells, cell, units):
     return "\n".join([
         f"spectrum: switching of one {cell}", header, cells, "",
         "VVDDA vdda 0 {vdd}", "VREF vref 0 1.2",
-        f"XBIAS vdda 0 vref vdda 0 {trims} drive drive vbp vbc outp outn bias_core",
+        f"XBIAS vdda 0 vref vdda {trims} drive drive vbp vbc outp outn bias_core",
         "XVOFF vdda 0 vbp vdda voff voff_buffer",
         "* bias and output lines as in the analog part",
         "CWBP vbp 0 200f", "CWBC vbc 0 200f", "CWVOFF voff 0 200f",

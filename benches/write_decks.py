@@ -227,22 +227,8 @@ def header(title, vdda_source="{vdd}", vddd_source="{vddd}", top="daptrim"):
     ]
 
 
-# The smooth clock's tanh steepness: 10% to 90% in 2.2 / 35 rad of the period, 100 ps at 100 MHz
-SMOOTH_STEEPNESS = 35
-
-
-def clock(suffix="", delay_ns=CLOCK_START_NS + 5.0, cycles=None, stop_high=False, smooth=False):
-    """Clock rising at delay + k periods; with cycles set, it stops low after them, or high.
-
-    smooth gives the same 100 MHz clock with 100 ps edges crossing mid-swing at the same times, as
-    a tanh of a sine, which has no corners for ngspice to stop at: the powered-down part of the
-    supply-ramp case then took a sixth less CPU. It also toggles before delay.
-    """
-    if smooth:
-        middle = delay_ns + EDGE_NS / 2
-        shape = f"{{vddd}} * 0.5 * (1 + tanh({SMOOTH_STEEPNESS} * sin({2e9 * math.pi / PERIOD_NS:.10g} * (time - {middle:g}n))))"
-        return [f"BCLK{suffix} clk{suffix}_src 0 V = {shape}",
-                f"XBCLK{suffix} clk{suffix} clk{suffix}_src vddb 0 sg13g2_buf_2"]
+def clock(suffix="", delay_ns=CLOCK_START_NS + 5.0, cycles=None, stop_high=False):
+    """Clock rising at delay + k periods; with cycles set, it stops low after them, or high."""
     if cycles is None:
         source = f"PULSE(0 {{vddd}} {delay_ns:g}n 100p 100p 4.9n 10n)"
     else:
@@ -372,7 +358,7 @@ STARTUP_RELTOL = 2e-3
 # than gear and every figure within 1.3%. c and d, on the whole macro, stay on gear: d stopped with
 # "timestep too small" in the reset's bipolar devices as VDDD fell, and a codes walk on trap
 # found no operating point at ss_cold.
-STARTUP_METHOD = {"a": "trap", "b": "gear", "c": "gear", "d": "gear"}
+STARTUP_METHOD = {"a": "trap", "b": "trap", "c": "gear", "d": "gear"}
 # d takes steps of at most 1 ns: with 10 ns, every corner stopped with "timestep too small" in the
 # reset's PNP as VDDD fell through VDDD-good (0.55 to 0.61 us), and chgtol 1e-15 alone did not help
 STARTUP_MAX_STEP_NS = {"a": 10, "b": 10, "c": 10, "d": 1}
@@ -450,7 +436,7 @@ def startup_ramp_deck():
     """Case b, on the analog part: VDDA ramps from 0 with VDDD and EN up."""
     lines = header("daptrim startup bench, case b: VDDA ramping from 0 with VDDD and EN up",
                    vdda_source=f"PWL(0 0 {RAMP_NS:g}n {{vdd}})", top="dac_analog")
-    lines += ["", "* 100 MHz clock"] + clock("_b", smooth=True)
+    lines += ["", "* 100 MHz clock"] + clock("_b")
     lines += analog_pins("_b", "{vddd}", load_time(0.0)) + analog_part("_b")
     return lines + startup_control("b", ["v(vdda)", "v(outp_b)", "v(outn_b)"])
 

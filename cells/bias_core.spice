@@ -1,5 +1,5 @@
 * daptrim bias core
-.subckt bias_core VDDA VSSA VREF ENA RSTA TRIM4A TRIM3A TRIM2A TRIM1A TRIM0A DRIVE GATE VBP VBC OUTP OUTN
+.subckt bias_core VDDA VSSA VREF ENA TRIM4A TRIM3A TRIM2A TRIM1A TRIM0A DRIVE GATE VBP VBC OUTP OUTN
 
 * regulation loop
 * The op-amp output (DRIVE) and the follower gate (GATE) are joined one level up.
@@ -87,14 +87,6 @@ XMBC VBC VBC VDDA VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.
 * VBP through the 10 pF between them. Pulled to VDDA as well, it had 0.65 V to move and
 * dragged VBP 0.1 V below its final level, and the array overshot by half.
 XMPB VBP ENA VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* VBC's rest level while the power-on reset holds. With the bias down, VBC rides up with VBP on
-* the 10 pF, and XMBC can only pull it up, so after a VDDA ramp it sat at VDDA and had 0.65 V to
-* come down at release: the ramp case peaked at 0.540 V at ss_hot. While RSTA is high this
-* 0.5u/12u pull-down draws 7 to 24 uA through XMBC over the corners, which holds VBC 0.99 to
-* 1.23 V below VDDA, near where it settles; a weaker one (a few uA, VBC 0.8 to 0.95 V below VDDA)
-* left the peak at 0.448 V. It is off whenever the reset is released, so EN low with the supplies
-* up draws nothing through it, and an EN fall leaves VBC near its operating level anyway.
-XMRC VBC RSTA VSSA VSSA sg13_hv_nmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 
 * VBC decoupling

@@ -17,7 +17,7 @@ XLSTR4 VDDD VDDA VSSA TRIMIN4 TRIM4A TRIM4AB level_shifter
 XPOR VDDA VSSA VDDD ENS ENA RSTA power_on_reset
 
 * bias core with terminations
-XBIAS VDDA VSSA VREF ENA RSTA TRIM4A TRIM3A TRIM2A TRIM1A TRIM0A DRIVE DRIVE VBP VBC OUTP OUTN bias_core
+XBIAS VDDA VSSA VREF ENA TRIM4A TRIM3A TRIM2A TRIM1A TRIM0A DRIVE DRIVE VBP VBC OUTP OUTN bias_core
 
 * drivers' off level
 XVOFF VDDA VSSA VBP ENA VOFF voff_buffer

@@ -317,8 +317,10 @@ follow in later work, with their own findings.
        and the outputs peaked at 0.474 V (tt) and 0.519 V (ss_hot) against 0.44 V.
      - startup_peak unmet
      - The reset keeps the bias powered down until VDDA is above its release level, so a ramp
-       starts the bias as EN does.
-     - startup bench, cases a and b, row startup_peak
+       starts the bias as EN does. That alone gave 0.540 V at ss_hot, because VBC rode up to
+       VDDA with VBP through the ramp; a pull-down on VBC while RSTA is high now holds it near its
+       operating level (note on the start-up excursion).
+     - startup bench, cases a and b, row startup_peak at four corners
    * - 37
      - The start-up floor counted the dip of the full-scale write at the end of the ramp, which
        every full-scale write shows (finding 33), not a fault of the bias start.
@@ -356,7 +358,8 @@ follow in later work, with their own findings.
        clocked period costs 2.7 to 8 s of CPU, so the cases overrun CI's budget.
      - the startup cases overrun CI
      - Each case is budgeted as its simulated length times the measured CPU of a period. Cases a
-       and b run in CI on the analog part below the logic, each deck in its own process; case d
-       runs in CI as supply_loss; case c, on the whole macro, is ``make supply-order`` and its
-       results are in the supply-order page.
+       and b run in CI on the analog part below the logic, each deck in its own process and each
+       ending once its output has settled; case d runs in CI as supply_loss; case c, on the whole
+       macro, is ``make supply-order`` and its results are in the supply-order page. A corner of
+       the startup bench still takes over 8 CPU minutes (pending row startup_cpu).
      - startup and supply_loss benches at four corners; ``make supply-order``

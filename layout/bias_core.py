@@ -21,7 +21,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCells)
 
 CELL = "bias_core"
-PORTS = ["VDDA", "VSSA", "VREF", "ENA", "RSTA", "TRIM4A", "TRIM3A", "TRIM2A", "TRIM1A", "TRIM0A",
+PORTS = ["VDDA", "VSSA", "VREF", "ENA", "TRIM4A", "TRIM3A", "TRIM2A", "TRIM1A", "TRIM0A",
          "DRIVE", "GATE", "VBP", "VBC", "OUTP", "OUTN"]
 # The nodes of RB keep their schematic names in the extraction, so that the whole-macro decks
 # can set the bias resistor's nodes at their operating point.
@@ -274,7 +274,6 @@ def main(out):
         (1.0, 0.45, 1, "enb", "ENA", "VSSA"),
         (2.0, 0.45, 1, "DRIVE", "enb", "VSSA"),
         (1.0, 0.45, 1, "n1", "enb", "VSSA"),
-        (0.5, 12.0, 1, "VBC", "RSTA", "VSSA"),      # VBC's rest level in reset
     ]
     slices = [0.435, 0.87, 1.735, 3.47, 6.94]
     # the master's fixed part in 12 um fingers like the unit source, split about its slices

@@ -132,7 +132,7 @@ def test_bench_deck_writes_every_unit_apart():
     assert len(units) == bench.UNITS and len({line.split()[0] for line in units}) == bench.UNITS
     assert not any(" m=" in line for line in units)
     # default trim code 16: only TRIM4A high
-    assert "XBIAS vdda 0 vref vdda 0 vdda 0 0 0 0 drive drive" in text
+    assert "XBIAS vdda 0 vref vdda vdda 0 0 0 0 drive drive" in text
 
 
 def test_thermometer_splits_the_code_into_msb_cells_and_lsb_units():

@@ -83,12 +83,14 @@ def test_a_failed_simulation_fails(tmp_path, monkeypatch, returncode, stderr):
         netlist.run_ngspice(tmp_path, "startup_a", "deck")
 
 
-def fake_ngspice_on_path(tmp_path, monkeypatch):
-    """An ngspice that writes its deck's last line to the log and exits with the code in its name."""
+def fake_ngspice_on_path(tmp_path, monkeypatch,
+                         body='tail -n 1 "$2"\ncase "$2" in *fail*) exit 3;; esac\nexit 0\n'):
+    """An ngspice running body; by default it writes its deck's last line to the log and exits
+    with 3 if its deck's name says fail."""
     folder = tmp_path / "bin"
     folder.mkdir()
     script = folder / "ngspice"
-    script.write_text('#!/bin/sh\ntail -n 1 "$2"\ncase "$2" in *fail*) exit 3;; esac\nexit 0\n')
+    script.write_text("#!/bin/sh\n" + body)
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
 
@@ -199,29 +201,8 @@ def test_a_deck_that_does_not_settle_runs_to_its_stop(tmp_path, final, tau_ns):
 
 
 def test_decks_run_together_at_their_niceness(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\nnice\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    fake_ngspice_on_path(tmp_path, monkeypatch, body="nice\n")
     base = os.nice(0)
     netlist.run_ngspice_together(tmp_path, {"startup_a": "* a", "startup_b": "* b"}, {"startup_a": 5})
     assert int((tmp_path / "startup_a.log").read_text()) == base + 5
     assert int((tmp_path / "startup_b.log").read_text()) == base
-
-
-def test_the_smooth_clock_has_the_pulse_clock_s_edges():
-    from benches.write_decks import SMOOTH_STEEPNESS, clock
-    line = clock("_b", smooth=True)[0]
-    assert line.startswith("BCLK_b clk_b_src 0 V = ") and "tanh(35 * sin(628318530.7 * (time - 10.05n)))" in line
-    t = np.linspace(0, 40e-9, 400001)
-    v = 0.5 * (1 + np.tanh(SMOOTH_STEEPNESS * np.sin(2 * np.pi * 1e8 * (t - 10.05e-9))))
-    rising = t[1:][(v[:-1] < 0.5) & (v[1:] >= 0.5)]
-    falling = t[1:][(v[:-1] > 0.5) & (v[1:] <= 0.5)]
-    assert rising[1:] == pytest.approx([10.05e-9, 20.05e-9, 30.05e-9], abs=2e-13)
-    assert falling[1:] == pytest.approx([15.05e-9, 25.05e-9, 35.05e-9], abs=2e-13)
-    edge = t[(t > 19e-9) & (t < 21e-9)]
-    level = v[(t > 19e-9) & (t < 21e-9)]
-    ten, ninety = edge[np.argmax(level >= 0.1)], edge[np.argmax(level >= 0.9)]
-    assert ninety - ten == pytest.approx(100e-12, rel=0.05)

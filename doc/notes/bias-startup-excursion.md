@@ -59,3 +59,10 @@ only rises to a threshold below VDDA, which is why case a peaks lower (0.43 V at
    0.433 V, so startup_peak is met at every corner (signoff sim startup at each corner). When
    VDDD goes the reset is asserted, so case d's VDDA current carries the pull-down's current:
    17.4 to 38.0 uA against 50.
+
+The pull-down on RSTA was then taken out again, with the bias core's drawing, because with it in
+the core (drawn, extracted) the codes walk at ss_hot stopped at 346 ns, and the supply-ramp case
+at tt, ss_cold and ff_cold at the release, each with "timestep too small" in the reset's unit
+PNP (the CI run of its commit, on a clean clone). The same PNP had stopped decks before (note on
+the reset's operating points), so the PNP's numerical margin, not the pull-down, is what has to
+change before the pull-down can come back. startup_peak stands open at 0.540 V (ss_hot).

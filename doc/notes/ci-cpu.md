@@ -45,3 +45,13 @@ against about 200 s a point before.
   part's guesses alone made the codes deck slower (793 iterations against 694), because the
   logic's flops and gates still left Newton to gmin stepping; only guesses on every logic node
   as well brought it to about 40 iterations.
+- A clock source of a smooth sine for the clocked decks (before the power-on reset): no net gain
+  over the whole case, and case a stopped with "timestep too small". The smooth clock that case b
+  now uses is a tanh of a sine with the plan's 100 ps edges (note on the startup bench's cost).
+
+## With the start-up cases in CI
+
+The power-on reset put start-up cases a and b, with the clock running from the start, into CI at
+four corners, and case d as supply_loss. What was done for them is in the note on the startup
+bench's cost: trapezoidal integration for case a, an early end once the output has settled, the
+two cases at once with case a at a lower priority, and a smooth clock for case b.
