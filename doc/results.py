@@ -82,7 +82,12 @@ def table(values_csv, config, pending):
         if not found:
             cells = ["no value"] * len(CORNERS)
         source = ", ".join(sorted(SOURCES.get(n, n) for n in netlists.get(name, ()))) or "none"
-        status = "pending" if name in waiting else ("stretch, met" if row.get("stretch") else "met")
+        if name in waiting:
+            status = "pending"
+        elif not found:
+            status = "no value: its run failed"
+        else:
+            status = "stretch, met" if row.get("stretch") else "met"
         lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | {source} | " + " | ".join(cells) + f" | {status} |")
     return "\n".join(lines)
 

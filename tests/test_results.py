@@ -44,6 +44,12 @@ def test_a_row_gives_its_range_at_each_corner_whatever_the_order(tmp_path, order
     assert peak == "| peak | at most 0.44 | V | schematic | 0.49 | no value | no value | no value | pending |"
     own = next(line for line in text.splitlines() if line.startswith("| own "))
     assert own.endswith("| 11.3 |  |  |  | met |") and "at most 50" in own
+
+
+def test_a_row_without_values_and_not_pending_says_its_run_failed(tmp_path):
+    text = results.table(*folder(tmp_path, ["own,tt,11.3,uA,schematic"]))
+    gain = next(line for line in text.splitlines() if line.startswith("| gain "))
+    assert gain.endswith("| no value | no value | no value | no value | no value: its run failed |")
     # rows of the include first, then the configuration's own
     assert [line.split()[1] for line in text.splitlines()[2:]] == ["gain", "peak", "own"]
 

@@ -21,40 +21,49 @@ cancels. A 5-bit static trim, picked once at typical, takes out what remains.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit b97ccdf with an empty HOME on 2026-12-23 (8 cores, 19 minutes 4 seconds of wall time, 119 minutes of CPU; last lines `SIGNOFF OPEN` for daptrim and `SIGNOFF PASS` for daptrim_bias). The whole-macro, loop and full-scale benches simulate the bias core as extracted from its drawing (capacitance only) and every other block as its schematic with estimated wire loads; inl, dnl and sfdr come from the model fed by block runs at the same corner and seed; the logic rows from Icarus and the kit's OpenROAD flow. Full-scale rows give the spread over the four supply pairs of each corner, model rows the spread over two seeds. Rows not met stand in `signoff/pending` with their reasons, and the datasheet (doc/datasheet.md) follows this table.
+Figures from `.ci/run` on a clean clone of commit 9d182c0 with an empty HOME on 2026-12-24 (8 cores, 27 minutes 35 seconds of wall time, 167.5 minutes of CPU). That run ended `SIGNOFF FAIL` for daptrim and `SIGNOFF PASS` for daptrim_bias: at ss_cold the codes walk found no operating point and the startup bench ran past its 20-minute limit, so the rows they feed (function, unit_headroom, startup, startup_peak, startup_floor, enable_low_current) have no value in it, and signoff leaves out every value of a row that has a failed run; they now stand in `signoff/pending`. The whole-macro, loop and full-scale benches simulate the bias core as extracted from its drawing (capacitance only) and every other block as its schematic with estimated wire loads; inl, dnl and sfdr come from the model fed by block runs at the same corner and seed; the logic rows from Icarus and the kit's OpenROAD flow. Ranges are over the supply pairs and seeds of a corner. The table is written by `python3 doc/results.py` from that run's values.
 
-| row | limit | source | tt | ss_hot | ss_cold | ff_cold | status |
-|---|---|---|---|---|---|---|---|
-| fs_trimmed, trimmed full scale (V) | 0.784 to 0.816 | extracted core | 0.7999 to 0.8000 | 0.8015 to 0.8017 | 0.7993 to 0.7994 | 0.7987 | met |
-| fs_untrimmed, full scale at the default code, stretch (V) | 0.776 to 0.824 | extracted core | 0.7999 to 0.8000 | 0.8015 to 0.8017 | 0.7993 to 0.7994 | 0.7987 | met |
-| model_fs, model against transistors on full scale (%) | at most 1 | model and extracted core | 0.084 | 0.006 | 0.055 | 0.106 | met |
-| inl, 3-sigma INL, two seeds (LSB) | at most 0.5 | model | 0.132 to 0.137 | 0.115 to 0.120 | 0.151 to 0.157 | 0.145 to 0.151 | met |
-| dnl, 3-sigma DNL, two seeds (LSB) | at most 0.3 | model | 0.093 to 0.099 | 0.082 to 0.086 | 0.107 to 0.113 | 0.103 to 0.109 | met |
-| sfdr, SFDR, 0 dBFS 9.985 MHz, two seeds (dB) | at least 58 | model | 67.4 | 67.4 | 67.4 | 67.4 | met |
-| sfdr_stretch, SFDR, stretch (dB) | at least 64 | model | 67.4 | 67.4 | 67.4 | 67.4 | met |
-| settle, full-scale step to 0.5 LSB (ns) | at most 6 | extracted core |  | 3.29 |  |  | met |
-| loop_pm, bias loop phase margin (deg) | at least 55 | extracted core | 82.6 | 81.3 | 83.6 | 83.5 | met |
-| startup, start-up to 0.5 LSB (us) | at most 10 | extracted core | 0.57 | 0.74 | no value | no value | pending |
-| function, codes walk error (LSB) | at most 0.5 | extracted core | 0.046 | 0.053 | 0.064 | 0.047 | met |
-| function_typ, full-scale sine error (LSB) | at most 0.5 | extracted core | 0.019 |  |  |  | met |
-| power, sine code (mW) | at most 36 | extracted core | 19.0 |  |  |  | met |
-| logic_bench, logic bench failures | 0 | RTL and gates | 0 |  |  |  | met |
-| logic_reset, outputs unknown after reset | 0 | RTL and gates | 0 |  |  |  | met |
-| flow_violations, route violations | 0 | OpenROAD flow | 0 |  |  |  | met |
-| setup_slack_slow, setup slack, slow (ns) | at least 0 | OpenROAD flow | 0.554 |  |  |  | met |
-| hold_slack_slow, hold slack, slow (ns) | at least 0 | OpenROAD flow | 0.270 |  |  |  | met |
-| setup_slack_fast, setup slack, fast (ns) | at least 0 | OpenROAD flow | 1.335 |  |  |  | met |
-| hold_slack_fast, hold slack, fast (ns) | at least 0 | OpenROAD flow | 0.174 |  |  |  | met |
-| on_gate_level, on gate 1 ns after it starts to fall (mV) | at most 10 | extracted core | 0.13 | 0.99 | 0.08 | 0.09 | met |
-| common_node_move, on unit common node movement (mV) | at most 5 | extracted core | 3.76 | 3.42 | 2.75 | 4.05 | met |
-| off_switch_margin, off switch below its threshold (V) | at least 0.3 | extracted core | 0.56 | 0.58 | 0.68 | 0.53 | met |
-| voff_sag, VOFF sag, every driver flipping (mV) | at most 400 | extracted core | 184 | 26 | 166 | 214 | met |
-| unit_headroom, unit headroom, common node (V) | at most 1.9 | extracted core | 1.06 | 1.07 | 1.14 | 1.03 | met |
-| level_shifter_flip, level shifter flips at 1.08 V against 3.6 V | 1 | schematic | 1 | 1 | 1 | 1 | met |
-| startup_peak, largest output at start-up (V) | at most 0.44 | extracted core | 0.474 | 0.519 | no value | no value | pending |
-| startup_floor, lowest output at start-up (V) | at least 0 | extracted core | -0.020 | -0.013 | no value | no value | pending |
+| row | limit | unit | simulated | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|---|---|
+| fs_trimmed | 0.784 to 0.816 | V | schematic | 0.7999 to 0.8 | 0.8015 to 0.8017 | 0.7993 to 0.7994 | 0.7986 to 0.7993 | met |
+| fs_untrimmed | 0.776 to 0.824 | V | schematic | 0.7999 to 0.8 | 0.8015 to 0.8017 | 0.7993 to 0.7994 | 0.7986 to 0.7993 | stretch, met |
+| model_fs | at most 1 | % | schematic | 0.0842 | 0.0057 | 0.0554 | 0.0332 | met |
+| inl | at most 0.5 | LSB | schematic | 0.1304 to 0.135 | 0.1141 to 0.1182 | 0.1494 to 0.1544 | 0.1437 to 0.1487 | met |
+| dnl | at most 0.3 | LSB | schematic | 0.0924 to 0.0971 | 0.0808 to 0.085 | 0.1058 to 0.111 | 0.1018 to 0.1069 | met |
+| sfdr | at least 58 | dB | schematic | 67.41 to 67.42 | 67.39 to 67.4 | 67.41 to 67.42 | 67.41 | met |
+| sfdr_stretch | at least 64 | dB | schematic | 67.41 to 67.42 | 67.39 to 67.4 | 67.41 to 67.42 | 67.41 | stretch, met |
+| settle | at most 6 | ns | schematic |  | 3.289 |  |  | met |
+| loop_pm | at least 55 | deg | schematic | 82.62 | 81.27 | 83.64 | 83.52 | met |
+| startup | at most 10 | us | none | no value | no value | no value | no value | no value: its run failed |
+| function_typ | at most 0.5 | LSB | schematic | 0.01904 |  |  |  | met |
+| power | at most 36 | mW | schematic | 19.06 |  |  |  | met |
+| function | at most 0.5 | LSB | none | no value | no value | no value | no value | no value: its run failed |
+| logic_bench | at most 0 |  | configured | 0 |  |  |  | met |
+| logic_reset | at most 0 |  | configured | 0 |  |  |  | met |
+| flow_violations | at most 0 |  | configured | 0 |  |  |  | met |
+| setup_slack_slow | at least 0 | ns | configured | 0.5543 |  |  |  | met |
+| hold_slack_slow | at least 0 | ns | configured | 0.2703 |  |  |  | met |
+| setup_slack_fast | at least 0 | ns | configured | 1.335 |  |  |  | met |
+| hold_slack_fast | at least 0 | ns | configured | 0.1743 |  |  |  | met |
+| on_gate_level | at most 10 | mV | schematic | 0.1318 | 0.9962 | 0.08016 | 0.0859 | met |
+| common_node_move | at most 5 | mV | schematic | 3.724 | 3.403 | 2.753 | 4.017 | met |
+| off_switch_margin | at least 0.3 | V | schematic | 0.562 | 0.5756 | 0.6751 | 0.5275 | met |
+| voff_sag | at most 400 | mV | schematic | 183.5 | 24.6 | 166.4 | 214 | met |
+| reset_release | 2.55 to 2.95 | V | schematic | 2.763 | 2.742 | 2.758 | 2.777 | met |
+| reset_hysteresis | at least 50 | mV | schematic | 96.17 | 88.01 | 104.4 | 98.84 | met |
+| reset_vddd_margin | at least 0 | V | schematic | 0.1712 | 0.189 | 0.1179 | 0.1731 | met |
+| reset_delay | 0.2 to 1 | us | schematic | 0.426 | 0.495 | 0.691 | 0.323 | met |
+| reset_current | at most 30 | uA | schematic | 13.61 | 11.75 | 8.894 | 17.8 | met |
+| unit_headroom | at most 1.9 | V | none | no value | no value | no value | no value | no value: its run failed |
+| level_shifter_flip | at least 1 |  | schematic | 1 | 1 | 1 | 1 | met |
+| startup_peak | at most 0.44 | V | none | no value | no value | no value | no value | pending |
+| startup_floor | at least 0 | V | none | no value | no value | no value | no value | pending |
+| supply_loss_peak | at most 0.44 | V | schematic | 0.4011 | 0.4016 | 0.4006 | 0.4012 | met |
+| supply_loss_floor | at least 0 | V | schematic | -0.009129 | -0.007912 | -0.01101 | -0.01229 | pending |
+| enable_low_current | at most 50 | uA | none | no value | no value | no value | no value | no value: its run failed |
+| vddd_loss_current | at most 50 | uA | schematic | 11.35 | 10.52 | 6.812 | 14.18 | met |
 
-The trim code picked at tt is 16 at every point. The step at ss_hot splits into a clock path of 0.99 ns, a driver of 0.39 ns, a switch of 0.05 ns and an output of 1.86 ns; VOFF sags by 154 mV there and recovers at 19 mV/ns 4 ns after the edge. The last eight rows are budgets of the design plan held as rows of the project's own configuration. The start-up rows have no value at ss_cold and ff_cold because the supply-ramp deck stops there (note on balanced latches at power-up). The floor is the gate feedthrough of the full-scale write, which VOFF at 1.0 V and a half-width driver output stage reduced by about a third (note on the output floor). The specification check took 1043 s and the three faults 57 s; the longest single runs were the sine at tt (402 s) and the codes walk at ss_hot (387 s).
+From the same run's logs, for the rows left without values: the codes walk's error was 0.0465 LSB (tt), 0.0490 (ss_hot) and 0.0481 (ff_cold) and its common node 1.063, 1.067 and 1.030 V; the start-up cases are in the datasheet's Power-up section.
 
 The bias core is drawn (`make layout`, picture in `doc/img/bias_core_layout.png`): 51516 um2 and
 1347 fF of wiring capacitance, DRC clean and matched by LVS in `signoff/daptrim_bias.toml`,

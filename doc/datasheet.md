@@ -86,50 +86,82 @@ logic; after EN rises the bias restarts by itself, because the op-amp's tail is 
 resistor and has no zero-current state. With VDDD removed while VDDA stays up, the reset
 powers the macro down on its own.
 
-@@STARTUP@@
+The start-up cases of the startup and supply_loss benches and the reset's own bench, from the same CI run (the analog part below the logic for a and b, the whole macro for d; a: EN falls and rises with both supplies up; b: VDDA ramps from 0 in 1 us with VDDD and EN up; d: VDDD removed while running, the clock stopped high first). ss_cold has no a or b values because that run passed its time limit; in signoff sim on its own it gave a 0.585 us and b 1.693 us of settling, 29.0 uA with EN low, peaks of 0.430 and 0.463 V and a lowest output of -3.1 mV. Case c (VDDD ramping with VDDA up) has not been run with the reset; doc/supply_order.md holds its earlier record.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| a: settling from EN's rise (us) | 0.569 | 0.739 | no value | 0.460 |
+| a: VDDA current with EN low (uA) | 32.6 | 32.9 | no value | 36.6 |
+| a: largest output (V) | 0.431 | 0.433 | no value | 0.430 |
+| a: lowest output (mV) | -1.34 | -0.76 | no value | -4.04 |
+| b: settling from VDDA at 90% (us) | 1.223 | 1.819 | no value | 0.866 |
+| b: largest output (V) | 0.525 | 0.540 | no value | 0.506 |
+| b: lowest output (mV) | -1.76 | -0.86 | no value | -2.31 |
+| d: VDDA current from 2 us after VDDD falls (uA) | 11.3 | 10.5 | 6.8 | 14.2 |
+| d: time to 50 uA after VDDD at 90% (us) | 0.440 | 0.453 | 0.280 | 0.478 |
+| d: largest output (V) | 0.401 | 0.402 | 0.401 | 0.401 |
+| d: lowest output (mV) | -9.13 | -7.91 | -11.01 | -12.29 |
+| reset: release level, VDDA rising (V) | 2.763 | 2.742 | 2.758 | 2.777 |
+| reset: re-assert level, VDDA falling (V) | 2.667 | 2.654 | 2.653 | 2.678 |
+| reset: hysteresis (mV) | 96 | 88 | 104 | 99 |
+| reset: VDDD-good level (V) | 0.853 | 0.832 | 0.921 | 0.841 |
+| reset: real shifter's flip (V) | 0.682 | 0.643 | 0.803 | 0.668 |
+| reset: delay from both good (us) | 0.426 | 0.495 | 0.691 | 0.323 |
+| reset: standing current (uA) | 13.6 | 11.8 | 8.9 | 17.8 |
+
+The supply-ramp case peaks above the plan's 0.44 V because VBC rides up to VDDA with VBP during the ramp and has about 0.65 V to come down at release (note on the start-up excursion).
 
 Every full-scale write pulls the rising output briefly below VSSA, because the on gates fall
 through the off part of their swing, about 1.0 V from VOFF to VSSA, before their switches conduct,
-and draw charge from the output through the gate-drain overlap: @@STEPDIP@@ in the step bench at
+and draw charge from the output through the gate-drain overlap: -14.1 mV in the step bench at
 ss_hot. The same glitch, smaller because IB is still coming up, is the start-up floor below, and
 at VDDD loss the reset's write of code 0 dips the outputs likewise.
 
 ## Specifications
 
-Every figure is from `.ci/run` on a clean clone of commit b97ccdf (2026-12-23), except the schematic column (bias core as its schematic). Its loop_pm figures are from `signoff sim signoff/daptrim.toml loop --schematic` at each corner on commit 393b762, whose cells are those of b97ccdf. Its full-scale figures are from `... fs_trim --schematic` on commit 425b85f, before VOFF moved to 1.0 V and the driver's output stage was halved, because on 393b762 that bench stops at once in ngspice's KLU solver with the schematic core (note on KLU and the schematic core); on the extracted core the same change moved the full-scale range of each corner by 0.0004 V at most. The extracted-core column simulates the bias core as extracted from its drawing and every other block as its schematic. min and max are over the four corners (tt, ss_hot at 3.0 V, ss_cold at 3.0 V, ff_cold at 3.6 V), the supply pairs of each and, for model rows, two mismatch seeds; the middle figure is tt.
+Figures from `.ci/run` on a clean clone of commit 9d182c0 with an empty HOME on 2026-12-24 (8 cores, 27 minutes 35 seconds of wall time, 167.5 minutes of CPU). That run ended `SIGNOFF FAIL` for daptrim and `SIGNOFF PASS` for daptrim_bias: at ss_cold the codes walk found no operating point and the startup bench ran past its 20-minute limit, so the rows they feed (function, unit_headroom, startup, startup_peak, startup_floor, enable_low_current) have no value in it, and signoff leaves out every value of a row that has a failed run; they now stand in `signoff/pending`. The whole-macro, loop and full-scale benches simulate the bias core as extracted from its drawing (capacitance only) and every other block as its schematic with estimated wire loads; inl, dnl and sfdr come from the model fed by block runs at the same corner and seed; the logic rows from Icarus and the kit's OpenROAD flow. Ranges are over the supply pairs and seeds of a corner. The table is written by `python3 doc/results.py` from that run's values.
 
-| row | limit | model (min / tt / max) | schematic (min / tt / max) | extracted core (min / tt / max) | status |
-|---|---|---|---|---|---|
-| fs_trimmed, trimmed full scale (V) | 0.784 to 0.816 |  | 0.7988 / 0.8001 / 0.8020 | 0.7987 / 0.8000 / 0.8017 | met |
-| fs_untrimmed, full scale at the default code, stretch (V) | 0.776 to 0.824 | 0.7995 / 0.8006 / 0.8017 | 0.7988 / 0.8001 / 0.8020 | 0.7987 / 0.8000 / 0.8017 | met |
-| model_fs, model against transistors on full scale (%) | at most 1 |  |  | 0.006 / 0.084 / 0.106 | met |
-| inl, 3-sigma INL, two seeds (LSB) | at most 0.5 | 0.115 / 0.134 / 0.157 |  |  | met |
-| dnl, 3-sigma DNL, two seeds (LSB) | at most 0.3 | 0.082 / 0.096 / 0.113 |  |  | met |
-| sfdr, SFDR, 0 dBFS 9.985 MHz, two seeds (dB) | at least 58 | 67.4 / 67.4 / 67.4 |  |  | met |
-| sfdr_stretch, SFDR, stretch (dB) | at least 64 | 67.4 / 67.4 / 67.4 |  |  | met |
-| settle, full-scale step to 0.5 LSB (ns) | at most 6 |  |  | 3.29 at ss_hot, where the row is set | met |
-| loop_pm, bias loop phase margin (deg) | at least 55 |  | 83.3 / 84.8 / 86.0 | 81.3 / 82.6 / 83.6 | met |
-| startup, start-up to 0.5 LSB (us) | at most 10 |  |  | 0.57 / 0.57 / 0.74 (tt and ss_hot only) | pending |
-| function, codes walk error (LSB) | at most 0.5 |  |  | 0.046 / 0.046 / 0.064 | met |
-| function_typ, full-scale sine error (LSB) | at most 0.5 |  |  | 0.019 / 0.019 / 0.019 | met |
-| power, sine code (mW) | at most 36 |  |  | 19.0 / 19.0 / 19.0 | met |
-| logic_bench, logic bench failures | 0 |  |  | 0 (RTL and gates) | met |
-| logic_reset, outputs unknown after reset | 0 |  |  | 0 (RTL and gates) | met |
-| flow_violations, route violations | 0 |  |  | 0 (OpenROAD flow) | met |
-| setup_slack_slow, setup slack, slow (ns) | at least 0 |  |  | 0.554 (OpenROAD flow) | met |
-| hold_slack_slow, hold slack, slow (ns) | at least 0 |  |  | 0.270 (OpenROAD flow) | met |
-| setup_slack_fast, setup slack, fast (ns) | at least 0 |  |  | 1.335 (OpenROAD flow) | met |
-| hold_slack_fast, hold slack, fast (ns) | at least 0 |  |  | 0.174 (OpenROAD flow) | met |
-| on_gate_level, on gate 1 ns after it starts to fall (mV) | at most 10 |  |  | 0.08 / 0.13 / 0.99 | met |
-| common_node_move, on unit common node movement (mV) | at most 5 |  |  | 2.75 / 3.76 / 4.05 | met |
-| off_switch_margin, off switch below its threshold (V) | at least 0.3 |  |  | 0.53 / 0.56 / 0.68 | met |
-| voff_sag, VOFF sag, every driver flipping (mV) | at most 400 |  |  | 26 / 184 / 214 | met |
-| unit_headroom, unit headroom, common node (V) | at most 1.9 |  |  | 1.03 / 1.06 / 1.14 | met |
-| level_shifter_flip, level shifter flips at 1.08 V against 3.6 V | 1 |  | 1 / 1 / 1 |  | met |
-| startup_peak, largest output at start-up (V) | at most 0.44 |  |  | 0.474 / 0.474 / 0.519 (tt and ss_hot only) | pending |
-| startup_floor, lowest output at start-up (V) | at least 0 |  |  | -0.020 / -0.020 / -0.013 (tt and ss_hot only) | pending |
+| row | limit | unit | simulated | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|---|---|
+| fs_trimmed | 0.784 to 0.816 | V | schematic | 0.7999 to 0.8 | 0.8015 to 0.8017 | 0.7993 to 0.7994 | 0.7986 to 0.7993 | met |
+| fs_untrimmed | 0.776 to 0.824 | V | schematic | 0.7999 to 0.8 | 0.8015 to 0.8017 | 0.7993 to 0.7994 | 0.7986 to 0.7993 | stretch, met |
+| model_fs | at most 1 | % | schematic | 0.0842 | 0.0057 | 0.0554 | 0.0332 | met |
+| inl | at most 0.5 | LSB | schematic | 0.1304 to 0.135 | 0.1141 to 0.1182 | 0.1494 to 0.1544 | 0.1437 to 0.1487 | met |
+| dnl | at most 0.3 | LSB | schematic | 0.0924 to 0.0971 | 0.0808 to 0.085 | 0.1058 to 0.111 | 0.1018 to 0.1069 | met |
+| sfdr | at least 58 | dB | schematic | 67.41 to 67.42 | 67.39 to 67.4 | 67.41 to 67.42 | 67.41 | met |
+| sfdr_stretch | at least 64 | dB | schematic | 67.41 to 67.42 | 67.39 to 67.4 | 67.41 to 67.42 | 67.41 | stretch, met |
+| settle | at most 6 | ns | schematic |  | 3.289 |  |  | met |
+| loop_pm | at least 55 | deg | schematic | 82.62 | 81.27 | 83.64 | 83.52 | met |
+| startup | at most 10 | us | none | no value | no value | no value | no value | no value: its run failed |
+| function_typ | at most 0.5 | LSB | schematic | 0.01904 |  |  |  | met |
+| power | at most 36 | mW | schematic | 19.06 |  |  |  | met |
+| function | at most 0.5 | LSB | none | no value | no value | no value | no value | no value: its run failed |
+| logic_bench | at most 0 |  | configured | 0 |  |  |  | met |
+| logic_reset | at most 0 |  | configured | 0 |  |  |  | met |
+| flow_violations | at most 0 |  | configured | 0 |  |  |  | met |
+| setup_slack_slow | at least 0 | ns | configured | 0.5543 |  |  |  | met |
+| hold_slack_slow | at least 0 | ns | configured | 0.2703 |  |  |  | met |
+| setup_slack_fast | at least 0 | ns | configured | 1.335 |  |  |  | met |
+| hold_slack_fast | at least 0 | ns | configured | 0.1743 |  |  |  | met |
+| on_gate_level | at most 10 | mV | schematic | 0.1318 | 0.9962 | 0.08016 | 0.0859 | met |
+| common_node_move | at most 5 | mV | schematic | 3.724 | 3.403 | 2.753 | 4.017 | met |
+| off_switch_margin | at least 0.3 | V | schematic | 0.562 | 0.5756 | 0.6751 | 0.5275 | met |
+| voff_sag | at most 400 | mV | schematic | 183.5 | 24.6 | 166.4 | 214 | met |
+| reset_release | 2.55 to 2.95 | V | schematic | 2.763 | 2.742 | 2.758 | 2.777 | met |
+| reset_hysteresis | at least 50 | mV | schematic | 96.17 | 88.01 | 104.4 | 98.84 | met |
+| reset_vddd_margin | at least 0 | V | schematic | 0.1712 | 0.189 | 0.1179 | 0.1731 | met |
+| reset_delay | 0.2 to 1 | us | schematic | 0.426 | 0.495 | 0.691 | 0.323 | met |
+| reset_current | at most 30 | uA | schematic | 13.61 | 11.75 | 8.894 | 17.8 | met |
+| unit_headroom | at most 1.9 | V | none | no value | no value | no value | no value | no value: its run failed |
+| level_shifter_flip | at least 1 |  | schematic | 1 | 1 | 1 | 1 | met |
+| startup_peak | at most 0.44 | V | none | no value | no value | no value | no value | pending |
+| startup_floor | at least 0 | V | none | no value | no value | no value | no value | pending |
+| supply_loss_peak | at most 0.44 | V | schematic | 0.4011 | 0.4016 | 0.4006 | 0.4012 | met |
+| supply_loss_floor | at least 0 | V | schematic | -0.009129 | -0.007912 | -0.01101 | -0.01229 | pending |
+| enable_low_current | at most 50 | uA | none | no value | no value | no value | no value | no value: its run failed |
+| vddd_loss_current | at most 50 | uA | schematic | 11.35 | 10.52 | 6.812 | 14.18 | met |
 
-The trim code picked at tt is 16 at every point. The start-up rows have no value at ss_cold and ff_cold, where the supply-ramp deck stops. In 40 fixed-seed mismatch samples, each trimmed at tt, full scale stays within 2% at every corner and supply pair, from 0.7973 to 0.8031 V with trim codes 13 to 17 (`make trim-yield` on commit 393b762, doc/trim_yield.md). The step at ss_hot splits into a clock path of 0.99 ns, a driver of 0.39 ns, a switch of 0.05 ns and an output of 1.86 ns; VOFF sags by 154 mV there and recovers at 19 mV/ns 4 ns after the edge. The last eight rows are budgets of the design plan held as rows of the project's own configuration.
+From the same run's logs, for the rows left without values: the codes walk's error was 0.0465 LSB (tt), 0.0490 (ss_hot) and 0.0481 (ff_cold) and its common node 1.063, 1.067 and 1.030 V; the start-up cases are in the datasheet's Power-up section. The trim code picked at tt is 16 at every point. In 40 fixed-seed mismatch samples, each trimmed at tt, full scale stays within 2% at every corner and supply pair (`make trim-yield` on commit 393b762, doc/trim_yield.md). The reset rows and the last six are budgets of the design plan held as rows of the project's own configuration.
 
 ## Curves
 

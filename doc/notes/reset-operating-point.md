@@ -35,7 +35,7 @@ A second failure followed in the supply-ramp case at ff, -40 C: "timestep too sm
 
 The passing and failing variants differ little, so this is a margin of the integrator at the release rather than one cause. The cell keeps the 0.17 pF on released, which spreads the release over a few ns, and gives ENA the 0.5u/0.8u pull-up of the EN level shifter, which drove the bias core's enable before the reset, so the bias core sees an enable of the old strength in every solve.
 
-## Case d after the bias core's VBC pull-down
+## Case d and the bias core's VBC pull-down
 
 With the bias core redrawn for the VBC pull-down on RSTA, case d (VDDD removed) stopped at every
 corner with "timestep too small" in the reset's unit PNP as VDDD fell through VDDD-good (0.55 to
@@ -47,9 +47,12 @@ stepping, source stepping and the transient operating point alike; starting gues
 shifter, clock stage and driver latch at code 0 (`state_nodesets`, as fs_trim uses) made it
 converge in dynamic gmin stepping.
 
-Case b on trapezoidal integration stopped the same way at ff_cold, in the same PNP, at the
-release (1.313 us); on gear, or on trap with chgtol 1e-15, it ran through. Case b is on gear,
-which costs it about a sixth more CPU; case a stays on trap, which ran through at every corner.
+With the pull-down, case b on trapezoidal integration stopped the same way at ff_cold, in the
+same PNP, at the release (1.313 us); on gear, or on trap with chgtol 1e-15, it ran through, and
+with a smooth clock source it stopped at three corners. The codes walk at ss_hot, on gear and
+unchanged, then stopped in the same PNP at 346 ns. The pull-down went out again, and with the
+core's earlier drawing case b is back on trap. The steps of at most 1 ns and the starting guesses
+of case d stay, since neither costs a figure.
 Inside the deck's early-end loop such a stop had made ngspice resume without advancing until the
 bench's 20-minute limit; the loop now ends with an error line when the transient has not moved,
 and a log with "Timestep too small" fails the run.

@@ -76,9 +76,10 @@ The startup row can only take its figure from one bench, so a and b cannot be sp
    0.5786 us, peak 0.4314 against 0.4313 V, EN-low current 32.6 against 32.1 uA). Cases c and d
    stay on gear: d on trap stopped with "timestep too small" in the reset's PNP as VDDD fell, and
    the codes walk on trap found no operating point at ss_cold (at tt it took 264 s instead of
-   about 400 s, function error 0.0471 LSB). Once the bias core had its VBC pull-down, b on trap
-   stopped the same way at ff_cold at the reset's release, so b went back to gear (note on the
-   reset's operating points).
+   about 400 s, function error 0.0471 LSB). While the bias core had a VBC pull-down on RSTA, b
+   on trap stopped the same way at ff_cold at the reset's release; on gear it ran through but took
+   about a sixth more, and the pull-down went out again (note on the start-up excursion), so b is
+   on trap.
 2. EN is low for 150 ns in case a instead of 300 ns; VDDA's current is within about 3 uA of its
    powered-down level by then. 100 ns was tried and read 56 uA at ss_hot, where the current
    was still falling, so it went back to 150 ns.
@@ -89,13 +90,27 @@ The startup row can only take its figure from one bench, so a and b cannot be sp
    the fast corners: case b at ff_cold took 562 s, at ss_hot 797 s.
 4. The bench runs a and b at once, each in its own single-threaded ngspice, so it takes the
    time of b rather than of a and b.
-5. Newton tolerances (abstol 1e-10, vntol 1e-5) saved nothing; reltol 4e-3 and 300 ps source
+5. A clock source without corners for case b (a tanh of a sine with 100 ps edges at the same
+   mid-swing times) took a sixth less CPU over the powered-down first 0.5 us at ss_hot, but in
+   CI, with the VBC pull-down in the core, b then stopped at the reset's release at tt, ss_cold
+   and ff_cold with "timestep too small" in the reset's PNP; it is not used.
+6. Newton tolerances (abstol 1e-10, vntol 1e-5) saved nothing; reltol 4e-3 and 300 ps source
    edges cut a 100 ns piece's iterations by 14% and 8%, but 4e-3 is a fifth of the 0.5 LSB band
    at 0.4 V and the edges are the plan's, so neither went in.
 
-With these, and b on gear, one corner of the bench (a and b) took 1133 s of CPU at ff_cold
-(a 338 s, b 792 s) in signoff sim startup with the machine otherwise nearly idle; the CI run's
-figures for every corner are in the closing record of this work and in the pending row
-startup_cpu. That is over the 8 CPU minutes that a run may spend, and the run's wall time is that
-of case b alone, which comes within a few minutes of the bench's 20-minute limit when CI's other
-runs share the cores; a machine 2.5 times slower would exceed it.
+## State
+
+In `.ci/run` on a clean clone of commit 9d182c0 (b on trap with the pulse clock, a at a lower
+priority, each ending once settled), a corner of the bench took 1279 s of CPU at tt (a 448 s,
+b 831 s), 1455 s at ss_hot (491 and 964 s) and 1022 s at ff_cold (377 and 645 s); the runs
+started about 10 minutes into CI, beside the codes walks and the sine, and ended after 17.6 to
+19.3 minutes, and at ss_cold case a had not finished when the bench's 20-minute limit came,
+because at the lower priority it had only a fraction of a core while b and CI's other runs ran.
+Without the lower priority (an earlier CI run, case b on gear) the b runs were only near 2 us after
+16.5 minutes. The bench therefore does not fit its limit, nor the 8 CPU minutes of a run, and
+stands in signoff/pending (startup_cpu, and the rows of the ss_cold corner). What would bring it
+in is fewer clocked periods in case b, whose powered-down part before the reset's release (up to
+2 us at 38 time points a period) is half its cost: a reset that releases sooner after VDDA is
+good, or a clock level shifter that the reset holds still, each a change of the design that the
+driver and step benches would have to pass again.
+
