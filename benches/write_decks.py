@@ -109,7 +109,10 @@ def bias_nodesets(prefix, opamp=False):
     # the same for the joints of the op-amp's reference resistor, which only the drawn core has
     # (a nodeset on a node that a netlist lacks is left out by ngspice, if its value is a number)
     reference = " ".join(f"v({prefix}.xbias.opres{k})={(8 - k) / 8 * OPAMP_REFERENCE_V:.4f}" for k in range(1, 8))
-    lines = [f".nodeset v({prefix}.drive)=2.35 v({prefix}.xbias.rbtop)=1.2 v({prefix}.voff)={VOFF_V}",
+    # the VOFF buffer's power-down inverter output, low while ENA is high; left free, the codes
+    # walk's solve at ss_cold failed in gmin stepping, source stepping and the transient operating point
+    lines = [f".nodeset v({prefix}.drive)=2.35 v({prefix}.xbias.rbtop)=1.2 v({prefix}.voff)={VOFF_V} "
+             f"v({prefix}.xvoff.enable_b)=0",
              f".nodeset v({prefix}.vbp)={{vdd-1.1}} v({prefix}.vbc)={{vdd-1.7}}",
              f".nodeset {string}", f".nodeset {reference}"]
     if opamp:

@@ -21,7 +21,7 @@ cancels. A 5-bit static trim, picked once at typical, takes out what remains.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 9d182c0 with an empty HOME on 2026-12-24 (8 cores, 27 minutes 35 seconds of wall time, 167.5 minutes of CPU). That run ended `SIGNOFF FAIL` for daptrim and `SIGNOFF PASS` for daptrim_bias: at ss_cold the codes walk found no operating point and the startup bench ran past its 20-minute limit, so the rows they feed (function, unit_headroom, startup, startup_peak, startup_floor, enable_low_current) have no value in it, and signoff leaves out every value of a row that has a failed run; they now stand in `signoff/pending`. The whole-macro, loop and full-scale benches simulate the bias core as extracted from its drawing (capacitance only) and every other block as its schematic with estimated wire loads; inl, dnl and sfdr come from the model fed by block runs at the same corner and seed; the logic rows from Icarus and the kit's OpenROAD flow. Ranges are over the supply pairs and seeds of a corner. The table is written by `python3 doc/results.py` from that run's values.
+Figures from `.ci/run` on a clean clone of commit 9d182c0 with an empty HOME on 2026-12-24 (8 cores, 27 minutes 35 seconds of wall time, 167.5 minutes of CPU). That run ended `SIGNOFF FAIL` for daptrim and `SIGNOFF PASS` for daptrim_bias: at ss_cold the codes walk found no operating point and the startup bench ran past its 20-minute limit, so the rows they feed (function, unit_headroom, startup, startup_peak, startup_floor, enable_low_current) have no value in it, and signoff leaves out every value of a row that has a failed run. The start-up rows stand in `signoff/pending`; the codes walk's solve was mended afterwards by a starting guess on the VOFF buffer's power-down node (its operating point alone converges at ss_cold; the walk itself has not been rerun). The whole-macro, loop and full-scale benches simulate the bias core as extracted from its drawing (capacitance only) and every other block as its schematic with estimated wire loads; inl, dnl and sfdr come from the model fed by block runs at the same corner and seed; the logic rows from Icarus and the kit's OpenROAD flow. Ranges are over the supply pairs and seeds of a corner. The table is written by `python3 doc/results.py` from that run's values.
 
 | row | limit | unit | simulated | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|

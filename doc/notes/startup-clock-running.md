@@ -64,3 +64,10 @@ With both changes, in signoff sim case a (a configuration that ran startup.py a 
 lowest output was -1.36 mV at tt and -0.70 mV at ss_hot, the peak 0.431 V and 0.435 V, and the
 settling 0.579 us and 0.750 us, with EN low for 300 ns. The remaining dip is the first write's
 gate overlap while IB is still near zero; startup_floor stays open with it.
+
+The power-down inverter added a node that no deck guessed, and in the CI run of 9d182c0 the codes
+walk's solve at ss_cold failed in gmin stepping, source stepping and the transient operating
+point. Starting guesses on every driver latch did not help; a guess on that node alone (low,
+with ENA high) made the solve converge in dynamic gmin stepping (its operating point run alone
+from that run's deck). Every deck that guesses the bias now guesses it too; the whole codes walk
+at ss_cold has not been run with it yet.
