@@ -117,7 +117,7 @@ def run_ngspice_together(workdir, texts, niceness=None):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         cpu[name] = usage.ru_utime + usage.ru_stime
-        if failed(os.waitstatus_to_exitcode(status), (workdir / f"{name}.log").read_text()):
+        if failed(process.returncode, (workdir / f"{name}.log").read_text()):
             bad.append(str(workdir / f"{name}.sp"))
     if bad:
         raise RuntimeError(f"ngspice failed on {', '.join(bad)}")

@@ -258,11 +258,11 @@ QUIET_PERIODS = 10
 QUIET_MIN_V = 0.3
 
 
-def settle_stop(stop_ns, outp, outn, first_ns):
-    """ngspice control lines that run the transient in pieces and end it once Vdiff has settled."""
+def settle_stop(tran, stop_ns, outp, outn, first_ns):
+    """ngspice control lines that run the tran line in pieces and end it once Vdiff has settled."""
     return [
         f"stop when time > {first_ns:g}n",
-        f"tran {{step}}n {stop_ns:g}n 0 {{max_step}}n",
+        tran,
         "let tnow = time[length(time)-1]",
         f"while tnow < {stop_ns - 1:g}n",
         "  let lo = 1e9",
@@ -302,11 +302,8 @@ def settle_stop(stop_ns, outp, outn, first_ns):
 
 def control(stop_ns, step_ns, vectors, data, max_step_ns=1.0, reltol=1e-3, method="gear", until_settled=None):
     """The deck's options and control block; until_settled=(outp, outn, first_ns) may end it early."""
-    if until_settled is None:
-        run = [f"tran {step_ns:g}n {stop_ns:g}n 0 {max_step_ns:g}n"]
-    else:
-        run = [line.replace("{step}", f"{step_ns:g}").replace("{max_step}", f"{max_step_ns:g}")
-               for line in settle_stop(stop_ns, *until_settled)]
+    tran = f"tran {step_ns:g}n {stop_ns:g}n 0 {max_step_ns:g}n"
+    run = [tran] if until_settled is None else settle_stop(tran, stop_ns, *until_settled)
     return [
         "",
         "* KLU cuts the whole-macro transient by a third",
