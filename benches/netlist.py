@@ -92,24 +92,17 @@ def run_ngspice(workdir, name, text):
     return log
 
 
-def run_ngspice_together(workdir, texts, niceness=None):
+def run_ngspice_together(workdir, texts):
     """Runs several decks in workdir at once, one single-threaded ngspice each, and returns the CPU
-    seconds of each; any run that fails fails them all, after every run has ended.
-
-    niceness maps a deck's name to a scheduling niceness, so that a short deck can yield the cores
-    to a long one while other runs share the machine.
-    """
+    seconds of each; any run that fails fails them all, after every run has ended."""
     workdir = Path(workdir)
     environment = os.environ | {"PDK": "ihp-sg13g2"}
-    niceness = niceness or {}
     running = {}
     for name, text in texts.items():
         (workdir / f"{name}.sp").write_text(text)
-        lower = niceness.get(name, 0)
         with open(workdir / f"{name}.log", "w") as log:
             process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log,
-                                       stderr=subprocess.STDOUT, env=environment,
-                                       preexec_fn=(lambda: os.nice(lower)) if lower else None)
+                                       stderr=subprocess.STDOUT, env=environment)
         # the Popen objects are kept, so that subprocess never reaps a child before wait4 does
         running[name] = process
     cpu, bad = {}, []

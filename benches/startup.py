@@ -51,12 +51,10 @@ def run_cases(workdir, header, listed, cases, vdd, vddd):
     """Figures of the given cases, and the CPU that each case's ngspice run took.
 
     Each case is its own deck in its own single-threaded ngspice, and the decks run at once, so
-    the bench takes the time of its longest case. Case a, a third of b's CPU, runs at a lower
-    priority, so that b keeps a core when CI's other runs share the machine.
+    the bench takes the time of its longest case.
     """
     decks = {f"startup_{case}": deck(ROOT / "benches" / f"startup_{case}.sp", header, listed) for case in cases}
-    lower = {"startup_a": 5} if len(cases) > 1 else {}
-    cpu = run_ngspice_together(workdir, decks, lower)
+    cpu = run_ngspice_together(workdir, decks)
     records = {case: columns(workdir / f"startup_{case}.dat", CASES[case]) for case in cases}
     return startup_figures(records, vdd, vddd), {case: cpu[f"startup_{case}"] for case in cases}
 

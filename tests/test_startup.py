@@ -123,7 +123,7 @@ def bench_folder(tmp_path, monkeypatch, records):
         write_wrdata(tmp_path / f"startup_{case}.dat", t, {name: columns[name] for name in startup.CASES[case]})
     (tmp_path / "header").write_text("* header\n")
     (tmp_path / "netlist").write_text("* cells\n")
-    monkeypatch.setattr(startup, "run_ngspice_together", lambda workdir, texts, niceness=None: dict.fromkeys(texts, 1.0))
+    monkeypatch.setattr(startup, "run_ngspice_together", lambda workdir, texts: dict.fromkeys(texts, 1.0))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist"))
@@ -200,9 +200,10 @@ def test_a_deck_that_does_not_settle_runs_to_its_stop(tmp_path, final, tau_ns):
     assert record_end(tmp_path, settling_deck(final, tau_ns)) == pytest.approx(3000, abs=1)
 
 
-def test_decks_run_together_at_their_niceness(tmp_path, monkeypatch):
+def test_decks_run_together_at_the_callers_niceness(tmp_path, monkeypatch):
+    # neither case yields its core to the other: under CI's load a lower priority starved case a
     fake_ngspice_on_path(tmp_path, monkeypatch, body="nice\n")
     base = os.nice(0)
-    netlist.run_ngspice_together(tmp_path, {"startup_a": "* a", "startup_b": "* b"}, {"startup_a": 5})
-    assert int((tmp_path / "startup_a.log").read_text()) == base + 5
+    netlist.run_ngspice_together(tmp_path, {"startup_a": "* a", "startup_b": "* b"})
+    assert int((tmp_path / "startup_a.log").read_text()) == base
     assert int((tmp_path / "startup_b.log").read_text()) == base

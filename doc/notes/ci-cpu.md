@@ -53,5 +53,6 @@ against about 200 s a point before.
 
 The power-on reset put start-up cases a and b, with the clock running from the start, into CI at
 four corners, and case d as supply_loss. What was done for them is in the note on the startup
-bench's cost: trapezoidal integration for case a, an early end once the output has settled, the
-two cases at once with case a at a lower priority, and a smooth clock for case b.
+bench's cost: trapezoidal integration for cases a and b, an early end once the output has
+settled, and the two cases at once. A lower priority for case a and a smooth clock for case b were
+tried and taken out again.
