@@ -8,6 +8,9 @@ levels in CI.
 
 | corner | settling from VDDD passing 90% (us) | final Vdiff (V) | largest output (V) | lowest output (mV) | CPU (min) |
 |---|---|---|---|---|---|
-| tt | 0.287 | 0.3999 | 0.503 | 0.00 | 29.4 |
+| tt | 0.827 | 0.3997 | 0.503 | -0.04 | 13.8 |
+| ss_hot | 1.127 | 0.4004 | 0.512 | -0.02 | 15.8 |
+| ss_cold | no value: supply_order ss_cold: the command of bench supply_order exited with 1: RuntimeError: ngspice failed on /work/main/build/supply_order/ss_cold/spec/supply_order/ss_cold/startup_c.sp; see build/supply_order/ss_cold/spec/supply_order/ss_cold/command.log | | | | |
+| ff_cold | no value: supply_order ff_cold: the command of bench supply_order exited with 1: RuntimeError: ngspice failed on /work/main/build/supply_order/ff_cold/spec/supply_order/ff_cold/startup_c.sp; see build/supply_order/ff_cold/spec/supply_order/ff_cold/command.log | | | | |
 
-Written by benches/supply_order.py from signoff sim supply_order at commit 4abc73b on 2026-12-23, corners tt.
+Written by benches/supply_order.py from signoff sim supply_order at commit 5095c34 on 2026-12-24, corners tt, ss_hot, ss_cold, ff_cold.
