@@ -89,7 +89,8 @@ supply-order: build
 	rm -rf $(ORDER) && mkdir -p $(ORDER)
 	for corner in tt ss_hot ss_cold ff_cold; do \
 	  ( $(SIM) supply_order --corner $$corner --out $(ORDER)/$$corner > $(ORDER)/$$corner.txt; \
-	    cp $(ORDER)/$$corner/spec/supply_order/$$corner/command.log $(ORDER)/$$corner.log ) & \
+	    cp $(ORDER)/$$corner/spec/supply_order/$$corner/command.log $(ORDER)/$$corner.log; \
+	    cp $(ORDER)/$$corner/spec/supply_order/$$corner/startup_c.log $(ORDER)/$$corner.ngspice.log ) & \
 	done; wait
 	$(PYTHON) benches/supply_order.py $(ORDER) doc/supply_order.md
 

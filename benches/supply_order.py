@@ -3,7 +3,8 @@
 
     python3 benches/supply_order.py FOLDER OUT [CORNER...]
 
-FOLDER holds CORNER.log, the command log of signoff sim supply_order at that corner.
+FOLDER holds CORNER.log, the command log of signoff sim supply_order at that corner, and
+CORNER.ngspice.log, the log of its ngspice run.
 """
 import datetime
 import math
@@ -53,8 +54,26 @@ def table(rows):
     return "\n".join(lines)
 
 
+STOPPED = re.compile(r"Timestep too small; time = (\S+),")
+
+
+def simulator_failure(path):
+    """What stopped ngspice, from its own log: no operating point, or the transient's stop time."""
+    text = Path(path).read_text() if Path(path).exists() else ""
+    if "initial timepoint" in text or "operating point could not be simulated" in text:
+        return "no operating point (gmin stepping, source stepping and the transient operating point failed)"
+    stopped = STOPPED.findall(text)
+    if stopped:
+        return f"the transient stopped with timestep too small at {float(stopped[-1]) * 1e6:.3f} us"
+    return None
+
+
 def failure(folder, corner):
-    """Why a corner gave no figures: the last line of signoff sim's output, or its missing log."""
+    """Why a corner gave no figures: ngspice's own failure, else the last line of signoff sim's
+    output, or its missing log."""
+    found = simulator_failure(folder / f"{corner}.ngspice.log")
+    if found:
+        return found
     printed = folder / f"{corner}.txt"
     lines = printed.read_text().splitlines() if printed.exists() else []
     reason = next((line for line in lines if line.startswith(f"supply_order {corner}:")), None)
@@ -89,6 +108,8 @@ def main(argv):
         "",
         table(rows),
         "",
+        *(["A corner without figures stopped in the simulator, not on a limit (note on the reset's operating points).", ""]
+          if failed else []),
         f"Written by benches/supply_order.py from signoff sim supply_order at commit {commit} on "
         f"{datetime.date.today().isoformat()}, corners {', '.join(corners)}.",
         "",

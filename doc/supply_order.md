@@ -10,7 +10,9 @@ levels in CI.
 |---|---|---|---|---|---|
 | tt | 0.827 | 0.3997 | 0.503 | -0.04 | 13.8 |
 | ss_hot | 1.127 | 0.4004 | 0.512 | -0.02 | 15.8 |
-| ss_cold | no value: supply_order ss_cold: the command of bench supply_order exited with 1: RuntimeError: ngspice failed on /work/main/build/supply_order/ss_cold/spec/supply_order/ss_cold/startup_c.sp; see build/supply_order/ss_cold/spec/supply_order/ss_cold/command.log | | | | |
-| ff_cold | no value: supply_order ff_cold: the command of bench supply_order exited with 1: RuntimeError: ngspice failed on /work/main/build/supply_order/ff_cold/spec/supply_order/ff_cold/startup_c.sp; see build/supply_order/ff_cold/spec/supply_order/ff_cold/command.log | | | | |
+| ss_cold | no value: the transient stopped with timestep too small at 0.609 us | | | | |
+| ff_cold | no value: no operating point (gmin stepping, source stepping and the transient operating point failed) | | | | |
 
-Written by benches/supply_order.py from signoff sim supply_order at commit 5095c34 on 2026-12-24, corners tt, ss_hot, ss_cold, ff_cold.
+A corner without figures stopped in the simulator, not on a limit (note on the reset's operating points).
+
+Written by benches/supply_order.py from signoff sim supply_order at commit bcbd5fc on 2026-12-24, corners tt, ss_hot, ss_cold, ff_cold.

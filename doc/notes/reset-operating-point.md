@@ -56,3 +56,31 @@ of case d stay, since neither costs a figure.
 Inside the deck's early-end loop such a stop had made ngspice resume without advancing until the
 bench's 20-minute limit; the loop now ends with an error line when the transient has not moved,
 and a log with "Timestep too small" fails the run.
+
+## The bipolar convergence test and the supply resistors
+
+Case c (VDDD ramping with VDDA up) ran through at tt and ss_hot with the reset, stopped at ss_cold
+with "timestep too small" at 0.609 us, as VDDD passed VDDD-good, and found no operating point at
+ff_cold, with VDDD at 0. Case b at tt, with the early-end stops every 0.1 us from 0.1 us on
+instead of from 1.5 us, stopped at the release (1.554 us, RSTA half way down). Each names the
+reset's unit PNP. With the PNP moved below the eight ratio PNPs in the netlist, the ff_cold solve
+named the first ratio PNP instead, and with the unit PNP replaced by a resistor it failed the
+same way. The bipolar devices are the only ones whose own convergence test runs (the MOS and
+resistor models are compiled Verilog-A), and that test asks for the base-emitter voltage to
+settle within reltol times VT, about 50 uV, while a node passes within reltol of its level, 6.6
+mV on VDDA. The branch nodes follow the tap, which follows VDDA.
+
+The ff_cold solve of case c was tried alone:
+
+| change | result |
+|---|---|
+| guesses for every driver at code 0, the bias and VOFF down, the reset held | fails |
+| the same with every shifter output near VDDA, as an unpowered latch rests, and the reset's analog nets | fails |
+| reltol 1e-3, with and without those guesses | fails |
+| `bypass=0`, `abstol=1e-10`, 50 fF on the unit branch node | fails |
+| VDDA's 0.2 ohm bench resistor at 1 uohm | solves in dynamic gmin stepping |
+| VSSA's 0.2 ohm bench resistor at 1 uohm | solves in dynamic gmin stepping |
+
+So the failure needs a supply node that the solve may leave loose. The benches keep their 0.2 ohm,
+which every whole-macro row was measured with, and case c at ss_cold and ff_cold stays without
+figures in doc/supply_order.md.
