@@ -33,15 +33,19 @@ XMBR pbias pbias VDDA VDDA sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=
 XRREF pbias VSSA VSSA rhigh w=0.5u l=744u
 
 * comparator input stage, PMOS pair on the branch nodes
+* The branch nodes move apart by only about 0.15 V per volt of tap, and the tap is 0.43 of
+* VDDA, so 1 mV of input offset moves the release by about 15 mV. The large pair and the long,
+* narrow mirror, whose low gm refers its mismatch to the input at a third, keep the offset near
+* 1 mV (sigma).
 XMT tail pbias VDDA VDDA sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM1 mirror unit tail tail sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM2 stage_1 ratio tail tail sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM3 mirror mirror VSSA VSSA sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4 stage_1 mirror VSSA VSSA sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1 mirror unit tail tail sg13_hv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XM2 stage_1 ratio tail tail sg13_hv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XM3 mirror mirror VSSA VSSA sg13_hv_nmos w=2u l=12u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4 stage_1 mirror VSSA VSSA sg13_hv_nmos w=2u l=12u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * comparator output stage, high when VDDA is above the trip
 * twice the mirror load at twice its current, so the systematic offset nulls
-XM5 compare stage_1 VSSA VSSA sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5 compare stage_1 VSSA VSSA sg13_hv_nmos w=4u l=12u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM6 compare pbias VDDA VDDA sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * coarse VDDA detector
