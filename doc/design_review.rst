@@ -303,8 +303,8 @@ follow in later work, with their own findings.
        ENA low while VDDA is below its release level or VDDD is too low for the shifters, and
        for a delay after both are good. The VOFF buffer pulls VOFF to VSSA while ENA is low, so
        no switch gate is left at its off level with the bias down.
-     - power_on_reset bench at four corners; supply_loss bench (case d) at four corners, row
-       vddd_loss_current
+     - power_on_reset bench at four corners and over 30 mismatch samples; supply_loss bench
+       (case d) at four corners, row vddd_loss_current
    * - 35
      - In the VDDA ramp the 30 identical driver latches wake balanced near VDDA = 1.2 V and flip
        together through a crowbar current; the ramp deck stopped with "timestep too small" at
@@ -317,9 +317,10 @@ follow in later work, with their own findings.
        and the outputs peaked at 0.474 V (tt) and 0.519 V (ss_hot) against 0.44 V.
      - startup_peak unmet
      - The reset keeps the bias powered down until VDDA is above its release level, so a ramp
-       starts the bias as EN does. That alone gave 0.540 V at ss_hot, because VBC rode up to
-       VDDA with VBP through the ramp; a pull-down on VBC while RSTA is high now holds it near its
-       operating level (note on the start-up excursion).
+       starts the bias as EN does. That gives 0.51 to 0.55 V, because VBC rides up to VDDA
+       with VBP through the ramp. A pull-down on VBC while RSTA is high met the row, but with it
+       the codes walk and the ramp case stopped in the simulator, so it was taken out and
+       startup_peak stands in pending (note on the start-up excursion).
      - startup bench, cases a and b, row startup_peak at four corners
    * - 37
      - The start-up floor counted the dip of the full-scale write at the end of the ramp, which

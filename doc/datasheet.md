@@ -74,8 +74,8 @@ A power-on reset in the VDDA domain supervises both supplies. It holds RSTA high
 core's enable ENA low, while VDDA is below its release level or VDDD is too low for the level
 shifters, and for a delay after both are good. VDDD-good comes from a replica level shifter with
 a half-width input device, so it flips only after every real shifter can. While RSTA is high the
-bias core, the VOFF buffer and the clock buffer are powered down, VBC is held near its operating
-level, and every driver latch, master and slave, is held at code 0; the reset gates each master's
+bias core, the VOFF buffer and the clock buffer are powered down (VBP at VDDA, VOFF at VSSA, CKA
+parked low), and every driver latch, master and slave, is held at code 0; the reset gates each master's
 write clock rather than overpowering it, because without VDDD the clock shifter holds CKA high.
 A VDDA dip below the release level resets the macro, and it starts again as after a ramp.
 
