@@ -114,7 +114,6 @@ in is fewer clocked periods in case b, whose powered-down part before the reset'
 good, or a clock level shifter that the reset holds still, each a change of the design that the
 driver and step benches would have to pass again.
 
-
 The lower priority for case a came out after that run. In the CI run of 36f2555 it starved case a
 at tt, ss_hot and ss_cold while b and CI's other runs held the cores, so those corners passed the
 limit. In the CI run of 5095c34, on another machine, both cases finished at all four corners.
