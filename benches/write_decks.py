@@ -352,8 +352,10 @@ VDDD_FALL_NS = 60.0
 # 0.75 us later, so they run to 3 us; d reads VDDA's current from 2 us after VDDD falls.
 STARTUP_STOP_NS = {"a": EN_RISE_NS + 900.0, "b": 3000.0, "c": 3000.0,
                    "d": VDDD_FALL_NS + (1 - SUPPLY_EVENT) * RAMP_NS + 2500.0}
-# reltol 2e-3 holds every start-up figure within 2% of a run at 1e-3, at two thirds of the CPU
-STARTUP_RELTOL = 2e-3
+# reltol 2e-3 holds every start-up figure within 2% of a run at 1e-3, at two thirds of the CPU.
+# d, whose clock is stopped, runs at 1e-3: with the reset's larger comparator it stopped at ff_cold
+# with "timestep too small" in the reset's PNP as VDDD fell through VDDD-good.
+STARTUP_RELTOL = {"a": 2e-3, "b": 2e-3, "c": 2e-3, "d": 1e-3}
 # Trapezoidal integration takes a and b, on the analog part, with a quarter and a sixth less CPU
 # than gear and every figure within 1.3%. c and d, on the whole macro, stay on gear: d stopped with
 # "timestep too small" in the reset's bipolar devices as VDDD fell, and a codes walk on trap
@@ -412,7 +414,7 @@ def analog_part(suffix):
 def startup_control(case, vectors):
     outputs = (f"v(outp_{case})", f"v(outn_{case})", STARTUP_FIRST_CHECK_NS[case]) if case in STARTUP_FIRST_CHECK_NS else None
     return control(STARTUP_STOP_NS[case], 10, vectors, f"startup_{case}.dat", max_step_ns=STARTUP_MAX_STEP_NS[case],
-                   reltol=STARTUP_RELTOL, method=STARTUP_METHOD[case], until_settled=outputs)
+                   reltol=STARTUP_RELTOL[case], method=STARTUP_METHOD[case], until_settled=outputs)
 
 
 def startup_enable_deck():
