@@ -84,3 +84,15 @@ The ff_cold solve of case c was tried alone:
 So the failure needs a supply node that the solve may leave loose. The benches keep their 0.2 ohm,
 which every whole-macro row was measured with, and case c at ss_cold and ff_cold stays without
 figures in doc/supply_order.md.
+
+## Case d with the larger comparator
+
+With the reset's comparator enlarged for its mismatch (a 16u/4u pair and a 2u/12u mirror), CI's
+case d stopped at ff_cold with "timestep too small" at 0.6085 us in the unit PNP. The same deck
+ran through with VDDA's resistor at 1 uohm, with 1 pF on the tap, with chgtol 1e-15 and with
+reltol 1e-3, but with VSSA's resistor at 1 uohm it stopped at 0.6147 us. Ended at 0.75 us, the
+deck ran through at every one of 16 maximum steps from 0.8 to 2 ns, including 1 ns, and with the
+1 pF tap capacitor it stopped once in eight (0.97 ns). So the stop is a rare event of the step
+history at the reset's assertion, about one in ten, and no change tried removes it. Case d now
+runs at reltol 1e-3, which ran through at all four corners, 177 to 217 s of CPU each, and which
+reads the write's dip 1 to 3 mV deeper than 2e-3 did.
