@@ -86,27 +86,27 @@ logic; after EN rises the bias restarts by itself, because the op-amp's tail is 
 resistor and has no zero-current state. With VDDD removed while VDDA stays up, the reset
 powers the macro down on its own.
 
-The start-up cases of the startup and supply_loss benches and the reset's own bench, from the same CI run (the analog part below the logic for a and b, the whole macro for d; a: EN falls and rises with both supplies up; b: VDDA ramps from 0 in 1 us with VDDD and EN up; d: VDDD removed while running, the clock stopped high first). ss_cold has no a or b values because that run passed its time limit; in signoff sim on its own it gave a 0.585 us and b 1.693 us of settling, 29.0 uA with EN low, peaks of 0.430 and 0.463 V and a lowest output of -3.1 mV. Case c (VDDD ramping with VDDA up) has not been run with the reset; doc/supply_order.md holds its earlier record.
+The start-up cases of the startup and supply_loss benches and the reset's own bench, from the same CI run (the analog part below the logic for a and b, the whole macro for d; a: EN falls and rises with both supplies up; b: VDDA ramps from 0 in 1 us with VDDD and EN up; d: VDDD removed while running, the clock stopped high first). Over 30 fixed-seed mismatch samples at tt the release level spans 2.699 to 2.880 V (sigma 47 mV), the hysteresis 146 to 158 mV and the delay 0.42 to 0.44 us. Case c (VDDD ramping with VDDA up, on the whole macro) is in doc/supply_order.md, from a run before the reset's comparator was enlarged: it settles 0.827 us (tt) and 1.127 us (ss_hot) after VDDD passes 90%, and at ss_cold and ff_cold the simulator stopped.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| a: settling from EN's rise (us) | 0.569 | 0.739 | no value | 0.460 |
-| a: VDDA current with EN low (uA) | 32.6 | 32.9 | no value | 36.6 |
-| a: largest output (V) | 0.431 | 0.433 | no value | 0.430 |
-| a: lowest output (mV) | -1.34 | -0.76 | no value | -4.04 |
-| b: settling from VDDA at 90% (us) | 1.223 | 1.819 | no value | 0.866 |
-| b: largest output (V) | 0.525 | 0.540 | no value | 0.506 |
-| b: lowest output (mV) | -1.76 | -0.86 | no value | -2.31 |
+| a: settling from EN's rise (us) | 0.569 | 0.739 | 0.585 | 0.460 |
+| a: VDDA current with EN low (uA) | 32.6 | 32.9 | 29.0 | 36.6 |
+| a: largest output (V) | 0.431 | 0.433 | 0.430 | 0.430 |
+| a: lowest output (mV) | -1.34 | -0.76 | -1.22 | -4.04 |
+| b: settling from VDDA at 90% (us) | 0.747 | 1.497 | 1.077 | 0.469 |
+| b: largest output (V) | 0.525 | 0.540 | 0.554 | 0.505 |
+| b: lowest output (mV) | -1.76 | -0.86 | -3.07 | -2.31 |
 | d: VDDA current from 2 us after VDDD falls (uA) | 11.3 | 10.5 | 6.8 | 14.2 |
-| d: time to 50 uA after VDDD at 90% (us) | 0.440 | 0.453 | 0.280 | 0.478 |
-| d: largest output (V) | 0.401 | 0.402 | 0.401 | 0.401 |
-| d: lowest output (mV) | -9.13 | -7.91 | -11.01 | -12.29 |
-| reset: release level, VDDA rising (V) | 2.763 | 2.742 | 2.758 | 2.777 |
-| reset: re-assert level, VDDA falling (V) | 2.667 | 2.654 | 2.653 | 2.678 |
-| reset: hysteresis (mV) | 96 | 88 | 104 | 99 |
-| reset: VDDD-good level (V) | 0.853 | 0.832 | 0.921 | 0.841 |
-| reset: real shifter's flip (V) | 0.682 | 0.643 | 0.803 | 0.668 |
-| reset: delay from both good (us) | 0.426 | 0.495 | 0.691 | 0.323 |
+| d: time to 50 uA after VDDD at 90% (us) | 0.439 | 0.453 | 0.280 | 0.479 |
+| d: largest output (V) | 0.402 | 0.402 | 0.401 | 0.406 |
+| d: lowest output (mV) | -11.52 | -8.87 | -11.10 | -15.20 |
+| reset: release level, VDDA rising (V) | 2.795 | 2.764 | 2.796 | 2.812 |
+| reset: re-assert level, VDDA falling (V) | 2.645 | 2.632 | 2.631 | 2.659 |
+| reset: hysteresis (mV) | 150 | 132 | 165 | 154 |
+| reset: VDDD-good level (V) | 0.853 | 0.831 | 0.920 | 0.842 |
+| reset: real shifter's flip (V) | 0.682 | 0.643 | 0.802 | 0.667 |
+| reset: delay from both good (us) | 0.434 | 0.493 | 0.697 | 0.316 |
 | reset: standing current (uA) | 13.6 | 11.8 | 8.9 | 17.8 |
 
 The supply-ramp case peaks above the plan's 0.44 V because VBC rides up to VDDA with VBP during the ramp and has about 0.65 V to come down at release (note on the start-up excursion).
@@ -119,23 +119,23 @@ at VDDD loss the reset's write of code 0 dips the outputs likewise.
 
 ## Specifications
 
-Figures from `.ci/run` on a clean clone of commit 9d182c0 with an empty HOME on 2026-12-24 (8 cores, 27 minutes 35 seconds of wall time, 167.5 minutes of CPU). That run ended `SIGNOFF FAIL` for daptrim and `SIGNOFF PASS` for daptrim_bias: at ss_cold the codes walk found no operating point and the startup bench ran past its 20-minute limit, so the rows they feed (function, unit_headroom, startup, startup_peak, startup_floor, enable_low_current) have no value in it, and signoff leaves out every value of a row that has a failed run. The start-up rows stand in `signoff/pending`; the codes walk's solve was mended afterwards by a starting guess on the VOFF buffer's power-down node (its operating point alone converges at ss_cold; the walk itself has not been rerun). The whole-macro, loop and full-scale benches simulate the bias core as extracted from its drawing (capacitance only) and every other block as its schematic with estimated wire loads; inl, dnl and sfdr come from the model fed by block runs at the same corner and seed; the logic rows from Icarus and the kit's OpenROAD flow. Ranges are over the supply pairs and seeds of a corner. The table is written by `python3 doc/results.py` from that run's values.
+Figures from `.ci/run` on a clean clone of commit bccac9f with an empty HOME on 2026-12-24 (8 cores, 28 minutes 44 seconds of wall time, 208.3 minutes of CPU). That run ended `SIGNOFF OPEN` for daptrim and `SIGNOFF PASS` for daptrim_bias: startup_peak, startup_floor and supply_loss_floor are unmet and stand in `signoff/pending` with their reasons. The whole-macro, loop and full-scale benches simulate the bias core as extracted from its drawing (capacitance only) and every other block as its schematic with estimated wire loads; inl, dnl and sfdr come from the model fed by block runs at the same corner and seed; the logic rows from Icarus and the kit's OpenROAD flow. Ranges are over the supply pairs and seeds of a corner, and for the four mismatch rows over 30 fixed-seed samples at tt. The table is written by `python3 doc/results.py` from that run's values.
 
 | row | limit | unit | simulated | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
 | fs_trimmed | 0.784 to 0.816 | V | schematic | 0.7999 to 0.8 | 0.8015 to 0.8017 | 0.7993 to 0.7994 | 0.7986 to 0.7993 | met |
 | fs_untrimmed | 0.776 to 0.824 | V | schematic | 0.7999 to 0.8 | 0.8015 to 0.8017 | 0.7993 to 0.7994 | 0.7986 to 0.7993 | stretch, met |
-| model_fs | at most 1 | % | schematic | 0.0842 | 0.0057 | 0.0554 | 0.0332 | met |
+| model_fs | at most 1 | % | schematic | 0.0843 | 0.0057 | 0.0554 | 0.0332 | met |
 | inl | at most 0.5 | LSB | schematic | 0.1304 to 0.135 | 0.1141 to 0.1182 | 0.1494 to 0.1544 | 0.1437 to 0.1487 | met |
 | dnl | at most 0.3 | LSB | schematic | 0.0924 to 0.0971 | 0.0808 to 0.085 | 0.1058 to 0.111 | 0.1018 to 0.1069 | met |
 | sfdr | at least 58 | dB | schematic | 67.41 to 67.42 | 67.39 to 67.4 | 67.41 to 67.42 | 67.41 | met |
 | sfdr_stretch | at least 64 | dB | schematic | 67.41 to 67.42 | 67.39 to 67.4 | 67.41 to 67.42 | 67.41 | stretch, met |
 | settle | at most 6 | ns | schematic |  | 3.289 |  |  | met |
 | loop_pm | at least 55 | deg | schematic | 82.62 | 81.27 | 83.64 | 83.52 | met |
-| startup | at most 10 | us | none | no value | no value | no value | no value | no value: its run failed |
+| startup | at most 10 | us | schematic | 0.7466 | 1.497 | 1.077 | 0.4691 | met |
 | function_typ | at most 0.5 | LSB | schematic | 0.01904 |  |  |  | met |
 | power | at most 36 | mW | schematic | 19.06 |  |  |  | met |
-| function | at most 0.5 | LSB | none | no value | no value | no value | no value | no value: its run failed |
+| function | at most 0.5 | LSB | schematic | 0.04651 | 0.04904 | 0.06331 | 0.04812 | met |
 | logic_bench | at most 0 |  | configured | 0 |  |  |  | met |
 | logic_reset | at most 0 |  | configured | 0 |  |  |  | met |
 | flow_violations | at most 0 |  | configured | 0 |  |  |  | met |
@@ -143,29 +143,33 @@ Figures from `.ci/run` on a clean clone of commit 9d182c0 with an empty HOME on 
 | hold_slack_slow | at least 0 | ns | configured | 0.2703 |  |  |  | met |
 | setup_slack_fast | at least 0 | ns | configured | 1.335 |  |  |  | met |
 | hold_slack_fast | at least 0 | ns | configured | 0.1743 |  |  |  | met |
-| on_gate_level | at most 10 | mV | schematic | 0.1318 | 0.9962 | 0.08016 | 0.0859 | met |
-| common_node_move | at most 5 | mV | schematic | 3.724 | 3.403 | 2.753 | 4.017 | met |
+| on_gate_level | at most 10 | mV | schematic | 0.1318 | 0.9962 | 0.08016 | 0.08591 | met |
+| common_node_move | at most 5 | mV | schematic | 3.732 | 3.403 | 2.753 | 3.994 | met |
 | off_switch_margin | at least 0.3 | V | schematic | 0.562 | 0.5756 | 0.6751 | 0.5275 | met |
-| voff_sag | at most 400 | mV | schematic | 183.5 | 24.6 | 166.4 | 214 | met |
-| reset_release | 2.55 to 2.95 | V | schematic | 2.763 | 2.742 | 2.758 | 2.777 | met |
-| reset_hysteresis | at least 50 | mV | schematic | 96.17 | 88.01 | 104.4 | 98.84 | met |
-| reset_vddd_margin | at least 0 | V | schematic | 0.1712 | 0.189 | 0.1179 | 0.1731 | met |
-| reset_delay | 0.2 to 1 | us | schematic | 0.426 | 0.495 | 0.691 | 0.323 | met |
+| voff_sag | at most 400 | mV | schematic | 183.6 | 24.6 | 166.4 | 213.9 | met |
+| reset_release | 2.55 to 2.95 | V | schematic | 2.795 | 2.764 | 2.796 | 2.812 | met |
+| reset_hysteresis | at least 50 | mV | schematic | 149.8 | 131.9 | 164.6 | 153.6 | met |
+| reset_vddd_margin | at least 0 | V | schematic | 0.1711 | 0.188 | 0.1178 | 0.1749 | met |
+| reset_delay | 0.2 to 1 | us | schematic | 0.434 | 0.493 | 0.697 | 0.316 | met |
+| reset_release_mismatch | 2.55 to 2.95 | V | schematic | 2.699 to 2.88 |  |  |  | met |
+| reset_hysteresis_mismatch | at least 50 | mV | schematic | 146.4 to 158.3 |  |  |  | met |
+| reset_vddd_margin_mismatch | at least 0 | V | schematic | 0.1557 to 0.19 |  |  |  | met |
+| reset_delay_mismatch | 0.2 to 1 | us | schematic | 0.422 to 0.44 |  |  |  | met |
 | reset_current | at most 30 | uA | schematic | 13.61 | 11.75 | 8.894 | 17.8 | met |
-| unit_headroom | at most 1.9 | V | none | no value | no value | no value | no value | no value: its run failed |
+| unit_headroom | at most 1.9 | V | schematic | 1.063 | 1.067 | 1.141 | 1.03 | met |
 | level_shifter_flip | at least 1 |  | schematic | 1 | 1 | 1 | 1 | met |
-| startup_peak | at most 0.44 | V | none | no value | no value | no value | no value | pending |
-| startup_floor | at least 0 | V | none | no value | no value | no value | no value | pending |
-| supply_loss_peak | at most 0.44 | V | schematic | 0.4011 | 0.4016 | 0.4006 | 0.4012 | met |
-| supply_loss_floor | at least 0 | V | schematic | -0.009129 | -0.007912 | -0.01101 | -0.01229 | pending |
-| enable_low_current | at most 50 | uA | none | no value | no value | no value | no value | no value: its run failed |
-| vddd_loss_current | at most 50 | uA | schematic | 11.35 | 10.52 | 6.812 | 14.18 | met |
+| startup_peak | at most 0.44 | V | schematic | 0.5248 | 0.5402 | 0.5542 | 0.5052 | pending |
+| startup_floor | at least 0 | V | schematic | -0.00176 | -0.0008586 | -0.003072 | -0.004044 | pending |
+| supply_loss_peak | at most 0.44 | V | schematic | 0.4019 | 0.402 | 0.4011 | 0.4057 | met |
+| supply_loss_floor | at least 0 | V | schematic | -0.01152 | -0.008874 | -0.0111 | -0.0152 | pending |
+| enable_low_current | at most 50 | uA | schematic | 32.62 | 32.9 | 28.99 | 36.6 | met |
+| vddd_loss_current | at most 50 | uA | schematic | 11.35 | 10.51 | 6.812 | 14.18 | met |
 
-From the same run's logs, for the rows left without values: the codes walk's error was 0.0465 LSB (tt), 0.0490 (ss_hot) and 0.0481 (ff_cold) and its common node 1.063, 1.067 and 1.030 V; the start-up cases are in the datasheet's Power-up section. The trim code picked at tt is 16 at every point. In 40 fixed-seed mismatch samples, each trimmed at tt, full scale stays within 2% at every corner and supply pair (`make trim-yield` on commit 393b762, doc/trim_yield.md). The reset rows and the last six are budgets of the design plan held as rows of the project's own configuration.
+The start-up cases are in the Power-up section above. The trim code picked at tt is 16 at every point. In 40 fixed-seed mismatch samples, each trimmed at tt, full scale stays within 2% at every corner and supply pair (`make trim-yield` on commit 393b762, before the power-on reset, the driver reset and the VOFF buffer's power-down came in, and not run since; doc/trim_yield.md). The reset rows and the last six are budgets of the design plan held as rows of the project's own configuration.
 
 ## Curves
 
-The curves are drawn by `python3 doc/plots.py` from the spec folder of the CI run of commit b97ccdf; the INL, DNL and spectrum plots are the model's, the others the transistors' with the bias core extracted.
+The curves are drawn by `python3 doc/plots.py` from the spec folder of the CI run of commit bccac9f; the INL, DNL and spectrum plots are the model's, the others the transistors' with the bias core extracted.
 
 ![Full scale at every corner and supply pair, trimmed and at the default code](img/full_scale.png)
 
@@ -178,6 +182,8 @@ The curves are drawn by `python3 doc/plots.py` from the spec folder of the CI ru
 ![Full-scale sine code at tt](img/sine_tt.png)
 
 ![Return ratio of the bias loop](img/loop_return.png)
+
+![Start-up cases a and b at four corners, each from its own event](img/startup.png)
 
 ## Layout
 
