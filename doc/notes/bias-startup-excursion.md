@@ -67,5 +67,5 @@ PNP (the CI run of its commit, on a clean clone). The same PNP had stopped decks
 the reset's operating points), so the PNP's numerical margin, not the pull-down, is what has to
 change before the pull-down can come back. startup_peak stands open at 0.540 V (ss_hot).
 A solve of case c at ff_cold that failed the same way passed with either of the benches' 0.2 ohm
-supply resistors removed (note on the reset's operating points); the transient stops were not
-tried that way.
+supply resistors removed, but a transient stop of case b did not (note on the reset's operating
+points), so the cause is still open.

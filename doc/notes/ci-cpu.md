@@ -46,8 +46,9 @@ against about 200 s a point before.
   logic's flops and gates still left Newton to gmin stepping; only guesses on every logic node
   as well brought it to about 40 iterations.
 - A clock source of a smooth sine for the clocked decks (before the power-on reset): no net gain
-  over the whole case, and case a stopped with "timestep too small". The smooth clock that case b
-  now uses is a tanh of a sine with the plan's 100 ps edges (note on the startup bench's cost).
+  over the whole case, and case a stopped with "timestep too small". A tanh of a sine with the
+  plan's 100 ps edges for case b was tried twice since and taken out both times, because case b
+  then stopped in the reset's PNP (note on the startup bench's cost).
 
 ## With the start-up cases in CI
 
@@ -56,3 +57,28 @@ four corners, and case d as supply_loss. What was done for them is in the note o
 bench's cost: trapezoidal integration for cases a and b, an early end once the output has
 settled, and the two cases at once. A lower priority for case a and a smooth clock for case b were
 tried and taken out again.
+
+## CI run of bccac9f
+
+`.ci/run` on a clean clone of bccac9f took 208.3 CPU minutes (user 12,500 s) and 28 minutes
+44 seconds of wall time on 8 cores, against 167.5 for 9d182c0. The time of each bench's runs,
+from the files of their folders (wall time under CI's load, which for the startup runs covers
+two ngspice processes each):
+
+| bench | runs | seconds |
+|---|---|---|
+| startup | 4 | 3809 (CPU of a and b: 4768) |
+| fs_trim | 16 | 3175 |
+| codes | 4 | 2349 |
+| supply_loss | 4 | 868 |
+| sine | 1 | 690 |
+| step | 1 | 367 |
+| power_on_reset | 4 and 30 samples | 275 |
+| driver | 4 | 272 |
+| model_fs | 4 | 227 |
+| spectrum, flow, loop, linearity, level_shifter, logic | | 336 |
+
+The startup runs started 7.8 minutes into CI, beside the codes walks and the sine, so twelve
+single-threaded simulations shared the eight cores for most of their time. The ss_hot run took
+1138 s of its 1200, with case b at 874 s of CPU. The other runs' CPU grew with that load too:
+fs_trim's sixteen points took about half as long again as in the run of 9d182c0.

@@ -81,9 +81,9 @@ The ff_cold solve of case c was tried alone:
 | VDDA's 0.2 ohm bench resistor at 1 uohm | solves in dynamic gmin stepping |
 | VSSA's 0.2 ohm bench resistor at 1 uohm | solves in dynamic gmin stepping |
 
-So the failure needs a supply node that the solve may leave loose. The benches keep their 0.2 ohm,
-which every whole-macro row was measured with, and case c at ss_cold and ff_cold stays without
-figures in doc/supply_order.md.
+So this solve fails only with a supply node that it may leave loose. The benches keep their 0.2
+ohm, which the plan sets and every whole-macro row was measured with, and case c at ss_cold and
+ff_cold stays without figures in doc/supply_order.md.
 
 ## Case d with the larger comparator
 
@@ -96,3 +96,12 @@ deck ran through at every one of 16 maximum steps from 0.8 to 2 ns, including 1 
 history at the reset's assertion, about one in ten, and no change tried removes it. Case d now
 runs at reltol 1e-3, which ran through at all four corners, 177 to 217 s of CPU each, and which
 reads the write's dip 1 to 3 mV deeper than 2e-3 did.
+
+## Case b on a smooth clock, with the larger comparator
+
+Case b with its clock as a tanh of a sine (100 ps edges, no corners) stopped at all four corners
+in the unit PNP: 1.410 us (tt), 1.820 us (ss_hot), 1.206 us (ss_cold) and 0.924 us (ff_cold).
+At ff_cold it still stopped, within 0.02 us of the same point, with VDDA's or VSSA's resistor at
+1 uohm, on gear, with chgtol 1e-15 and with reltol 1e-3, and with 1 pF on the tap it stopped at
+1.605 us. So the supply resistors are not the cause of the transient stops, and what is is still
+open. Case b stays on the pulse clock, on which it runs through at every corner.

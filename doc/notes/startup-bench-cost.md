@@ -117,3 +117,10 @@ driver and step benches would have to pass again.
 The lower priority for case a came out after that run. In the CI run of 36f2555 it starved case a
 at tt, ss_hot and ss_cold while b and CI's other runs held the cores, so those corners passed the
 limit. In the CI run of 5095c34, on another machine, both cases finished at all four corners.
+
+In the CI run of bccac9f (the reset's comparator enlarged, both cases at the same priority) a
+corner took 1166 s of CPU at tt (a 483 s, b 683 s), 1365 s at ss_hot (491 and 874 s), 1272 s at
+ss_cold (526 and 746 s) and 965 s at ff_cold (431 and 534 s). All four ended within the limit,
+ss_hot after 1138 s of its 1200, so the bench still has almost no margin under CI's load. Case b
+on the smooth clock was tried again with this design, and stopped at all four corners in the
+reset's PNP (note on the reset's operating points).
