@@ -82,3 +82,7 @@ The startup runs started 7.8 minutes into CI, beside the codes walks and the sin
 single-threaded simulations shared the eight cores for most of their time. The ss_hot run took
 1138 s of its 1200, with case b at 874 s of CPU. The other runs' CPU grew with that load too:
 fs_trim's sixteen points took about half as long again as in the run of 9d182c0.
+
+A second clean-clone run, of c79451c, whose decks and cells are those of bccac9f, gave the same
+figures in 218.3 CPU minutes (user 13,100 s) and 29 minutes 59 seconds, and its ss_hot startup
+run ended after 1152 s.
