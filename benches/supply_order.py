@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Record of make supply-order: the figures of start-up case c at each corner, from its bench logs.
 
-    python3 benches/supply_order.py FOLDER OUT [CORNER...]
+    python3 benches/supply_order.py [--commit REV] FOLDER OUT [CORNER...]
 
 FOLDER holds CORNER.log, the command log of signoff sim supply_order at that corner, and
-CORNER.ngspice.log, the log of its ngspice run.
+CORNER.ngspice.log, the log of its ngspice run. --commit names the commit whose cells ran, when
+the page is written later than the runs (default: HEAD).
 """
 import datetime
 import math
@@ -19,6 +20,7 @@ FIGURES = {"settle_c_us": ("settling from VDDD passing 90% (us)", 1, 3), "final_
            "peak_c_v": ("largest output (V)", 1, 3), "lowest_c_v": ("lowest output (mV)", 1e3, 2)}
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 CPU = re.compile(r"^case c: (\d+) s of CPU$", re.MULTILINE)
+STOPPED = re.compile(r"Timestep too small; time = (\S+),")
 
 
 def read_log(path):
@@ -54,9 +56,6 @@ def table(rows):
     return "\n".join(lines)
 
 
-STOPPED = re.compile(r"Timestep too small; time = (\S+),")
-
-
 def simulator_failure(path):
     """What stopped ngspice, from its own log: no operating point, or the transient's stop time."""
     text = Path(path).read_text() if Path(path).exists() else ""
@@ -81,6 +80,11 @@ def failure(folder, corner):
 
 
 def main(argv):
+    commit = None
+    if argv[:1] == ["--commit"]:
+        if len(argv) < 2:
+            raise SystemExit(__doc__)
+        commit, argv = argv[1], argv[2:]
     if len(argv) < 2:
         raise SystemExit(__doc__)
     folder, out, corners = Path(argv[0]), Path(argv[1]), argv[2:] or list(CORNERS)
@@ -95,7 +99,7 @@ def main(argv):
         except (OSError, ValueError):
             rows[corner] = failure(folder, corner)
             failed.append(corner)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+    commit = subprocess.run(["git", "rev-parse", "--short", commit or "HEAD"], capture_output=True, text=True,
                             check=True).stdout.strip()
     out.write_text("\n".join([
         "# Supply order: VDDD ramping with VDDA up",
@@ -104,7 +108,8 @@ def main(argv):
         "the 100 MHz clock running from the start, on the whole macro with its logic. It is timed from",
         "VDDD passing 90%, to code 255 within 0.5 LSB. It is too long for CI, so `make supply-order`",
         "runs it at each corner and writes this page; the power-on-reset bench covers the release",
-        "levels in CI.",
+        "levels in CI. The bias core is simulated as extracted from its drawing (capacitance only) and",
+        "every other block as its schematic.",
         "",
         table(rows),
         "",

@@ -34,9 +34,10 @@ XRREF pbias VSSA VSSA rhigh w=0.5u l=744u
 
 * comparator input stage, PMOS pair on the branch nodes
 * The branch nodes move apart by only about 0.15 V per volt of tap, and the tap is 0.43 of
-* VDDA, so 1 mV of input offset moves the release by about 15 mV. The large pair and the long,
-* narrow mirror, whose low gm refers its mismatch to the input at a third, keep the offset near
-* 1 mV (sigma).
+* VDDA, so 1 mV of input offset moves the release by roughly 15 mV. Hence the large pair, and
+* the long, narrow mirror, whose low gm refers its mismatch to the input at about a third. Over
+* 30 mismatch samples the release spreads 47 mV (sigma), against 91 mV with an 8u/2u pair and a
+* 2u/4u mirror.
 XMT tail pbias VDDA VDDA sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM1 mirror unit tail tail sg13_hv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XM2 stage_1 ratio tail tail sg13_hv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u

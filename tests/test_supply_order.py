@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from benches import supply_order
@@ -53,7 +55,7 @@ def test_main_writes_a_row_for_each_corner_and_fails_on_a_missing_one(tmp_path):
     ("Warning: source stepping failed\nError: The operating point could not be simulated successfully.\n"
      "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with q1\n", "no operating point"),
     ("doAnalyses: TRAN:  Timestep too small; time = 6.08528e-07, timestep = 1.25e-20: trouble with q1\n",
-     "timestep too small at 0.609 us"),
+     "the transient stopped with timestep too small at 0.609 us"),
 ])
 def test_a_failed_corner_gives_the_simulators_reason(tmp_path, log, reason):
     (tmp_path / "tt.log").write_text(LOG)
@@ -62,10 +64,23 @@ def test_a_failed_corner_gives_the_simulators_reason(tmp_path, log, reason):
     out = tmp_path / "record.md"
     with pytest.raises(SystemExit, match="ff_cold"):
         supply_order.main([str(tmp_path), str(out), "tt", "ff_cold"])
-    assert f"| ff_cold | no value: {'the transient stopped with ' if 'us' in reason else ''}{reason}" in out.read_text()
+    assert f"| ff_cold | no value: {reason}" in out.read_text()
 
 
 def test_an_ngspice_log_without_a_known_failure_falls_back_to_signoff_output(tmp_path):
     (tmp_path / "ss_cold.ngspice.log").write_text("Note: Simulation executed from .control section\n")
     (tmp_path / "ss_cold.txt").write_text("supply_order ss_cold: the command exited with 1\n")
     assert supply_order.failure(tmp_path, "ss_cold") == "supply_order ss_cold: the command exited with 1"
+
+
+def test_the_page_names_the_given_commit(tmp_path):
+    (tmp_path / "tt.log").write_text(LOG)
+    out = tmp_path / "record.md"
+    first = subprocess.run(["git", "rev-list", "--max-parents=0", "HEAD"], capture_output=True, text=True,
+                           check=True).stdout.split()[0]
+    short = subprocess.run(["git", "rev-parse", "--short", first], capture_output=True, text=True,
+                           check=True).stdout.strip()
+    supply_order.main(["--commit", first, str(tmp_path), str(out), "tt"])
+    assert f"at commit {short} " in out.read_text()
+    with pytest.raises(SystemExit):
+        supply_order.main(["--commit"])

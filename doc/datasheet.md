@@ -86,7 +86,7 @@ logic; after EN rises the bias restarts by itself, because the op-amp's tail is 
 resistor and has no zero-current state. With VDDD removed while VDDA stays up, the reset
 powers the macro down on its own.
 
-The start-up cases of the startup and supply_loss benches and the reset's own bench, from the same CI run (the analog part below the logic for a and b, the whole macro for d; a: EN falls and rises with both supplies up; b: VDDA ramps from 0 in 1 us with VDDD and EN up; d: VDDD removed while running, the clock stopped high first). Over 30 fixed-seed mismatch samples at tt the release level spans 2.699 to 2.880 V (sigma 47 mV), the hysteresis 146 to 158 mV and the delay 0.42 to 0.44 us. Case c (VDDD ramping with VDDA up, on the whole macro) is in doc/supply_order.md, from a run before the reset's comparator was enlarged: it settles 0.827 us (tt) and 1.127 us (ss_hot) after VDDD passes 90%, and at ss_cold and ff_cold the simulator stopped.
+The start-up cases of the startup and supply_loss benches and the reset's own bench, from the CI run of bccac9f (every block as its schematic, the bias core extracted from its drawing in the start-up cases; the analog part below the logic for a and b, the whole macro for d; a: EN falls and rises with both supplies up; b: VDDA ramps from 0 in 1 us with VDDD and EN up; d: VDDD removed while running, the clock stopped high first). Over 30 fixed-seed mismatch samples at tt the release level spans 2.699 to 2.880 V (sigma 47 mV), the hysteresis 146 to 158 mV and the delay 0.42 to 0.44 us. Case c (VDDD ramping with VDDA up, on the whole macro) is in doc/supply_order.md, from a run before the reset's comparator was enlarged: it settles 0.827 us (tt) and 1.127 us (ss_hot) after VDDD passes 90%, and at ss_cold and ff_cold the simulator stopped.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|

@@ -4,7 +4,8 @@ Start-up case c ramps VDDD from 0 in 1 us with VDDA up, EN and every pin followi
 the 100 MHz clock running from the start, on the whole macro with its logic. It is timed from
 VDDD passing 90%, to code 255 within 0.5 LSB. It is too long for CI, so `make supply-order`
 runs it at each corner and writes this page; the power-on-reset bench covers the release
-levels in CI.
+levels in CI. The bias core is simulated as extracted from its drawing (capacitance only) and
+every other block as its schematic.
 
 | corner | settling from VDDD passing 90% (us) | final Vdiff (V) | largest output (V) | lowest output (mV) | CPU (min) |
 |---|---|---|---|---|---|
