@@ -21,5 +21,6 @@ about a third. Over the same 30 samples the release spans 2.699 to 2.880 V (sigm
 rows reset_release_mismatch, reset_hysteresis_mismatch, reset_vddd_margin_mismatch and
 reset_delay_mismatch hold all four levels over those samples in CI. At the corners the release
 rose by about 30 mV (2.764 to 2.812 V) and the hysteresis grew from 88 to 104 mV to 132 to
-165 mV, because the slower output stage needs more overdrive on both edges. The remaining
-spread comes mostly from the PNPs' area and the rhigh divider.
+165 mV; the likely reason, not simulated apart, is that the weaker output stage needs more
+overdrive on both edges. Which devices set the remaining 47 mV was not run either; by estimate
+the PNPs' area and the rhigh divider are the larger part.
