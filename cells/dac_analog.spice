@@ -124,9 +124,73 @@ XCL14 VDDA VBP VBC SWPL14 SWNL14 OUTP OUTN unit_cell
 XCOUTP OUTP VSSA cap_cmim w=36.5u l=36.5u
 XCOUTN OUTN VSSA cap_cmim w=36.5u l=36.5u
 
-* estimated output line wiring
-CWOUTP OUTP VSSA 300f
-CWOUTN OUTN VSSA 300f
+* estimated output line wiring: each line runs over every column of the planned array,
+* whose cells spread every MSB cell over the whole grid (0.45 to 0.85 pF routed)
+CWOUTP OUTP VSSA 700f
+CWOUTN OUTN VSSA 700f
+
+* estimated gate line wiring, driver to switches: an MSB line reaches its sixteen units in four
+* rows of the planned array and a riser, about 1.3 mm; an LSB line reaches one unit
+CWPM00 SWPM0 VSSA 300f
+CWNM00 SWNM0 VSSA 300f
+CWPM01 SWPM1 VSSA 300f
+CWNM01 SWNM1 VSSA 300f
+CWPM02 SWPM2 VSSA 300f
+CWNM02 SWNM2 VSSA 300f
+CWPM03 SWPM3 VSSA 300f
+CWNM03 SWNM3 VSSA 300f
+CWPM04 SWPM4 VSSA 300f
+CWNM04 SWNM4 VSSA 300f
+CWPM05 SWPM5 VSSA 300f
+CWNM05 SWNM5 VSSA 300f
+CWPM06 SWPM6 VSSA 300f
+CWNM06 SWNM6 VSSA 300f
+CWPM07 SWPM7 VSSA 300f
+CWNM07 SWNM7 VSSA 300f
+CWPM08 SWPM8 VSSA 300f
+CWNM08 SWNM8 VSSA 300f
+CWPM09 SWPM9 VSSA 300f
+CWNM09 SWNM9 VSSA 300f
+CWPM10 SWPM10 VSSA 300f
+CWNM10 SWNM10 VSSA 300f
+CWPM11 SWPM11 VSSA 300f
+CWNM11 SWNM11 VSSA 300f
+CWPM12 SWPM12 VSSA 300f
+CWNM12 SWNM12 VSSA 300f
+CWPM13 SWPM13 VSSA 300f
+CWNM13 SWNM13 VSSA 300f
+CWPM14 SWPM14 VSSA 300f
+CWNM14 SWNM14 VSSA 300f
+CWPL00 SWPL0 VSSA 30f
+CWNL00 SWNL0 VSSA 30f
+CWPL01 SWPL1 VSSA 30f
+CWNL01 SWNL1 VSSA 30f
+CWPL02 SWPL2 VSSA 30f
+CWNL02 SWNL2 VSSA 30f
+CWPL03 SWPL3 VSSA 30f
+CWNL03 SWNL3 VSSA 30f
+CWPL04 SWPL4 VSSA 30f
+CWNL04 SWNL4 VSSA 30f
+CWPL05 SWPL5 VSSA 30f
+CWNL05 SWNL5 VSSA 30f
+CWPL06 SWPL6 VSSA 30f
+CWNL06 SWNL6 VSSA 30f
+CWPL07 SWPL7 VSSA 30f
+CWNL07 SWNL7 VSSA 30f
+CWPL08 SWPL8 VSSA 30f
+CWNL08 SWNL8 VSSA 30f
+CWPL09 SWPL9 VSSA 30f
+CWNL09 SWNL9 VSSA 30f
+CWPL10 SWPL10 VSSA 30f
+CWNL10 SWNL10 VSSA 30f
+CWPL11 SWPL11 VSSA 30f
+CWNL11 SWNL11 VSSA 30f
+CWPL12 SWPL12 VSSA 30f
+CWNL12 SWNL12 VSSA 30f
+CWPL13 SWPL13 VSSA 30f
+CWNL13 SWNL13 VSSA 30f
+CWPL14 SWPL14 VSSA 30f
+CWNL14 SWNL14 VSSA 30f
 * estimated wiring of the reset line along the driver row, as the clock spine
 CWRST RSTA VSSA 150f
 * estimated wiring of the bias lines from the core to the array

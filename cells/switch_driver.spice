@@ -70,8 +70,6 @@ XOFFP SWP slave_qb VOFF VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68
 XONN SWN slave_qb VSSA VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XOFFN SWN slave_q VOFF VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire loads to the switch gates
-CSWP SWP VSSA 10f
-CSWN SWN VSSA 10f
+* The gate lines' wiring is carried where each line is drawn: dac_analog and the benches.
 
 .ends switch_driver
