@@ -6,7 +6,7 @@ YOSYS ?= yosys
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: setup build logic layout layout-png decks check-decks typical test crossings trim-yield supply-order
+.PHONY: setup build logic layout layout-png decks check-decks typical test crossings trim-yield trim-law supply-order
 
 # set-up: Python packages the benches, model and tests import
 setup:
@@ -94,8 +94,15 @@ supply-order: build
 	done; wait
 	$(PYTHON) benches/supply_order.py $(ORDER) doc/supply_order.md
 
+# full scale at every trim code at tt, 27 C, 3.3 V and 1.2 V, recorded in doc/trim_law.md (not CI:
+# 32 static decks, eight at a time)
+LAW = build/trim_law
+trim-law: build
+	$(SIM) trim_law --corner tt --out $(LAW) > $(LAW).txt
+	$(PYTHON) benches/trim_law.py --report $(LAW)/spec/trim_law/tt doc/trim_law.md
+
 # trim yield over 40 fixed-seed mismatch samples, recorded in doc/trim_yield.md (not CI:
 # about 13 CPU minutes a sample, 70 minutes on 8 cores)
 trim-yield: build
 	signoff extract signoff/daptrim_bias.toml bias_core
-	$(PYTHON) benches/trim_yield.py --samples 40 --jobs 8 --out doc/trim_yield.md
+	$(PYTHON) benches/trim_yield.py --samples 40 --jobs 8 --out doc/trim_yield.md --command "make trim-yield"

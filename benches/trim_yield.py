@@ -10,11 +10,14 @@ bias core extracted. A sample holds a corner when all four supply pairs are with
 
     python3 benches/trim_yield.py [--samples 40] [--jobs 8] [--out doc/trim_yield.md] [--resume]
 
-With --resume a sample whose corner decks have all finished in the work folder is read back
-from their logs, and only the others are run again from the start.
+Each sample's folder records, in sample.log, a hash of the cells and deck sources that made it.
+With --resume a sample whose corner decks have all finished in the work folder under the same
+hash is read back from their logs; a sample made by other cells is refused and run again.
 """
 import argparse
 import datetime
+import hashlib
+import inspect
 import os
 import subprocess
 import sys
@@ -29,13 +32,17 @@ from model.trim import TARGET, pick_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-LEAVES = ["unit_cell", "switch_driver", "voff_buffer", "level_shifter", "clock_buffer", "power_on_reset"]
+LEAVES = ["unit_cell", "switch_driver", "voff_buffer", "level_shifter", "input_buffer", "clock_buffer", "power_on_reset"]
 EXTRACTED = ROOT / "build/extracted/bias_core.spice"
 # the specification's corners: process, passives, temperature
 CORNERS = {"tt": ("tt", "typ", 27), "ss_hot": ("ss", "wcs", 125), "ss_cold": ("ss", "wcs", -40),
            "ff_cold": ("ff", "bcs", -40)}
 SUPPLIES = [(3.0, 1.08), (3.0, 1.32), (3.6, 1.08), (3.6, 1.32)]
 LIMIT = 0.02
+# the sources that write a sample's decks, besides the cells
+DECK_SOURCES = [ROOT / "benches/fs_trim.py", ROOT / "benches/write_decks.py", ROOT / "benches/netlist.py",
+                ROOT / "model/trim.py"]
+RECORD = "sample.log"
 
 
 def header(corner, seed, vdd, vddd):
@@ -59,12 +66,36 @@ def netlist():
     return text + "\n" + inline(ROOT / "cells/dac_analog.spice", defined)
 
 
-def finished(folder):
+def provenance(cells):
+    """Hash of the cells and of everything that writes a sample's decks around them."""
+    digest = hashlib.sha256(cells.encode())
+    for path in DECK_SOURCES:
+        digest.update(path.read_bytes())
+    digest.update(inspect.getsource(header).encode())
+    return digest.hexdigest()[:16]
+
+
+def recorded(folder):
+    """The hash in a sample folder's record, or None without one."""
+    path = Path(folder) / RECORD
+    if not path.is_file():
+        return None
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() == "cells_and_decks" and value.strip():
+            return value.strip()
+    raise ValueError(f"{path} holds no cells_and_decks line")
+
+
+def finished(folder, made_by):
     """A sample read back from its corner decks' logs, or None while any is missing.
 
-    The code is the one the corner decks were run at, and full scale is read from each log as
-    fs_trim reads it; a log that is there but garbled fails.
+    The folder's record must name made_by, the hash of today's cells and decks, and otherwise the
+    sample is refused (None). The code is the one the corner decks were run at, and full scale is
+    read from each log as fs_trim reads it; a log that is there but garbled fails.
     """
+    if recorded(folder) != made_by:
+        return None
     points, codes = {}, set()
     for corner in CORNERS:
         for vdd, vddd in SUPPLIES:
@@ -81,15 +112,17 @@ def finished(folder):
 def sample(args):
     seed, work, resume = args
     workdir = Path(work) / f"seed{seed:02d}"
+    cells = netlist()
+    made_by = provenance(cells)
     if resume and workdir.is_dir():
-        done = finished(workdir)
+        done = finished(workdir, made_by)
         if done is not None:
             return seed, *done, True
     workdir.mkdir(parents=True, exist_ok=True)
     for old in workdir.glob("*.log"):
         old.unlink()
+    (workdir / RECORD).write_text(f"seed = {seed}\ncells_and_decks = {made_by}\n")
     write_spiceinit(workdir)
-    cells = netlist()
     typical = typical_header(header("tt", seed, 3.3, 1.2))
     code, _ = pick_code(lambda trim: full_scale(workdir, typical, cells, trim, "tt"))
     points = {}
@@ -100,14 +133,19 @@ def sample(args):
     return seed, code, points, False
 
 
-def collect(work):
-    """Samples whose every deck has finished in the work folder, read back from their logs."""
+def collect(work, made_by):
+    """Samples whose every deck has finished in the work folder under made_by, read back from their logs."""
     results = {}
     for folder in sorted(Path(work).glob("seed*")):
-        done = finished(folder)
+        done = finished(folder, made_by)
         if done is not None:
             results[int(folder.name[4:])] = done
     return results
+
+
+def refused(work, made_by):
+    """Seeds of sample folders in the work folder made by other cells or decks, or with no record."""
+    return [int(folder.name[4:]) for folder in sorted(Path(work).glob("seed*")) if recorded(folder) != made_by]
 
 
 def seed_ranges(seeds):
@@ -121,19 +159,30 @@ def seed_ranges(seeds):
     return ", ".join(runs)
 
 
-def report(results, command, asked=None, reused=()):
+def checkout():
+    """The commit checked out, and whether the cells, benches or model differ from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "model", "layout"],
+                             cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return commit + (" with uncommitted changes to its cells, benches or model" if changed else "")
+
+
+def report(results, command, made_by, asked=None, reused=(), others=(), at=None):
+    at = at or checkout()
     date = datetime.date.today().isoformat()
     lines = ["# Trim yield", "",
-             f"Written by benches/trim_yield.py (`{command}`) on {date} at commit {commit}: "
+             f"Written by `{command}` on {date} at commit {at}, cells and decks {made_by}: "
              f"{len(results)} fixed-seed mismatch samples (seeds {min(results)} to {max(results)}) of the analog "
              "part with the drawn bias core extracted, each trimmed at tt, 27 C, 3.3 V and 1.2 V and held at "
              "every corner at the four supply pairs. Within 2% means 0.784 to 0.816 V at all four pairs.", ""]
     if reused:
-        others = "." if len(reused) == len(results) else "; the others were run here."
+        rest = "." if len(reused) == len(results) else "; the others were run here."
         lines += [f"{len(reused)} of the samples (seeds {seed_ranges(reused)}) were read back from the finished "
-                  f"logs of an earlier run in the work folder (--resume){others}", ""]
+                  f"logs of an earlier run of the same cells and decks in the work folder{rest}", ""]
+    if others:
+        lines += [f"The work folder held {len(others)} samples (seeds {seed_ranges(others)}) of other cells or decks, "
+                  "which were not read back.", ""]
     if asked is not None and asked > len(results):
         lines += [f"The run was asked for {asked} samples and was stopped after {len(results)} had finished, so "
                   "this is not the 40-sample yield.", ""]
@@ -171,12 +220,15 @@ def main(argv=None):
     parser.add_argument("--collect", action="store_true",
                         help="report the samples that a stopped run finished, from its logs")
     parser.add_argument("--resume", action="store_true",
-                        help="read back finished samples from their logs and run only the others")
+                        help="read back finished samples of the same cells from their logs and run only the others")
+    parser.add_argument("--command", help="the command to name in the report, by default this script's own")
     args = parser.parse_args(argv)
+    made_by = provenance(netlist())
+    others = refused(args.work, made_by) if args.collect or args.resume else []
     if args.collect:
-        results = collect(args.work)
+        results = collect(args.work, made_by)
         if not results:
-            raise SystemExit(f"no finished sample in {args.work}")
+            raise SystemExit(f"no sample of cells and decks {made_by} has finished in {args.work}")
         reused = list(results)
     else:
         with Pool(args.jobs) as pool:
@@ -184,8 +236,8 @@ def main(argv=None):
                                                       for seed in range(1, args.samples + 1)], chunksize=1))
         results = {seed: (code, points) for seed, code, points, _ in found}
         reused = [seed for seed, _, _, again in found if again]
-    text = report(results, "python3 benches/trim_yield.py " + " ".join(argv if argv is not None else sys.argv[1:]),
-                  asked=args.samples, reused=reused)
+    command = args.command or "python3 benches/trim_yield.py " + " ".join(argv if argv is not None else sys.argv[1:])
+    text = report(results, command, made_by, asked=args.samples, reused=reused, others=others)
     Path(args.out).write_text(text)
     print(text)
 

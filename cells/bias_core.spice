@@ -43,29 +43,30 @@ XRTN5 OUTN VSSA VSSA rppd w=4u l=7.445u
 * fixed part, 0.9416 W_M, in fingers as wide as the unit source, so that both carry one current
 * density; in 9.2 um fingers the drawn master lost 0.9% of full scale against the units
 XMM mid VBP VDDA VDDA sg13_hv_pmos w=96u l=2u ng=8 as=32.64p ad=32.64p ps=192.7u pd=192.7u
-* the rest of the fixed part in one narrower finger, 0.67 um short of 0.9416 W_M, which puts the
-* default code back on 0.80 V against the narrow slices
-XMMX mid VBP VDDA VDDA sg13_hv_pmos w=5.025u l=2u as=1.709p ad=1.709p ps=10.73u pd=10.73u
+* the rest of the fixed part in one narrower finger, which puts the default code on 0.80 V at tt
+XMMX mid VBP VDDA VDDA sg13_hv_pmos w=5.55u l=2u as=1.887p ad=1.887p ps=11.78u pd=11.78u
 * cascode at the unit cascode density (6u/0.5u per 12u)
 XMMC VBP VBC mid VDDA sg13_hv_pmos w=50.85u l=0.5u ng=6 as=17.29p ad=17.29p ps=102.4u pd=102.4u
 
-* trim slices, k times 0.4016% of W_M on the 5 nm grid, each in when its bit is low
-* The slice cascodes keep the unit cascode W/L at l=1u, so slice 1 stays above the 0.30 um minimum width.
+* trim slices, k times 0.4016% of W_M, each in when its bit is low
+* A narrow hv PMOS at l=2u carries the current of a device 0.099 um wider (0.435u gave 22% more than
+* its share at tt), so each slice is drawn that much narrower than k times the slice unit and the
+* binary ratio holds in current. The slice cascodes keep the unit cascode W/L at l=1u.
 * slice 1
-XMS0 mid0 VBP VDDA VDDA sg13_hv_pmos w=0.435u l=2u as=0.1479p ad=0.1479p ps=1.55u pd=1.55u
-XMSC0 cas0 VBC mid0 VDDA sg13_hv_pmos w=0.435u l=1u as=0.1479p ad=0.1479p ps=1.55u pd=1.55u
+XMS0 mid0 VBP VDDA VDDA sg13_hv_pmos w=0.34u l=2u as=0.1156p ad=0.1156p ps=1.36u pd=1.36u
+XMSC0 cas0 VBC mid0 VDDA sg13_hv_pmos w=0.34u l=1u as=0.1156p ad=0.1156p ps=1.36u pd=1.36u
 XMSW0 VBP TRIM0A cas0 VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * slice 2
-XMS1 mid1 VBP VDDA VDDA sg13_hv_pmos w=0.87u l=2u as=0.2958p ad=0.2958p ps=2.42u pd=2.42u
-XMSC1 cas1 VBC mid1 VDDA sg13_hv_pmos w=0.87u l=1u as=0.2958p ad=0.2958p ps=2.42u pd=2.42u
+XMS1 mid1 VBP VDDA VDDA sg13_hv_pmos w=0.78u l=2u as=0.2652p ad=0.2652p ps=2.24u pd=2.24u
+XMSC1 cas1 VBC mid1 VDDA sg13_hv_pmos w=0.78u l=1u as=0.2652p ad=0.2652p ps=2.24u pd=2.24u
 XMSW1 VBP TRIM1A cas1 VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * slice 4
-XMS2 mid2 VBP VDDA VDDA sg13_hv_pmos w=1.735u l=2u as=0.5899p ad=0.5899p ps=4.15u pd=4.15u
-XMSC2 cas2 VBC mid2 VDDA sg13_hv_pmos w=1.735u l=1u as=0.5899p ad=0.5899p ps=4.15u pd=4.15u
+XMS2 mid2 VBP VDDA VDDA sg13_hv_pmos w=1.66u l=2u as=0.5644p ad=0.5644p ps=4u pd=4u
+XMSC2 cas2 VBC mid2 VDDA sg13_hv_pmos w=1.66u l=1u as=0.5644p ad=0.5644p ps=4u pd=4u
 XMSW2 VBP TRIM2A cas2 VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * slice 8
-XMS3 mid3 VBP VDDA VDDA sg13_hv_pmos w=3.47u l=2u as=1.18p ad=1.18p ps=7.62u pd=7.62u
-XMSC3 cas3 VBC mid3 VDDA sg13_hv_pmos w=3.47u l=1u as=1.18p ad=1.18p ps=7.62u pd=7.62u
+XMS3 mid3 VBP VDDA VDDA sg13_hv_pmos w=3.42u l=2u as=1.163p ad=1.163p ps=7.52u pd=7.52u
+XMSC3 cas3 VBC mid3 VDDA sg13_hv_pmos w=3.42u l=1u as=1.163p ad=1.163p ps=7.52u pd=7.52u
 XMSW3 VBP TRIM3A cas3 VDDA sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * slice 16
 XMS4 mid4 VBP VDDA VDDA sg13_hv_pmos w=6.94u l=2u as=2.36p ad=2.36p ps=14.56u pd=14.56u

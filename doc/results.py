@@ -6,14 +6,79 @@
 Each row of the configuration gets its limit, what was simulated, the range of its values at each
 corner (over supply pairs and seeds) and its status: met, or pending when signoff/pending lists it.
 A row with no value at a corner where others have one says so; a garbled value line fails.
+
+What was simulated comes from the row's bench: a model bench says model, any other transistor bench
+schematic, and either names the drawn blocks (a [[cell]] with a layout) that its deck or its cell
+list holds, directly or inside a parent cell.
 """
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 SOURCES = {"schematic": "schematic", "extracted": "extracted core", "model": "model"}
+# benches whose row is read from the model, fed by block runs
+MODEL_BENCHES = {"linearity", "spectrum"}
+INSTANCE = re.compile(r"^\s*x\S*\s+(.*)$", re.IGNORECASE)
+CELL_FILES = "cells"
+
+
+def instances(text):
+    """Subcircuit names instantiated in a netlist or deck text, continuation lines joined."""
+    joined = re.sub(r"\n\s*\+", " ", text)
+    names = set()
+    for line in joined.splitlines():
+        match = INSTANCE.match(line)
+        if match:
+            words = [word for word in match.group(1).split() if "=" not in word]
+            if words:
+                names.add(words[-1].lower())
+    return names
+
+
+def hierarchy(root):
+    """{subcircuit: subcircuits it instantiates} over the project's cell files."""
+    found = {}
+    for path in sorted((Path(root) / CELL_FILES).glob("*.spice")):
+        for match in re.finditer(r"^\s*\.subckt\s+(\S+)(.*?)^\s*\.ends", path.read_text(),
+                                 re.IGNORECASE | re.MULTILINE | re.DOTALL):
+            found[match.group(1).lower()] = instances(match.group(2))
+    return found
+
+
+def blocks(names, tree):
+    """names and everything below them."""
+    seen, todo = set(), list(names)
+    while todo:
+        name = todo.pop()
+        if name not in seen:
+            seen.add(name)
+            todo += tree.get(name, ())
+    return seen
+
+
+def simulated(config, root=None):
+    """{bench: what it simulated} for every bench of a configuration."""
+    config = Path(config)
+    root = Path(root) if root else config.parent.parent
+    data = tomllib.loads(config.read_text())
+    drawn = [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    tree = hierarchy(root)
+    labels = {}
+    for bench in data.get("bench", []):
+        if "deck" in bench:
+            deck = root / bench["deck"]
+            if not deck.is_file():
+                raise FileNotFoundError(f"deck {deck} of bench {bench['name']} is missing")
+            held = blocks(instances(deck.read_text()), tree)
+        else:
+            held = blocks({name.lower() for name in bench.get("cell", [])}, tree)
+        kind = "model" if bench["name"] in MODEL_BENCHES else "schematic"
+        shown = [name.replace("_", " ") for name in drawn if name.lower() in held]
+        labels[bench["name"]] = kind + (f", {' and '.join(shown)} drawn" if shown else "")
+    return labels
 
 
 def rows(config):
@@ -72,6 +137,7 @@ def pending_rows(path):
 def table(values_csv, config, pending):
     values, netlists = read_values(values_csv)
     waiting = pending_rows(pending)
+    labels = simulated(config)
     lines = ["| row | limit | unit | simulated | " + " | ".join(CORNERS) + " | status |",
              "|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows(config):
@@ -82,6 +148,9 @@ def table(values_csv, config, pending):
         if not found:
             cells = ["no value"] * len(CORNERS)
         source = ", ".join(sorted(SOURCES.get(n, n) for n in netlists.get(name, ()))) or "none"
+        bench = row["figure"].split(".")[0]
+        if source == "schematic" and bench in labels:
+            source = labels[bench]
         if name in waiting:
             status = "pending"
         elif not found:

@@ -275,12 +275,13 @@ def main(out):
         (2.0, 0.45, 1, "DRIVE", "enb", "VSSA"),
         (1.0, 0.45, 1, "n1", "enb", "VSSA"),
     ]
-    slices = [0.435, 0.87, 1.735, 3.47, 6.94]
+    # slices drawn 0.099 um narrower than k units, the narrow hv PMOS's extra width in current
+    slices = [0.34, 0.78, 1.66, 3.42, 6.94]
     # the master's fixed part in 12 um fingers like the unit source, split about its slices
     master_row = ([(48.0, 2.0, 4, "mid", "VBP", "VDDA")]
                   + [(w, 2.0, 1, f"mid{k}", "VBP", "VDDA") for k, w in enumerate(slices)]
                   + [(48.0, 2.0, 4, "mid", "VBP", "VDDA"),
-                     (5.025, 2.0, 1, "mid", "VBP", "VDDA"),
+                     (5.55, 2.0, 1, "mid", "VBP", "VDDA"),
                      (48.0, 2.0, 6, "nbn", "VBP", "VDDA"),       # VBC generator's copy
                      (8.0, 2.0, 1, "VBC", "VBC", "VDDA"),        # VBC load
                      (20.0, 1.0, 2, "pbias", "pbias", "VDDA"),   # op-amp reference

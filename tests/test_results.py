@@ -74,3 +74,48 @@ def test_a_file_without_its_columns_or_values_fails(tmp_path):
     paths[0].unlink()
     with pytest.raises(FileNotFoundError):
         results.table(*paths)
+
+
+def project(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "core.spice").write_text(".subckt core A B\nR1 A B 1k\n.ends core\n")
+    (tmp_path / "cells" / "top.spice").write_text(
+        ".include core.spice\n.subckt top A B C\nXC A B\n+ core\nXL B C leaf w=1u\n.ends top\n")
+    (tmp_path / "cells" / "leaf.spice").write_text(".subckt leaf A B\nR1 A B 1k\n.ends leaf\n")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "whole.sp").write_text("title\nXT a b c top\n.end\n")
+    (tmp_path / "benches" / "alone.sp").write_text("title\nXL a b leaf\n.end\n")
+    (tmp_path / "signoff").mkdir()
+    config = tmp_path / "signoff" / "c.toml"
+    config.write_text('''[[cell]]
+name = "core"
+layout = "build/core.gds"
+[[bench]]
+name = "whole"
+deck = "benches/whole.sp"
+[[bench]]
+name = "alone"
+deck = "benches/alone.sp"
+[[bench]]
+name = "linearity"
+command = "python3 x.py"
+cell = ["leaf", "core"]
+[[bench]]
+name = "search"
+command = "python3 y.py"
+cell = ["leaf"]
+''')
+    return config
+
+
+def test_a_bench_names_the_drawn_blocks_it_holds(tmp_path):
+    labels = results.simulated(project(tmp_path))
+    assert labels == {"whole": "schematic, core drawn", "alone": "schematic",
+                      "linearity": "model, core drawn", "search": "schematic"}
+
+
+def test_a_missing_deck_fails(tmp_path):
+    config = project(tmp_path)
+    (tmp_path / "benches" / "whole.sp").unlink()
+    with pytest.raises(FileNotFoundError):
+        results.simulated(config)
