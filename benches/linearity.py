@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.netlist import run_ngspice, trim_pins, write_spiceinit  # noqa: E402
+from benches.netlist import ENABLE_PRINT, TRIM_INPUTS, check_enabled, control_pins, run_ngspice, write_spiceinit  # noqa: E402
 from model.dies import linearity, read_record, unit_sigma  # noqa: E402
 from model.trim import DEFAULT_CODE  # noqa: E402
 
@@ -23,22 +23,22 @@ RECORD = "unit_currents.txt"
 
 
 def deck(header, cells, extra_control=()):
-    trims = trim_pins(DEFAULT_CODE)
     lines = ["linearity: unit-cell mismatch run", header, cells, "",
              "VVDDA vdda 0 {vdd}",
-             "VREF vref 0 1.2",
+             "VREF vref_src 0 1.2", "RREF vref_src vref 1k",
              f"VMID mid 0 {MID_SWING}",
-             "XVOFF vdda 0 vbp vdda voff voff_buffer",
+             *control_pins(DEFAULT_CODE),
+             "XVOFF vdda 0 vbp ena voff voff_buffer",
              "",
              "* bias core at the default trim code, its loop closed, its terminations on mid-swing",
-             f"XBIAS vdda 0 vref vdda {trims} drive drive vbp vbc mid mid bias_core",
+             f"XBIAS vdda 0 vref ena {TRIM_INPUTS} drive drive vbp vbc mid mid bias_core",
              "",
              "* every unit on into its own OUTP source, OUTN on the common mid-swing node"]
     for unit in range(UNITS):
         lines.append(f"XU{unit:03d} vdda vbp vbc 0 voff o{unit:03d} mid unit_cell")
         lines.append(f"VO{unit:03d} o{unit:03d} mid 0")
     vectors = " ".join(f"i(vo{unit:03d})" for unit in range(UNITS))
-    lines += ["", ".option klu", ".control", "set num_threads=1", "op",
+    lines += ["", ".option klu", ".control", "set num_threads=1", "op", ENABLE_PRINT,
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata currents.dat {vectors}", *extra_control,
               ".endc", ".end", ""]
@@ -68,7 +68,7 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED", "1"))
     write_spiceinit(workdir)
 
-    run_ngspice(workdir, "mismatch", deck(header, cells))
+    check_enabled(run_ngspice(workdir, "mismatch", deck(header, cells)))
     currents = unit_currents(workdir / "currents.dat")
     record = workdir / RECORD
     record.write_text(f"# unit currents of one mismatch run, A, seed {seed}\n"

@@ -15,7 +15,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.fs_trim import full_scale as transistor_full_scale  # noqa: E402
-from benches.netlist import defined_subckts, inline, run_ngspice, trim_pins, write_spiceinit  # noqa: E402
+from benches.netlist import (ENABLE_PRINT, TRIM_INPUTS, check_enabled, control_pins, defined_subckts, inline,  # noqa: E402
+                             run_ngspice, write_spiceinit)
 from model.dac import Params, full_scale, read_params, write_params  # noqa: E402
 from model.trim import DEFAULT_CODE  # noqa: E402
 
@@ -25,18 +26,18 @@ TEST_CURRENT = 2e-3
 
 
 def block_deck(header, cells):
-    trims = trim_pins(DEFAULT_CODE)
     return "\n".join([
         "model_fs: unit current, output resistance and termination", header, cells, "",
-        "VVDDA vdda 0 {vdd}", "VREF vref 0 1.2", "XVOFF vdda 0 vbp vdda voff voff_buffer",
+        "VVDDA vdda 0 {vdd}", "VREF vref_src 0 1.2", "RREF vref_src vref 1k", *control_pins(DEFAULT_CODE),
+        "XVOFF vdda 0 vbp ena voff voff_buffer",
         "* bias core at the default trim code, its loop closed; OUTP fed a test current",
-        f"XBIAS vdda 0 vref vdda {trims} drive drive vbp vbc outp 0 bias_core",
+        f"XBIAS vdda 0 vref ena {TRIM_INPUTS} drive drive vbp vbc outp 0 bias_core",
         f"ITERM 0 outp {TEST_CURRENT:g}",
         "* one unit on, output held low and high",
         f"XULOW vdda vbp vbc 0 voff olow 0 unit_cell", f"VLOW olow 0 {LOW}",
         f"XUHIGH vdda vbp vbc 0 voff ohigh 0 unit_cell", f"VHIGH ohigh 0 {HIGH}",
         "", ".option klu", ".control", "set num_threads=1", "set numdgt=12", "op",
-        "print v(outp) i(vlow) i(vlow)-i(vhigh)", ".endc", ".end", ""])
+        "print v(outp) i(vlow) i(vlow)-i(vhigh)", ENABLE_PRINT, ".endc", ".end", ""])
 
 
 def printed(log, name):
@@ -56,6 +57,7 @@ def params_from_log(log):
 
 
 def termination_from_log(log):
+    check_enabled(log)
     return printed(log, "v(outp)") / TEST_CURRENT
 
 

@@ -7,6 +7,10 @@ from pathlib import Path
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+# an enabled bias reads ENA within this share of VDDA
+ENABLED_SHARE = 0.1
+
 # typical sections of the kit's corner libraries
 TYPICAL = {"mos": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "dio": "tt"}
 
@@ -122,3 +126,40 @@ def trim_pins(code):
     if not 0 <= code <= 31:
         raise ValueError(f"trim code {code} is outside 0 to 31")
     return " ".join("vdda" if (code >> bit) & 1 else "0" for bit in (4, 3, 2, 1, 0))
+
+
+def control_pins(code):
+    """EN high and a trim code as the analog part takes them, for a static block bench: each pin
+    through a kit buffer, the VDDD input buffer and its level shifter. The bias core's trim inputs
+    are trim4_a to trim0_a, and the bench names vdda, vddd and ena."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"trim code {code} is outside 0 to 31")
+    lines = ["* EN and the trim word through their pins, input buffers and level shifters",
+             f".include {STDCELLS}", "VVDDD vddd 0 {vddd}", "VVDDB vddb 0 {vddd}"]
+    pins = [("en", 1)] + [(f"trim{bit}", (code >> bit) & 1) for bit in range(5)]
+    for name, bit in pins:
+        lines += [f"V{name.upper()} {name}_src 0 {'{vddd}' if bit else '0'}",
+                  f"XB{name.upper()} {name}_pin {name}_src vddb 0 sg13g2_buf_2",
+                  f"XIB{name.upper()} vddd 0 {name}_pin {name}_buf input_buffer",
+                  f"XLS{name.upper()} vddd vdda 0 {name}_buf {name}_a {name}_ab level_shifter"]
+    # Released, the power-on reset passes the EN shifter's output to ENA. Its comparator and
+    # latches stopped the operating point with 255 units on the core (gmin stepping, source
+    # stepping and the transient operating point all failed at tt), so EN's shifter drives ENA.
+    lines += ["VENA en_a ena 0"]
+    return lines
+
+
+TRIM_INPUTS = "trim4_a trim3_a trim2_a trim1_a trim0_a"
+ENABLE_PRINT = "print v(vdda) v(ena)"
+
+
+def check_enabled(log):
+    """The operating point's ENA must sit at VDDA, else the run measured a bias powered down."""
+    values = {}
+    for name in ("v(vdda)", "v(ena)"):
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
+        if not found:
+            raise ValueError(f"the run printed no {name}")
+        values[name] = float(found[0])
+    if not values["v(ena)"] > (1 - ENABLED_SHARE) * values["v(vdda)"]:
+        raise ValueError(f"the bias is not enabled: ENA {values['v(ena)']:.3f} V at VDDA {values['v(vdda)']:.3f} V")

@@ -19,8 +19,9 @@ RDDD vddd_src vddd 0.2
 VEN en_src 0 pwl(0 {vddd} 2.05m {vddd} 2.051m 0 2.2m 0 2.3m {vddd} 2.35m {vddd} 2.45m 0)
 XBEN en en_src vddd 0 sg13g2_buf_2
 
-* EN shifter and the reset, as in the analog part
-XLSEN vddd vdda_ls 0 en ens ens_b level_shifter
+* EN input buffer, shifter and the reset, as in the analog part
+XIBEN vddd 0 en en_buf input_buffer
+XLSEN vddd vdda_ls 0 en_buf ens ens_b level_shifter
 XPOR vdda 0 vddd ens ena rsta power_on_reset
 
 * loads: 30 drivers' reset inputs (8 fF each) and the row wire, and the bias core's and

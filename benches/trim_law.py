@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.fs_trim import deck, read_full_scale  # noqa: E402
+from benches.trim_yield import checkout  # noqa: E402
 from benches.netlist import defined_subckts, inline, run_ngspice_together, typical_header, write_spiceinit  # noqa: E402
 from model.trim import CODES, TARGET  # noqa: E402
 
@@ -19,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # the plan's slices give steps of 0.38 to 0.43% of 0.80 V
 STEP_LOW_PCT, STEP_HIGH_PCT = 0.3, 0.5
 JOBS = 8
-GENERATED = "Written by benches/trim_law.py from the logs of `make trim-law`; run that again, do not edit this page."
+GENERATED = "Written by benches/trim_law.py from the logs of `make trim-law`; run that again rather than edit this page."
 
 
 def law(values):
@@ -85,11 +86,11 @@ def page(values, run):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--report", nargs=2, metavar=("FOLDER", "OUT"))
-    parser.add_argument("--run", default="make trim-law")
+    parser.add_argument("--run", help="the run to name on the page, by default make trim-law at the commit checked out")
     args = parser.parse_args(argv)
     if args.report:
         folder, out = args.report
-        Path(out).write_text(page(read_folder(folder), args.run))
+        Path(out).write_text(page(read_folder(folder), args.run or f"`make trim-law` at commit {checkout()}"))
         return
 
     workdir = Path(os.environ["SIGNOFF_DIR"])

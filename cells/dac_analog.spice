@@ -5,13 +5,19 @@
 
 .subckt dac_analog VDDA VSSA VDDD VREF ENIN TRIMIN0 TRIMIN1 TRIMIN2 TRIMIN3 TRIMIN4 CLKIN THM0 THM1 THM2 THM3 THM4 THM5 THM6 THM7 THM8 THM9 THM10 THM11 THM12 THM13 THM14 THL0 THL1 THL2 THL3 THL4 THL5 THL6 THL7 THL8 THL9 THL10 THL11 THL12 THL13 THL14 OUTP OUTN
 
-* enable and trim level shifters
-XLSEN VDDD VDDA VSSA ENIN ENS ENSB level_shifter
-XLSTR0 VDDD VDDA VSSA TRIMIN0 TRIM0A TRIM0AB level_shifter
-XLSTR1 VDDD VDDA VSSA TRIMIN1 TRIM1A TRIM1AB level_shifter
-XLSTR2 VDDD VDDA VSSA TRIMIN2 TRIM2A TRIM2AB level_shifter
-XLSTR3 VDDD VDDA VSSA TRIMIN3 TRIM3A TRIM3AB level_shifter
-XLSTR4 VDDD VDDA VSSA TRIMIN4 TRIM4A TRIM4AB level_shifter
+* enable and trim: input buffers and level shifters
+XIBEN VDDD VSSA ENIN ENBUF input_buffer
+XLSEN VDDD VDDA VSSA ENBUF ENS ENSB level_shifter
+XIBTR0 VDDD VSSA TRIMIN0 TRIM0BUF input_buffer
+XLSTR0 VDDD VDDA VSSA TRIM0BUF TRIM0A TRIM0AB level_shifter
+XIBTR1 VDDD VSSA TRIMIN1 TRIM1BUF input_buffer
+XLSTR1 VDDD VDDA VSSA TRIM1BUF TRIM1A TRIM1AB level_shifter
+XIBTR2 VDDD VSSA TRIMIN2 TRIM2BUF input_buffer
+XLSTR2 VDDD VDDA VSSA TRIM2BUF TRIM2A TRIM2AB level_shifter
+XIBTR3 VDDD VSSA TRIMIN3 TRIM3BUF input_buffer
+XLSTR3 VDDD VDDA VSSA TRIM3BUF TRIM3A TRIM3AB level_shifter
+XIBTR4 VDDD VSSA TRIMIN4 TRIM4BUF input_buffer
+XLSTR4 VDDD VDDA VSSA TRIM4BUF TRIM4A TRIM4AB level_shifter
 
 * power-on reset: the bias enable, and the drivers' reset
 XPOR VDDA VSSA VDDD ENS ENA RSTA power_on_reset
@@ -23,100 +29,131 @@ XBIAS VDDA VSSA VREF ENA TRIM4A TRIM3A TRIM2A TRIM1A TRIM0A DRIVE DRIVE VBP VBC 
 XVOFF VDDA VSSA VBP ENA VOFF voff_buffer
 
 * clock path
-XLSCK VDDD VDDA VSSA CLKIN CKL CKLB level_shifter
+XIBCK VDDD VSSA CLKIN CLKBUF input_buffer
+XLSCK VDDD VDDA VSSA CLKBUF CKL CKLB level_shifter
 XCKBUF VDDA VSSA CKL ENA CKA clock_buffer
 
-* MSB lines: shifter, driver, cell
-XLSM00 VDDD VDDA VSSA THM0 DM0 DBM0 level_shifter
+* MSB lines: input buffer, shifter, driver, cell
+XIBM00 VDDD VSSA THM0 THM0BUF input_buffer
+XLSM00 VDDD VDDA VSSA THM0BUF DM0 DBM0 level_shifter
 XDRM00 VDDA VSSA VOFF CKA RSTA DM0 DBM0 SWPM0 SWNM0 switch_driver
 XCM00 VDDA VBP VBC SWPM0 SWNM0 OUTP OUTN msb_cell
-XLSM01 VDDD VDDA VSSA THM1 DM1 DBM1 level_shifter
+XIBM01 VDDD VSSA THM1 THM1BUF input_buffer
+XLSM01 VDDD VDDA VSSA THM1BUF DM1 DBM1 level_shifter
 XDRM01 VDDA VSSA VOFF CKA RSTA DM1 DBM1 SWPM1 SWNM1 switch_driver
 XCM01 VDDA VBP VBC SWPM1 SWNM1 OUTP OUTN msb_cell
-XLSM02 VDDD VDDA VSSA THM2 DM2 DBM2 level_shifter
+XIBM02 VDDD VSSA THM2 THM2BUF input_buffer
+XLSM02 VDDD VDDA VSSA THM2BUF DM2 DBM2 level_shifter
 XDRM02 VDDA VSSA VOFF CKA RSTA DM2 DBM2 SWPM2 SWNM2 switch_driver
 XCM02 VDDA VBP VBC SWPM2 SWNM2 OUTP OUTN msb_cell
-XLSM03 VDDD VDDA VSSA THM3 DM3 DBM3 level_shifter
+XIBM03 VDDD VSSA THM3 THM3BUF input_buffer
+XLSM03 VDDD VDDA VSSA THM3BUF DM3 DBM3 level_shifter
 XDRM03 VDDA VSSA VOFF CKA RSTA DM3 DBM3 SWPM3 SWNM3 switch_driver
 XCM03 VDDA VBP VBC SWPM3 SWNM3 OUTP OUTN msb_cell
-XLSM04 VDDD VDDA VSSA THM4 DM4 DBM4 level_shifter
+XIBM04 VDDD VSSA THM4 THM4BUF input_buffer
+XLSM04 VDDD VDDA VSSA THM4BUF DM4 DBM4 level_shifter
 XDRM04 VDDA VSSA VOFF CKA RSTA DM4 DBM4 SWPM4 SWNM4 switch_driver
 XCM04 VDDA VBP VBC SWPM4 SWNM4 OUTP OUTN msb_cell
-XLSM05 VDDD VDDA VSSA THM5 DM5 DBM5 level_shifter
+XIBM05 VDDD VSSA THM5 THM5BUF input_buffer
+XLSM05 VDDD VDDA VSSA THM5BUF DM5 DBM5 level_shifter
 XDRM05 VDDA VSSA VOFF CKA RSTA DM5 DBM5 SWPM5 SWNM5 switch_driver
 XCM05 VDDA VBP VBC SWPM5 SWNM5 OUTP OUTN msb_cell
-XLSM06 VDDD VDDA VSSA THM6 DM6 DBM6 level_shifter
+XIBM06 VDDD VSSA THM6 THM6BUF input_buffer
+XLSM06 VDDD VDDA VSSA THM6BUF DM6 DBM6 level_shifter
 XDRM06 VDDA VSSA VOFF CKA RSTA DM6 DBM6 SWPM6 SWNM6 switch_driver
 XCM06 VDDA VBP VBC SWPM6 SWNM6 OUTP OUTN msb_cell
-XLSM07 VDDD VDDA VSSA THM7 DM7 DBM7 level_shifter
+XIBM07 VDDD VSSA THM7 THM7BUF input_buffer
+XLSM07 VDDD VDDA VSSA THM7BUF DM7 DBM7 level_shifter
 XDRM07 VDDA VSSA VOFF CKA RSTA DM7 DBM7 SWPM7 SWNM7 switch_driver
 XCM07 VDDA VBP VBC SWPM7 SWNM7 OUTP OUTN msb_cell
-XLSM08 VDDD VDDA VSSA THM8 DM8 DBM8 level_shifter
+XIBM08 VDDD VSSA THM8 THM8BUF input_buffer
+XLSM08 VDDD VDDA VSSA THM8BUF DM8 DBM8 level_shifter
 XDRM08 VDDA VSSA VOFF CKA RSTA DM8 DBM8 SWPM8 SWNM8 switch_driver
 XCM08 VDDA VBP VBC SWPM8 SWNM8 OUTP OUTN msb_cell
-XLSM09 VDDD VDDA VSSA THM9 DM9 DBM9 level_shifter
+XIBM09 VDDD VSSA THM9 THM9BUF input_buffer
+XLSM09 VDDD VDDA VSSA THM9BUF DM9 DBM9 level_shifter
 XDRM09 VDDA VSSA VOFF CKA RSTA DM9 DBM9 SWPM9 SWNM9 switch_driver
 XCM09 VDDA VBP VBC SWPM9 SWNM9 OUTP OUTN msb_cell
-XLSM10 VDDD VDDA VSSA THM10 DM10 DBM10 level_shifter
+XIBM10 VDDD VSSA THM10 THM10BUF input_buffer
+XLSM10 VDDD VDDA VSSA THM10BUF DM10 DBM10 level_shifter
 XDRM10 VDDA VSSA VOFF CKA RSTA DM10 DBM10 SWPM10 SWNM10 switch_driver
 XCM10 VDDA VBP VBC SWPM10 SWNM10 OUTP OUTN msb_cell
-XLSM11 VDDD VDDA VSSA THM11 DM11 DBM11 level_shifter
+XIBM11 VDDD VSSA THM11 THM11BUF input_buffer
+XLSM11 VDDD VDDA VSSA THM11BUF DM11 DBM11 level_shifter
 XDRM11 VDDA VSSA VOFF CKA RSTA DM11 DBM11 SWPM11 SWNM11 switch_driver
 XCM11 VDDA VBP VBC SWPM11 SWNM11 OUTP OUTN msb_cell
-XLSM12 VDDD VDDA VSSA THM12 DM12 DBM12 level_shifter
+XIBM12 VDDD VSSA THM12 THM12BUF input_buffer
+XLSM12 VDDD VDDA VSSA THM12BUF DM12 DBM12 level_shifter
 XDRM12 VDDA VSSA VOFF CKA RSTA DM12 DBM12 SWPM12 SWNM12 switch_driver
 XCM12 VDDA VBP VBC SWPM12 SWNM12 OUTP OUTN msb_cell
-XLSM13 VDDD VDDA VSSA THM13 DM13 DBM13 level_shifter
+XIBM13 VDDD VSSA THM13 THM13BUF input_buffer
+XLSM13 VDDD VDDA VSSA THM13BUF DM13 DBM13 level_shifter
 XDRM13 VDDA VSSA VOFF CKA RSTA DM13 DBM13 SWPM13 SWNM13 switch_driver
 XCM13 VDDA VBP VBC SWPM13 SWNM13 OUTP OUTN msb_cell
-XLSM14 VDDD VDDA VSSA THM14 DM14 DBM14 level_shifter
+XIBM14 VDDD VSSA THM14 THM14BUF input_buffer
+XLSM14 VDDD VDDA VSSA THM14BUF DM14 DBM14 level_shifter
 XDRM14 VDDA VSSA VOFF CKA RSTA DM14 DBM14 SWPM14 SWNM14 switch_driver
 XCM14 VDDA VBP VBC SWPM14 SWNM14 OUTP OUTN msb_cell
 
-* LSB lines: shifter, driver, cell
-XLSL00 VDDD VDDA VSSA THL0 DL0 DBL0 level_shifter
+* LSB lines: input buffer, shifter, driver, cell
+XIBL00 VDDD VSSA THL0 THL0BUF input_buffer
+XLSL00 VDDD VDDA VSSA THL0BUF DL0 DBL0 level_shifter
 XDRL00 VDDA VSSA VOFF CKA RSTA DL0 DBL0 SWPL0 SWNL0 switch_driver
 XCL00 VDDA VBP VBC SWPL0 SWNL0 OUTP OUTN unit_cell
-XLSL01 VDDD VDDA VSSA THL1 DL1 DBL1 level_shifter
+XIBL01 VDDD VSSA THL1 THL1BUF input_buffer
+XLSL01 VDDD VDDA VSSA THL1BUF DL1 DBL1 level_shifter
 XDRL01 VDDA VSSA VOFF CKA RSTA DL1 DBL1 SWPL1 SWNL1 switch_driver
 XCL01 VDDA VBP VBC SWPL1 SWNL1 OUTP OUTN unit_cell
-XLSL02 VDDD VDDA VSSA THL2 DL2 DBL2 level_shifter
+XIBL02 VDDD VSSA THL2 THL2BUF input_buffer
+XLSL02 VDDD VDDA VSSA THL2BUF DL2 DBL2 level_shifter
 XDRL02 VDDA VSSA VOFF CKA RSTA DL2 DBL2 SWPL2 SWNL2 switch_driver
 XCL02 VDDA VBP VBC SWPL2 SWNL2 OUTP OUTN unit_cell
-XLSL03 VDDD VDDA VSSA THL3 DL3 DBL3 level_shifter
+XIBL03 VDDD VSSA THL3 THL3BUF input_buffer
+XLSL03 VDDD VDDA VSSA THL3BUF DL3 DBL3 level_shifter
 XDRL03 VDDA VSSA VOFF CKA RSTA DL3 DBL3 SWPL3 SWNL3 switch_driver
 XCL03 VDDA VBP VBC SWPL3 SWNL3 OUTP OUTN unit_cell
-XLSL04 VDDD VDDA VSSA THL4 DL4 DBL4 level_shifter
+XIBL04 VDDD VSSA THL4 THL4BUF input_buffer
+XLSL04 VDDD VDDA VSSA THL4BUF DL4 DBL4 level_shifter
 XDRL04 VDDA VSSA VOFF CKA RSTA DL4 DBL4 SWPL4 SWNL4 switch_driver
 XCL04 VDDA VBP VBC SWPL4 SWNL4 OUTP OUTN unit_cell
-XLSL05 VDDD VDDA VSSA THL5 DL5 DBL5 level_shifter
+XIBL05 VDDD VSSA THL5 THL5BUF input_buffer
+XLSL05 VDDD VDDA VSSA THL5BUF DL5 DBL5 level_shifter
 XDRL05 VDDA VSSA VOFF CKA RSTA DL5 DBL5 SWPL5 SWNL5 switch_driver
 XCL05 VDDA VBP VBC SWPL5 SWNL5 OUTP OUTN unit_cell
-XLSL06 VDDD VDDA VSSA THL6 DL6 DBL6 level_shifter
+XIBL06 VDDD VSSA THL6 THL6BUF input_buffer
+XLSL06 VDDD VDDA VSSA THL6BUF DL6 DBL6 level_shifter
 XDRL06 VDDA VSSA VOFF CKA RSTA DL6 DBL6 SWPL6 SWNL6 switch_driver
 XCL06 VDDA VBP VBC SWPL6 SWNL6 OUTP OUTN unit_cell
-XLSL07 VDDD VDDA VSSA THL7 DL7 DBL7 level_shifter
+XIBL07 VDDD VSSA THL7 THL7BUF input_buffer
+XLSL07 VDDD VDDA VSSA THL7BUF DL7 DBL7 level_shifter
 XDRL07 VDDA VSSA VOFF CKA RSTA DL7 DBL7 SWPL7 SWNL7 switch_driver
 XCL07 VDDA VBP VBC SWPL7 SWNL7 OUTP OUTN unit_cell
-XLSL08 VDDD VDDA VSSA THL8 DL8 DBL8 level_shifter
+XIBL08 VDDD VSSA THL8 THL8BUF input_buffer
+XLSL08 VDDD VDDA VSSA THL8BUF DL8 DBL8 level_shifter
 XDRL08 VDDA VSSA VOFF CKA RSTA DL8 DBL8 SWPL8 SWNL8 switch_driver
 XCL08 VDDA VBP VBC SWPL8 SWNL8 OUTP OUTN unit_cell
-XLSL09 VDDD VDDA VSSA THL9 DL9 DBL9 level_shifter
+XIBL09 VDDD VSSA THL9 THL9BUF input_buffer
+XLSL09 VDDD VDDA VSSA THL9BUF DL9 DBL9 level_shifter
 XDRL09 VDDA VSSA VOFF CKA RSTA DL9 DBL9 SWPL9 SWNL9 switch_driver
 XCL09 VDDA VBP VBC SWPL9 SWNL9 OUTP OUTN unit_cell
-XLSL10 VDDD VDDA VSSA THL10 DL10 DBL10 level_shifter
+XIBL10 VDDD VSSA THL10 THL10BUF input_buffer
+XLSL10 VDDD VDDA VSSA THL10BUF DL10 DBL10 level_shifter
 XDRL10 VDDA VSSA VOFF CKA RSTA DL10 DBL10 SWPL10 SWNL10 switch_driver
 XCL10 VDDA VBP VBC SWPL10 SWNL10 OUTP OUTN unit_cell
-XLSL11 VDDD VDDA VSSA THL11 DL11 DBL11 level_shifter
+XIBL11 VDDD VSSA THL11 THL11BUF input_buffer
+XLSL11 VDDD VDDA VSSA THL11BUF DL11 DBL11 level_shifter
 XDRL11 VDDA VSSA VOFF CKA RSTA DL11 DBL11 SWPL11 SWNL11 switch_driver
 XCL11 VDDA VBP VBC SWPL11 SWNL11 OUTP OUTN unit_cell
-XLSL12 VDDD VDDA VSSA THL12 DL12 DBL12 level_shifter
+XIBL12 VDDD VSSA THL12 THL12BUF input_buffer
+XLSL12 VDDD VDDA VSSA THL12BUF DL12 DBL12 level_shifter
 XDRL12 VDDA VSSA VOFF CKA RSTA DL12 DBL12 SWPL12 SWNL12 switch_driver
 XCL12 VDDA VBP VBC SWPL12 SWNL12 OUTP OUTN unit_cell
-XLSL13 VDDD VDDA VSSA THL13 DL13 DBL13 level_shifter
+XIBL13 VDDD VSSA THL13 THL13BUF input_buffer
+XLSL13 VDDD VDDA VSSA THL13BUF DL13 DBL13 level_shifter
 XDRL13 VDDA VSSA VOFF CKA RSTA DL13 DBL13 SWPL13 SWNL13 switch_driver
 XCL13 VDDA VBP VBC SWPL13 SWNL13 OUTP OUTN unit_cell
-XLSL14 VDDD VDDA VSSA THL14 DL14 DBL14 level_shifter
+XIBL14 VDDD VSSA THL14 THL14BUF input_buffer
+XLSL14 VDDD VDDA VSSA THL14BUF DL14 DBL14 level_shifter
 XDRL14 VDDA VSSA VOFF CKA RSTA DL14 DBL14 SWPL14 SWNL14 switch_driver
 XCL14 VDDA VBP VBC SWPL14 SWNL14 OUTP OUTN unit_cell
 

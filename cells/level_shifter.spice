@@ -3,8 +3,9 @@
 
 * input pair
 * XN2 is driven on its source from IN with its gate on VDDD, so OUT falls without
-* waiting for a logic inverter, and the clock falling edge takes this path. Note that
-* the IN driver sinks the fight current until the latch flips, about 0.3 ns.
+* waiting for a logic inverter, and the clock falling edge takes this path. Whatever
+* drives IN sinks the fight current until the latch flips, so every shifter in the macro
+* has its own input buffer (input_buffer) in front of it.
 * 12u/0.45u against the 0.5u/0.8u loads flips with VDDD at 1.08 V and VDDA at 3.6 V
 * at ss and -40 C, where the input pair has only about 0.3 V of overdrive.
 XN1 OUTB IN VSS VSS sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u

@@ -66,7 +66,8 @@ def test_unparsable_parameter_file_fails(tmp_path):
         dac.read_params(path)
 
 
-LOG = "v(outp) = 1.999912500661e-01\ni(vlow) = 1.569889116915e-05\ni(vlow)-i(vhigh) = 3.639540722294e-12\n"
+LOG = ("v(outp) = 1.999912500661e-01\ni(vlow) = 1.569889116915e-05\ni(vlow)-i(vhigh) = 3.639540722294e-12\n"
+       "v(vdda) = 3.300000e+00\nv(ena) = 3.299990e+00\n")
 
 
 def test_block_run_gives_the_parameters():
@@ -78,7 +79,8 @@ def test_block_run_gives_the_parameters():
 
 @pytest.mark.parametrize("log", [LOG.replace("i(vlow) = 1.569889116915e-05\n", ""),
                                  LOG.replace("3.639540722294e-12", "-3.6e-12"),
-                                 LOG + "v(outp) = 0.2\n"])
+                                 LOG + "v(outp) = 0.2\n",
+                                 LOG.replace("v(ena) = 3.299990e+00", "v(ena) = 1.0e-03")])
 def test_block_run_missing_or_wrong_fails(log):
     with pytest.raises(ValueError):
         bench.params_from_log(log)

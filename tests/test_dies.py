@@ -131,8 +131,10 @@ def test_bench_deck_writes_every_unit_apart():
     units = [line for line in text.splitlines() if line.startswith("XU")]
     assert len(units) == bench.UNITS and len({line.split()[0] for line in units}) == bench.UNITS
     assert not any(" m=" in line for line in units)
-    # default trim code 16: only TRIM4A high
-    assert "XBIAS vdda 0 vref vdda vdda 0 0 0 0 drive drive" in text
+    # default trim code 16 through the trim pins' shifters: only TRIM4 high
+    assert "XBIAS vdda 0 vref ena trim4_a trim3_a trim2_a trim1_a trim0_a drive drive" in text
+    assert "VTRIM4 trim4_src 0 {vddd}" in text and "VTRIM3 trim3_src 0 0" in text
+    assert "VTRIM0 trim0_src 0 0" in text
 
 
 def test_thermometer_splits_the_code_into_msb_cells_and_lsb_units():

@@ -25,5 +25,5 @@ set_false_path -from [get_ports EN]
 # and may not change before it (the drivers hold for the clock path delay, so 0 is safe).
 set_output_delay -max 3.0 -clock clk -clock_fall [get_ports {THM* THL*}]
 set_output_delay -min 0.0 -clock clk -clock_fall [get_ports {THM* THL*}]
-# each line drives a level shifter input and its wire
-set_load 0.01 [get_ports {THM* THL*}]
+# input buffer 3.7 fF (its input charge over a 1.2 V edge, simulated at tt) and 5 fF of wire
+set_load 0.0087 [get_ports {THM* THL*}]
