@@ -32,6 +32,11 @@ SLOPE_AFTER = 4.0 * NS
 SLOPE_SPAN = 0.1 * NS
 COMMON_QUIET = 2.0 * NS
 
+# VOFF's path to the output: the off switches' gate-to-body capacitance at code 255, into one
+# termination
+OFF_GATE_COUPLING = 0.4e-12
+TERMINATION = 100.0
+
 # startup: code 255 must have been reached, and the output must have stopped drifting. Each
 # deck ends soon after its output settles, so the final level is the mean of the last five
 # clock periods and the drift is taken over the last ten.
@@ -188,6 +193,14 @@ def step_parts(t, vdiff, cka, gates, launch, stop, old, new, band, vdd):
     }
 
 
+def voff_recovery_lsb(slope_mv_ns, full_scale_v):
+    """Vdiff that VOFF's recovery slope leaves at the output, in LSB of the measured full scale."""
+    if not np.isfinite(slope_mv_ns) or not np.isfinite(full_scale_v) or full_scale_v <= 0:
+        raise ValueError(f"no recovery figure from a slope of {slope_mv_ns} mV/ns and a full scale of {full_scale_v} V")
+    # I = C dV/dt through the off gates, times the termination, over full scale / 255
+    return abs(slope_mv_ns) * 1e-3 / NS * OFF_GATE_COUPLING * TERMINATION / (full_scale_v / FULL_CODE)
+
+
 def step_figures(t, clk, outp, outn, cka, swp, swn, common, voff, vdd, vddd):
     codes = deck_codes([0] + step_codes())
     rise_at = codes.index(FULL_CODE)
@@ -229,6 +242,7 @@ def step_figures(t, clk, outp, outn, cka, swp, swn, common, voff, vdd, vddd):
                                                      edge + SLOPE_AFTER + SLOPE_SPAN]), SLOPE_SPAN)[1]))
               for edge in (falls[rise_at], falls[fall_at])]
     figures["voff_slope_mv_ns"] = max(slopes) * 1e3 * NS
+    figures["voff_recovery_lsb"] = voff_recovery_lsb(figures["voff_slope_mv_ns"], scale)
 
     # an on unit's common node, from 2 ns after each capturing CKA edge over the next period
     moves = []

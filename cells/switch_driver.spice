@@ -37,8 +37,8 @@ XMRST master_q RSTA VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1
 * The clocked devices sit next to slave_q and slave_qb, with the data devices at the rails.
 * A shared clocked head and tail dumped their charge into the held slave on the rising
 * CKA edge. The pull-downs are about three times the pull-ups, so the falling side leads
-* and the two outputs are never high together: each output's pass device is then off
-* before its pull-down turns on, and no current runs from VOFF to VSSA.
+* and the two outputs are never high together. The output buffers keep that order, so each
+* line's pass device is off before its pull-down turns on, and no current runs from VOFF to VSSA.
 XSWPD slave_p_mid master_qb VDDA VDDA sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XSCKP slave_q CKA slave_p_mid VDDA sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XSWPDB slave_pb_mid master_q VDDA VDDA sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -59,16 +59,31 @@ XSKN2 slave_qb slave_q VSSA VSSA sg13_hv_nmos w=0.5u l=0.8u as=0.17p ad=0.17p ps
 * flips the keeper. It adds about 0.4 fF to slave_q.
 XSRST slave_q RSTA VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* output buffers, two inverters a side
+* The slave's falling side leads, and each pair keeps that order: the first inverter pulls up
+* harder than it pulls down, the second pulls down harder than it pulls up. An output device
+* then turns off before the other one on its line turns on, so VOFF never sees VSSA.
+XBP1 drive_p_b slave_q VDDA VDDA sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XBN1 drive_p_b slave_q VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBP2 drive_p drive_p_b VDDA VDDA sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XBN2 drive_p drive_p_b VSSA VSSA sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XBP3 drive_n_b slave_qb VDDA VDDA sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XBN3 drive_n_b slave_qb VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBP4 drive_n drive_n_b VDDA VDDA sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XBN4 drive_n drive_n_b VSSA VSSA sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * SWP, on (VSSA) while slave_q is high
-* 2u pull-down takes an MSB gate load (about 110 fF) down in about 0.4 ns at ss_hot. A faster
-* fall pulls more charge from the output through the overlap before the switch conducts.
-XONP SWP slave_q VSSA VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* The pass device is half the pull-down, so the rising gate lags and the gates cross low.
-XOFFP SWP slave_qb VOFF VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 8u takes an MSB line (0.3 pF of wire and 16 switch gates) to 0.7 mV of VSSA 1 ns into its
+* fall in the driver bench at ss_hot
+XONP SWP drive_p VSSA VSSA sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* The pass device drives a source follower into the line, so at three quarters of the pull-down
+* the rising gate still lags and the gates cross at 0.37 V there. A 4u one left the MSB line
+* short of VOFF when the quiet window opened, and its rise still moved the on unit's common node.
+XOFFP SWP drive_n VOFF VSSA sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * SWN, on while slave_qb is high
-XONN SWN slave_qb VSSA VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XOFFN SWN slave_q VOFF VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XONN SWN drive_n VSSA VSSA sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XOFFN SWN drive_p VOFF VSSA sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * The gate lines' wiring is carried where each line is drawn: dac_analog and the benches.
 

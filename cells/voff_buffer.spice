@@ -6,22 +6,27 @@
 * ratio. Four rather than one, so that ref charges within about 70 ns when the bias starts;
 * with one copy VOFF fell to 0.07 V for 0.3 us after EN rose.
 XMREF ref VBP VDDA VDDA sg13_hv_pmos w=48u l=2u as=16.32p ad=16.32p ps=96.68u pd=96.68u
-* replica of the follower at its current density (1/8 of its width), so the VGS cancel
+* replica of the follower at its current density, so the VGS cancel
 XMREP ref ref level VSSA sg13_hv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * about 15.9 kohm, 63 uA x 15.9 kohm = 1.0 V, so a falling gate swings less before its switch
-* conducts and every off switch still stays 0.5 V past its threshold
+* conducts; every off switch still stays 0.39 V past its threshold in the driver bench at
+* ss_hot, its worst corner, where every driver flips on every edge and the rail sits lowest
 XRLEV level VSSA VSSA rppd w=0.5u l=30.3u
 * the follower's gate capacitance couples VOFF's sag into ref, so ref is held by 2 pF
 XCREF ref VSSA cap_cmim w=36.5u l=36.5u
 
 * follower
-* 96u/0.5u at 0.47 mA gives about 5 mS at ss_hot, 0.8 ns on the 4 pF rail
-XMF VDDA ref VOFF VSSA sg13_hv_nmos w=96u l=0.5u as=32.64p ad=32.64p ps=192.68u pd=192.68u
+* 64u/0.5u at 0.31 mA, about 3 mS at ss_hot. The rail does not settle within a period: a
+* full-scale step's 5 to 6 pC sags it by about 0.1 V, and what reaches the output is the
+* recovery slope, sag over time constant, which goes as gm over C squared. More gm on this
+* capacitor steepens the slope 4 ns after the edge; less lets the rail fall further below
+* its level when every driver flips on every edge.
+XMF VDDA ref VOFF VSSA sg13_hv_nmos w=64u l=0.5u as=21.76p ad=21.76p ps=128.68u pd=128.68u
 
-* follower bias, two unit copies mirrored 15 times (0.47 mA)
+* follower bias, two unit copies mirrored 10 times (0.31 mA)
 XMSR sink_ref VBP VDDA VDDA sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 XMSD sink_ref sink_ref VSSA VSSA sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSK VOFF sink_ref VSSA VSSA sg13_hv_nmos w=30u l=1u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+XMSK VOFF sink_ref VSSA VSSA sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * power-down
 * With the bias down nothing drives VOFF or ref, so both are pulled to VSSA. The rail then has a
@@ -32,8 +37,88 @@ XMNI enable_b ENA VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.6
 XMPR ref enable_b VSSA VSSA sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPV VOFF enable_b VSSA VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* rail decoupling, 4 pF beside the drivers
+* rail decoupling, 64 pF beside the drivers
+* 4 pF of MIM over 60 pF of NMOS gate in inversion (about 3.9 fF/um2 at 1 V at every corner).
+* The gate is cut into 20 um fingers because the kit's model puts the resistance of a wide
+* gate in series: one 3000 um gate kept a tenth of its capacitance at 10 MHz.
 XCOFF VOFF VSSA cap_cmim w=51.6u l=51.6u
+XCD01 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD02 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD03 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD04 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD05 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD06 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD07 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD08 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD09 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD10 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD11 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD12 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD13 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD14 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD15 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD16 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD17 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD18 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD19 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD20 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD21 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD22 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD23 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD24 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD25 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD26 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD27 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD28 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD29 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD30 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD31 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD32 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD33 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD34 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD35 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD36 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD37 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD38 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD39 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD40 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD41 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD42 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD43 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD44 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD45 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD46 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD47 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD48 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD49 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD50 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD51 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD52 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD53 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD54 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD55 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD56 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD57 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD58 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD59 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD60 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD61 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD62 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD63 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD64 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD65 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD66 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD67 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD68 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD69 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD70 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD71 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD72 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD73 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD74 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD75 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD76 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD77 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * estimated wire load
 CWOFF VOFF VSSA 200f

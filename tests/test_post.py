@@ -329,6 +329,21 @@ def test_step_voff_sag_and_slope_in_both_orders(rise, fall):
     since = 4 * NS - STEP_CLOCK_PATH - STEP_DRIVER
     slope = max(rise, fall) / VOFF_TAU * math.exp(-since / VOFF_TAU)
     assert figures["voff_slope_mv_ns"] == pytest.approx(slope * 1e3 * NS, rel=0.01)
+    # 0.4 pF of off gates into 100 ohm, against an LSB of 0.8 V / 255
+    assert figures["voff_recovery_lsb"] == pytest.approx(slope * 0.4e-12 * 100 / (0.8 / 255), rel=0.01)
+
+
+def test_voff_recovery_in_lsb():
+    # 10 mV/ns through 0.4 pF is 4 uA, 0.4 mV on 100 ohm, and an LSB of 0.51 V is 2 mV
+    assert post.voff_recovery_lsb(10.0, 0.51) == pytest.approx(0.2, rel=1e-9)
+    assert post.voff_recovery_lsb(-10.0, 0.51) == pytest.approx(0.2, rel=1e-9)
+    assert post.voff_recovery_lsb(5.0, 1.02) == pytest.approx(0.05, rel=1e-9)
+
+
+@pytest.mark.parametrize("slope, scale", [(10.0, 0.0), (10.0, -0.8), (math.nan, 0.8), (10.0, math.inf)])
+def test_voff_recovery_without_a_full_scale_or_slope_fails(slope, scale):
+    with pytest.raises(ValueError, match="no recovery figure"):
+        post.voff_recovery_lsb(slope, scale)
 
 
 @pytest.mark.parametrize("rise, fall", [(0.004, 0.001), (0.001, 0.003)])
