@@ -191,8 +191,10 @@ itself, and the changed driver, VOFF buffer and bench procedures were reviewed a
        0.4 pF at code 255. A rail recovering with 1 ns leaves 0.26 LSB 4 ns after a full-scale
        step at ss_hot.
      - a quarter of the settling band
-     - The VOFF follower recovers with about 0.8 ns on its 4 pF rail.
-     - step bench prints ``voff_sag_mv`` and ``voff_slope_mv_ns``
+     - The VOFF follower recovered with about 0.8 ns on its 4 pF rail, until the routed loads
+       of finding 46 made a step draw 5 to 6 pC. The rail now holds 64 pF, so it sags little
+       and recovers slowly.
+     - step bench prints ``voff_sag_mv``, ``voff_slope_mv_ns`` and ``voff_recovery_lsb``
    * - 25
      - Solving each code as an operating point and a transient doubled fs_trim's cost.
      - CI time
@@ -331,6 +333,68 @@ follow in later work, with their own findings.
        a full-scale write's lowest output as its own figure (``step.lowest_output_v``), and the
        datasheet gives it with its cause.
      - startup bench, row startup_floor; step bench
+   * - 38
+     - The driver bench fed VBP and VBC from an ideal 141 uA source into a bench mirror and a
+       source held 0.7 V under VBP. VOFF then followed the rppd spread instead of a resistor
+       ratio, the off-margin crossing closest to its budget came from the stand-in, no cascode
+       kick could reach VBC, and the results table labelled its rows as if the core were drawn.
+     - four budget rows measured the bench
+     - The driver bench takes VBP and VBC from the bias core (drawn, so signoff gives its
+       extraction) and VOFF from the VOFF buffer on that VBP, with the rest of the array as
+       unit cells at their code. The results table names, for each row, whether it came from
+       the model or the schematic and which blocks its bench held drawn.
+     - driver bench at four corners; ``doc/results.py``
+   * - 39
+     - The level-shifter bench held its next stage's off level on an ideal 1.3 V source, a
+       level the macro no longer has (VOFF sits near 0.99 V).
+     - a row measured the bench
+     - VOFF comes from the VOFF buffer on the bias core, and IN from the macro's own input
+       buffer.
+     - level-shifter bench at four corners, row level_shifter_flip
+   * - 40
+     - The spectrum's switching runs drove the driver from ideal CKA, D and DB sources and stood
+       the rest of the array in with ideal 2 mA sources, and the model added isolated one-cell
+       steps. The model's SFDR read 67.40 to 67.42 dB at every corner and seed, which is the
+       SFDR of the ideal 8-bit staircase of the same record, so it showed no circuit margin.
+     - sfdr showed the quantisation, not the circuit
+     - SPECTRUM_FIX
+     - spectrum bench at four corners and two seeds, figures ``sfdr_db`` and ``own_spur_db``
+   * - 41
+     - The switch pair's bodies are on the common node, so each unit has an n-well at that
+       node whose junction to the substrate was in no deck.
+     - costs margin on common_node_move and settle
+     - The unit cell carries the junction as 12.7 fF from the common node, taken from the n-well
+       to substrate junction of the kit's pnpMPA model at the node's 1.1 V, since the kit has no
+       n-well diode of its own. common_node_move then reads 3.99 mV at ss_hot with the routed
+       loads and the new driver.
+     - driver bench at four corners; step bench at ss_hot
+   * - 42
+     - The level shifter's second input device is driven on its source, so whatever drives IN
+       sinks the latch's fight current (79 uA at ss, -40 C, 3.6 V and 1.08 V) and 154 fC on a
+       falling edge. The benches drove IN from a kit buffer, while the macro drove it from the
+       logic's small cells and from the pins, and the flow loaded each line with 10 fF.
+     - a line may flip late or not at 1.08 V against 3.6 V at ss, -40 C
+     - Every shifter has its own VDDD input buffer (``cells/input_buffer.spice``, a 3u NMOS
+       and a 4u PMOS at its output), and the flow loads each thermometer line with the
+       buffer's 3.7 fF and 5 fF of wire (note on the level shifter's input drive).
+     - level-shifter bench through the buffer at ss, -40 C, 3.6 V and 1.08 V; flow slack
+   * - 43
+     - The trim-yield report was stamped with the commit checked out when it was written, and
+       a resumed run read back logs whatever cells had made them.
+     - a yield figure whose cells are not known
+     - Each sample's folder records a hash of the cells and deck sources that made it, a
+       resumed or collected run refuses a sample of other cells, and the report names the
+       hash, the commit and whether the cells differ from it.
+     - ``make trim-yield``; ``tests/test_trim_yield.py``
+   * - 44
+     - The trim steps between neighbouring codes ran from 0.126% to 0.556% of 0.80 V at tt,
+       worst where several slices change at once (code 15 to 16), because a narrow hv PMOS
+       carries the current of one about 0.099 um wider than drawn.
+     - costs trim resolution; the procedure's prediction leans on the ratio
+     - Each slice is drawn 0.099 um narrower than its share, and the master's narrow finger
+       wider to keep code 16 on 0.80 V. Every step now lies within 0.354% to 0.455% (note on
+       the trim steps).
+     - ``make trim-law``, recorded in ``doc/trim_law.md`` and the datasheet
    * - 45
      - The same commit took 119 CPU minutes on one 8-core machine and 301 on another. At 301
        a 2-core machine needs 150 minutes, past CI's 120.
@@ -340,6 +404,17 @@ follow in later work, with their own findings.
        and 31 are measured at one typical point. The start-up decks are as short as their
        settling allows (note on CI's CPU; note on the startup bench's cost).
      - CI's CPU, in the pending row ci_cpu while it is over 80 minutes
+   * - 46
+     - Spreading every MSB cell over the whole array makes each MSB gate line about 1.3 mm
+       long, about 0.3 pF of wire against the 10 fF estimate, and each output line about
+       0.7 pF against 0.3 pF. A full-scale step then draws about 5 pC from VOFF.
+     - the driver and VOFF budgets fail once the array is drawn
+     - The analog part carries the routed loads now. The driver drives them through two
+       skewed inverters a side into an 8u pull-down and a 6u pass device, and VOFF has 64 pF
+       (a 4 pF MIM over 60 pF of fingered NMOS gate) on a 64u follower, so a step's sag stays
+       small and its recovery slope 4 ns after the edge leaves 0.065 LSB (notes on the
+       driver's routed loads and the VOFF buffer's recovery).
+     - driver bench at four corners; step bench at ss_hot
    * - 48
      - A VDDD-good level of 0.7 V releases before the level shifters work at ss_cold (about
        0.78 V), so with a slow VDDD ramp ENA follows a stale or random EN shifter.
