@@ -9,10 +9,10 @@ cancels. A 5-bit static trim, picked once at typical, takes out what remains.
 
 ```
  D[7:0] --> input register --> 4-to-15 MSB decoder --+         VDDA domain (3.0 to 3.6 V)
- CLK ---->  (VDDD, stdcells)   4-to-15 LSB decoder --+--> 30 level shifters --> 30 latched drivers --> 15 MSB cells (16 units)
- EN ----->  EN synchroniser                          |         ^ CKA, VOFF                           15 LSB cells (1 unit)
-                                                     +-- CLK level shifter --> clock buffer --+             | VBP, VBC
- TRIM[4:0], EN --> level shifters --+                                                                       |
+ CLK ---->  (VDDD, stdcells)   4-to-15 LSB decoder --+--> 30 input buffers and level shifters --> 30 latched drivers --> 15 MSB cells (16 units)
+ EN ----->  EN synchroniser                          |         ^ CKA, VOFF                                            15 LSB cells (1 unit)
+                                                     +-- CLK input buffer and level shifter --> clock buffer --+             | VBP, VBC
+ TRIM[4:0], EN --> input buffers and level shifters --+                                                                     |
  VREF --> op-amp --> NMOS follower -+--> cascoded PMOS mirror master with trim slices ----------------------+
             ^            |          |                                          VBP --> VOFF buffer --> VOFF
             +---- RB <---+   bias resistor, rppd array with the OUTP and OUTN terminations (100 ohm each)
@@ -114,10 +114,11 @@ configuration in `signoff/`, and prints `signoff/pending`. Only a run whose last
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, with its reason.
 
-Three longer runs are make targets that CI does not call: `make crossings` reruns the crossings
-outside the locked corners (doc/crossings.md), `make trim-yield` trims 40 mismatch samples
-(doc/trim_yield.md), and `make supply-order` runs start-up case c, VDDD ramping with VDDA up, on
-the whole macro at the four corners (doc/supply_order.md).
+Four longer runs are make targets that CI does not call: `make crossings` reruns the crossings
+outside the locked corners (doc/crossings.md), `make trim-law` measures full scale at every trim
+code at tt (doc/trim_law.md), `make trim-yield` trims 40 mismatch samples (doc/trim_yield.md),
+and `make supply-order` runs start-up case c, VDDD ramping with VDDA up, on the whole macro at
+the four corners (doc/supply_order.md).
 
 ## Layout of the repository
 

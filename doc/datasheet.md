@@ -15,10 +15,10 @@ and the analog part from 3.3 V.
 
 ```
  D[7:0] --> input register --> 4-to-15 MSB decoder --+         VDDA domain (3.0 to 3.6 V)
- CLK ---->  (VDDD, stdcells)   4-to-15 LSB decoder --+--> 30 level shifters --> 30 latched drivers --> 15 MSB cells (16 units)
- EN ----->  EN synchroniser                          |         ^ CKA, VOFF                           15 LSB cells (1 unit)
-                                                     +-- CLK level shifter --> clock buffer --+             | VBP, VBC
- TRIM[4:0], EN --> level shifters --+                                                                       |
+ CLK ---->  (VDDD, stdcells)   4-to-15 LSB decoder --+--> 30 input buffers and level shifters --> 30 latched drivers --> 15 MSB cells (16 units)
+ EN ----->  EN synchroniser                          |         ^ CKA, VOFF                                            15 LSB cells (1 unit)
+                                                     +-- CLK input buffer and level shifter --> clock buffer --+             | VBP, VBC
+ TRIM[4:0], EN --> input buffers and level shifters --+                                                                     |
  VREF --> op-amp --> NMOS follower -+--> cascoded PMOS mirror master with trim slices ----------------------+
             ^            |          |                                          VBP --> VOFF buffer --> VOFF
             +---- RB <---+   bias resistor, rppd array with the OUTP and OUTN terminations (100 ohm each)
@@ -61,8 +61,15 @@ RB is seventeen 500 ohm rppd units in series and each termination five in parall
 one common-centroid array with dummies at its edges, so RB/RT = 85. IB = VREF/RB is 141 uA at tt,
 and each unit copies 15.69 uA of it. The master width is W_M (1.0661 - 0.004016 k) for trim code
 k: a fixed part drawn in fingers as wide as the unit source, and five binary slices of 0.4016% of
-W_M, each switched in when its trim bit is 0. The gain runs from -6.2% at code 0 to +6.2% at code
-31, in steps of 0.38% to 0.43%; code 16 (10000) is the default.
+W_M, each switched in when its trim bit is 0. A narrow PMOS carries the current of one about
+0.099 um wider, so each slice is drawn that much narrower than its share and the slices' currents
+keep the binary ratio. Code 16 (10000) is the default.
+
+The trim law at tt, 27 C, 3.3 V and 1.2 V runs from 0.7519 V at code 0 to 0.8518 V at code 31, with
+0.8004 V at code 16. Every step between neighbouring codes lies within 0.354% and 0.455% of 0.80 V,
+against a limit of 0.3 to 0.5%, and the steps grow with the code because full scale goes as 1/W_M.
+The whole law is in doc/trim_law.md, from `make trim-law` (the analog part with the bias core
+extracted, one static deck a code).
 
 The trim is picked once, at typical and 27 C: measure codes 0 and 255 at the default code,
 predict the code from the slice ratios, measure again, and move one step if that comes closer
