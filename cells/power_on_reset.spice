@@ -5,7 +5,8 @@
 * Unloaded, the tap would sit near 1.18 V at the release level. XRH is shorted while VDDA
 * is not good and adds 2.5% to the lower leg once it is good, which is the hysteresis.
 XRT VDDA tap VSSA rhigh w=0.5u l=79.1u
-XRB tap hysteresis VSSA rhigh w=0.5u l=58.9u
+XRB tap guard VSSA rhigh w=0.5u l=8.8u
+XRG guard hysteresis VSSA rhigh w=0.5u l=50u
 XRH hysteresis VSSA VSSA rhigh w=0.5u l=3.4u
 XMH hysteresis vgood_b VSSA VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -50,11 +51,13 @@ XM5 compare stage_1 VSSA VSSA sg13_hv_nmos w=4u l=12u as=1.36p ad=1.36p ps=8.68u
 XM6 compare pbias VDDA VDDA sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * coarse VDDA detector
-* Holds the comparator output low until the tap is a threshold up, VDDA about 1.7 V, because
-* below that the branches carry too little current for the comparator to decide. Its pull-up
-* is a copy of XM6, so below the thresholds, where pbias sits at VSSA, vdda_low rises with
-* VDDA as fast as the comparator output, and XMCL holds that output down.
-XMCN vdda_low tap VSSA VSSA sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Holds the comparator output low until the guard tap, 0.85 of the tap, is a threshold up,
+* VDDA 1.8 to 2.2 V. Lower, and at -40 C, the PNPs carry so little that the branch nodes are
+* only a few mV apart, and the comparator's offset, in which the mirror's mismatch counts in
+* full at these currents, can read VDDA good. Its pull-up is a copy of XM6, so below the
+* thresholds, where pbias sits at VSSA, vdda_low rises with VDDA as fast as the comparator
+* output, and XMCL holds that output down.
+XMCN vdda_low guard VSSA VSSA sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCP vdda_low pbias VDDA VDDA sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCL compare vdda_low VSSA VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -39,86 +39,31 @@ XMPV VOFF enable_b VSSA VSSA sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68
 
 * rail decoupling, 64 pF beside the drivers
 * 4 pF of MIM over 60 pF of NMOS gate in inversion (about 3.9 fF/um2 at 1 V at every corner).
-* The gate is cut into 20 um fingers because the kit's model puts the resistance of a wide
-* gate in series: one 3000 um gate kept a tenth of its capacitance at 10 MHz.
+* The gate is cut into 77 um fingers because the kit's model puts the resistance of a wide
+* gate in series: one 3000 um gate kept a tenth of its capacitance at 10 MHz, and 77 um fingers
+* keep 98.6% at 100 MHz (ss, 125 C). In 20 um fingers the 77 devices made the start-up
+* cases a fifth slower to simulate.
 XCOFF VOFF VSSA cap_cmim w=51.6u l=51.6u
-XCD01 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD02 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD03 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD04 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD05 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD06 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD07 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD08 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD09 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD10 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD11 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD12 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD13 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD14 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD15 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD16 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD17 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD18 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD19 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD20 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD21 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD22 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD23 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD24 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD25 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD26 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD27 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD28 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD29 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD30 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD31 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD32 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD33 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD34 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD35 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD36 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD37 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD38 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD39 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD40 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD41 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD42 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD43 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD44 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD45 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD46 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD47 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD48 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD49 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD50 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD51 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD52 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD53 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD54 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD55 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD56 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD57 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD58 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD59 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD60 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD61 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD62 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD63 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD64 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD65 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD66 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD67 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD68 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD69 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD70 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD71 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD72 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD73 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD74 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD75 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD76 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XCD77 VSSA VOFF VSSA VSSA sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCD01 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD02 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD03 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD04 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD05 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD06 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD07 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD08 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD09 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD10 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD11 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD12 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD13 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD14 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD15 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD16 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD17 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD18 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD19 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
+XCD20 VSSA VOFF VSSA VSSA sg13_hv_nmos w=77u l=10u as=26.18p ad=26.18p ps=154.68u pd=154.68u
 
 * estimated wire load
 CWOFF VOFF VSSA 200f
