@@ -357,7 +357,13 @@ follow in later work, with their own findings.
        steps. The model's SFDR read 67.40 to 67.42 dB at every corner and seed, which is the
        SFDR of the ideal 8-bit staircase of the same record, so it showed no circuit margin.
      - sfdr showed the quantisation, not the circuit
-     - SPECTRUM_FIX
+     - One switching run holds the whole array on the bias core and the VOFF buffer, every
+       pin through its kit buffer, input buffer and level shifter and the clock through the
+       clock buffer, and moves 1, 8 and 15 MSB cells together. Their normalised steps differ by
+       0.6 to 3.3%, so the model takes each update's step for its count of moving cells. The
+       bench prints ``own_spur_db``, the largest spur of the output less the ideal staircase:
+       70.0 to 78.4 dB below the tone in the CI run of 343200b (note on the spectrum's
+       switching run).
      - spectrum bench at four corners and two seeds, figures ``sfdr_db`` and ``own_spur_db``
    * - 41
      - The switch pair's bodies are on the common node, so each unit has an n-well at that

@@ -21,57 +21,58 @@ cancels. A 5-bit static trim, picked once at typical, takes out what remains.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit bccac9f with an empty HOME on 2026-12-24 (8 cores, 28 minutes 44 seconds of wall time, 208.3 minutes of CPU). That run ended `SIGNOFF OPEN` for daptrim and `SIGNOFF PASS` for daptrim_bias: startup_peak, startup_floor and supply_loss_floor are unmet and stand in `signoff/pending` with their reasons. The whole-macro, loop and full-scale benches simulate the bias core as extracted from its drawing (capacitance only) and every other block as its schematic with estimated wire loads; inl, dnl and sfdr come from the model fed by block runs at the same corner and seed; the logic rows from Icarus and the kit's OpenROAD flow. Ranges are over the supply pairs and seeds of a corner, and for the four mismatch rows over 30 fixed-seed samples at tt. The table is written by `python3 doc/results.py` from that run's values.
+Figures from `.ci/run` on a clean clone of commit 343200b with an empty HOME on 2026-12-24 (8 cores, 42 minutes 3 seconds of wall time, 296.6 minutes of CPU). That run ended `SIGNOFF OPEN` for daptrim and `SIGNOFF PASS` for daptrim_bias: startup_peak, startup_floor and supply_loss_floor are unmet and stand in `signoff/pending` with their reasons. The simulated column says, for each row, whether it comes from the model or the schematic and which drawn blocks its bench held: the bias core is simulated as extracted from its drawing (capacitance only), and every other block as its schematic with the planned array's routed wire loads (0.3 pF on each MSB gate line, 30 fF on each LSB line, 0.7 pF on each output line). inl, dnl and sfdr come from the model fed by block runs at the same corner and seed; the logic rows from Icarus and the kit's OpenROAD flow. Ranges are over the supply pairs and seeds of a corner, and for the four mismatch rows over 30 fixed-seed samples at each corner they name. The table is written by `python3 doc/results.py` from that run's values.
 
 | row | limit | unit | simulated | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
-| fs_trimmed | 0.784 to 0.816 | V | schematic | 0.7999 to 0.8 | 0.8015 to 0.8017 | 0.7993 to 0.7994 | 0.7986 to 0.7993 | met |
-| fs_untrimmed | 0.776 to 0.824 | V | schematic | 0.7999 to 0.8 | 0.8015 to 0.8017 | 0.7993 to 0.7994 | 0.7986 to 0.7993 | stretch, met |
-| model_fs | at most 1 | % | schematic | 0.0843 | 0.0057 | 0.0554 | 0.0332 | met |
-| inl | at most 0.5 | LSB | schematic | 0.1304 to 0.135 | 0.1141 to 0.1182 | 0.1494 to 0.1544 | 0.1437 to 0.1487 | met |
-| dnl | at most 0.3 | LSB | schematic | 0.0924 to 0.0971 | 0.0808 to 0.085 | 0.1058 to 0.111 | 0.1018 to 0.1069 | met |
-| sfdr | at least 58 | dB | schematic | 67.41 to 67.42 | 67.39 to 67.4 | 67.41 to 67.42 | 67.41 | met |
-| sfdr_stretch | at least 64 | dB | schematic | 67.41 to 67.42 | 67.39 to 67.4 | 67.41 to 67.42 | 67.41 | stretch, met |
-| settle | at most 6 | ns | schematic |  | 3.289 |  |  | met |
-| loop_pm | at least 55 | deg | schematic | 82.62 | 81.27 | 83.64 | 83.52 | met |
-| startup | at most 10 | us | schematic | 0.7466 | 1.497 | 1.077 | 0.4691 | met |
-| function_typ | at most 0.5 | LSB | schematic | 0.01904 |  |  |  | met |
-| power | at most 36 | mW | schematic | 19.06 |  |  |  | met |
-| function | at most 0.5 | LSB | schematic | 0.04651 | 0.04904 | 0.06331 | 0.04812 | met |
+| fs_trimmed | 0.784 to 0.816 | V | schematic, bias core drawn | 0.7986 | 0.7997 to 0.7998 | 0.7979 | 0.7973 | met |
+| fs_untrimmed | 0.776 to 0.824 | V | schematic, bias core drawn | 0.7986 | 0.7997 to 0.7998 | 0.7979 | 0.7973 | stretch, met |
+| model_fs | at most 1 | % | schematic, bias core drawn | 0.0548 | 0.0553 | 0.0392 | 0.0711 | met |
+| inl | at most 0.5 | LSB | model, bias core drawn | 0.1305 to 0.1336 | 0.1139 to 0.1171 | 0.1498 to 0.1526 | 0.144 to 0.147 | met |
+| dnl | at most 0.3 | LSB | model, bias core drawn | 0.0924 to 0.096 | 0.0807 to 0.0842 | 0.1061 to 0.1097 | 0.102 to 0.1057 | met |
+| sfdr | at least 58 | dB | model, bias core drawn | 67.4 to 67.41 | 67.41 to 67.42 | 67.42 to 67.43 | 67.41 to 67.42 | met |
+| sfdr_stretch | at least 64 | dB | model, bias core drawn | 67.4 to 67.41 | 67.41 to 67.42 | 67.42 to 67.43 | 67.41 to 67.42 | stretch, met |
+| settle | at most 6 | ns | schematic, bias core drawn |  | 3.617 |  |  | met |
+| loop_pm | at least 55 | deg | schematic, bias core drawn | 82.62 | 81.27 | 83.64 | 83.52 | met |
+| startup | at most 10 | us | schematic, bias core drawn | 0.8429 | 1.528 | 1.217 | 0.547 | met |
+| function_typ | at most 0.5 | LSB | schematic, bias core drawn | 0.02137 |  |  |  | met |
+| power | at most 36 | mW | schematic, bias core drawn | 19.49 |  |  |  | met |
+| function | at most 0.5 | LSB | schematic, bias core drawn | 0.07193 | 0.07046 | 0.09046 | 0.06823 | met |
 | logic_bench | at most 0 |  | configured | 0 |  |  |  | met |
 | logic_reset | at most 0 |  | configured | 0 |  |  |  | met |
 | flow_violations | at most 0 |  | configured | 0 |  |  |  | met |
-| setup_slack_slow | at least 0 | ns | configured | 0.5543 |  |  |  | met |
-| hold_slack_slow | at least 0 | ns | configured | 0.2703 |  |  |  | met |
-| setup_slack_fast | at least 0 | ns | configured | 1.335 |  |  |  | met |
-| hold_slack_fast | at least 0 | ns | configured | 0.1743 |  |  |  | met |
-| on_gate_level | at most 10 | mV | schematic | 0.1318 | 0.9962 | 0.08016 | 0.08591 | met |
-| common_node_move | at most 5 | mV | schematic | 3.732 | 3.403 | 2.753 | 3.994 | met |
-| off_switch_margin | at least 0.3 | V | schematic | 0.562 | 0.5756 | 0.6751 | 0.5275 | met |
-| voff_sag | at most 400 | mV | schematic | 183.6 | 24.6 | 166.4 | 213.9 | met |
-| reset_release | 2.55 to 2.95 | V | schematic | 2.795 | 2.764 | 2.796 | 2.812 | met |
+| setup_slack_slow | at least 0 | ns | configured | 0.5617 |  |  |  | met |
+| hold_slack_slow | at least 0 | ns | configured | 0.2666 |  |  |  | met |
+| setup_slack_fast | at least 0 | ns | configured | 1.34 |  |  |  | met |
+| hold_slack_fast | at least 0 | ns | configured | 0.1823 |  |  |  | met |
+| on_gate_level | at most 10 | mV | schematic, bias core drawn | 0.1906 | 0.6654 | 0.1272 | 0.05421 | met |
+| common_node_move | at most 5 | mV | schematic, bias core drawn | 0.569 | 4.726 | 0.546 | 0.283 | met |
+| off_switch_margin | at least 0.3 | V | schematic, bias core drawn | 0.4766 | 0.3922 | 0.5255 | 0.5262 | met |
+| voff_sag | at most 400 | mV | schematic, bias core drawn | 72.45 | 60.91 | 71.62 | 87.87 | met |
+| voff_recovery | at most 0.1 | LSB | schematic, bias core drawn |  | 0.06458 |  |  | met |
+| reset_release | 2.55 to 2.95 | V | schematic | 2.795 | 2.765 | 2.796 | 2.812 | met |
 | reset_hysteresis | at least 50 | mV | schematic | 149.8 | 131.9 | 164.6 | 153.6 | met |
-| reset_vddd_margin | at least 0 | V | schematic | 0.1711 | 0.188 | 0.1178 | 0.1749 | met |
-| reset_delay | 0.2 to 1 | us | schematic | 0.434 | 0.493 | 0.697 | 0.316 | met |
-| reset_release_mismatch | 2.55 to 2.95 | V | schematic | 2.699 to 2.88 |  |  |  | met |
-| reset_hysteresis_mismatch | at least 50 | mV | schematic | 146.4 to 158.3 |  |  |  | met |
-| reset_vddd_margin_mismatch | at least 0 | V | schematic | 0.1557 to 0.19 |  |  |  | met |
-| reset_delay_mismatch | 0.2 to 1 | us | schematic | 0.422 to 0.44 |  |  |  | met |
+| reset_vddd_margin | at least 0 | V | schematic | 0.1708 | 0.1874 | 0.1195 | 0.1749 | met |
+| reset_delay | 0.2 to 1 | us | schematic | 0.433 | 0.487 | 0.691 | 0.316 | met |
+| reset_release_mismatch | 2.55 to 2.95 | V | schematic | 2.669 to 2.898 |  | 2.685 to 2.894 | 2.701 to 2.909 | met |
+| reset_hysteresis_mismatch | at least 50 | mV | schematic | 143.1 to 156.5 |  | 157.4 to 171.5 | 146.6 to 160.7 | met |
+| reset_vddd_margin_mismatch | at least 0 | V | schematic | 0.1565 to 0.1884 |  | 0.104 to 0.1368 | 1.32e-05 to 0.1951 | met |
+| reset_delay_mismatch | 0.2 to 1 | us | schematic | 0.421 to 0.442 |  | 0.681 to 0.716 | 0.312 to 0.331 | met |
 | reset_current | at most 30 | uA | schematic | 13.61 | 11.75 | 8.894 | 17.8 | met |
-| unit_headroom | at most 1.9 | V | schematic | 1.063 | 1.067 | 1.141 | 1.03 | met |
-| level_shifter_flip | at least 1 |  | schematic | 1 | 1 | 1 | 1 | met |
-| startup_peak | at most 0.44 | V | schematic | 0.5248 | 0.5402 | 0.5542 | 0.5052 | pending |
-| startup_floor | at least 0 | V | schematic | -0.00176 | -0.0008586 | -0.003072 | -0.004044 | pending |
-| supply_loss_peak | at most 0.44 | V | schematic | 0.4019 | 0.402 | 0.4011 | 0.4057 | met |
-| supply_loss_floor | at least 0 | V | schematic | -0.01152 | -0.008874 | -0.0111 | -0.0152 | pending |
-| enable_low_current | at most 50 | uA | schematic | 32.62 | 32.9 | 28.99 | 36.6 | met |
-| vddd_loss_current | at most 50 | uA | schematic | 11.35 | 10.51 | 6.812 | 14.18 | met |
+| unit_headroom | at most 1.9 | V | schematic, bias core drawn | 1.063 | 1.067 | 1.141 | 1.029 | met |
+| level_shifter_flip | at least 1 |  | schematic, bias core drawn | 1 | 1 | 1 | 1 | met |
+| startup_peak | at most 0.44 | V | schematic, bias core drawn | 0.5232 | 0.5387 | 0.5522 | 0.5037 | pending |
+| startup_floor | at least 0 | V | schematic, bias core drawn | -0.0002364 | -0.0002207 | -0.0003808 | -0.000269 | pending |
+| supply_loss_peak | at most 0.44 | V | schematic, bias core drawn | 0.4027 | 0.4014 | 0.4009 | 0.422 | met |
+| supply_loss_floor | at least 0 | V | schematic, bias core drawn | -0.007898 | -0.006438 | -0.01305 | -0.008849 | pending |
+| enable_low_current | at most 50 | uA | schematic, bias core drawn | 32.96 | 34.04 | 27.86 | 36.51 | met |
+| vddd_loss_current | at most 50 | uA | schematic, bias core drawn | 11.35 | 10.52 | 6.812 | 14.18 | met |
 
 The start-up cases are in the datasheet's Power-up section.
 
 The bias core is drawn (`make layout`, picture in `doc/img/bias_core_layout.png`): 51516 um2 and
 1347 fF of wiring capacitance, DRC clean and matched by LVS in `signoff/daptrim_bias.toml`,
-which also holds loop_pm on the drawn core alone (81.3 deg). `make trim-yield` (run on commit 393b762, before the power-on reset, the driver reset and the VOFF buffer's power-down came in, and not run since) trimmed 40 fixed-seed mismatch samples at tt; all 40 stay within 2% at every corner and supply pair, with full scale from 0.7973 to 0.8031 V and trim codes 13 to 17 (doc/trim_yield.md).
+which also holds loop_pm on the drawn core alone (81.3 deg). `make trim-yield` was last run on commit 393b762, whose cells are not recorded, and not on the cells of this run; there all 40 fixed-seed samples stayed within 2% at every corner and supply pair (doc/trim_yield.md). The trim steps between neighbouring codes lie within 0.353% to 0.454% of 0.80 V at tt (doc/trim_law.md).
 
 ## Pins
 

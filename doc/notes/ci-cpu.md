@@ -86,3 +86,9 @@ fs_trim's sixteen points took about half as long again as in the run of 9d182c0.
 A second clean-clone run, of c79451c, whose decks and cells are those of bccac9f, gave the same
 figures in 218.3 CPU minutes (user 13,100 s) and 29 minutes 59 seconds, and its ss_hot startup
 run ended after 1152 s.
+
+`.ci/run` on a clean clone of 343200b, with the drivers and VOFF buffer sized for the routed array,
+the input buffers, the driver bench on the bias core with the rest of the array as unit cells, the
+spectrum's whole-array switching run and the reset's mismatch rows at three corners, took 296.6 CPU
+minutes (user 17,799 s) and 42 minutes 3 seconds. The startup cases took 6466 s of CPU over the
+four corners (note on the startup bench's cost), and a spectrum point 110 to 143 s.

@@ -124,3 +124,14 @@ ss_cold (526 and 746 s) and 965 s at ff_cold (431 and 534 s). All four ended wit
 ss_hot after 1138 s of its 1200, so the bench still has almost no margin under CI's load. Case b
 on the smooth clock was tried again with this design, and stopped at all four corners in the
 reset's PNP (note on the reset's operating points).
+
+With the drivers and the VOFF buffer sized for the routed array, the CI run of 5895636 passed
+the 20-minute limit at all four corners: at tt case a had reached 0.87 us and case b 1.44 us.
+Case a's first 250 ns at tt, run alone four ways at once on the same machine, took 158 s of CPU
+with the cells before that change, 203 s with the new ones, and 166 s with VOFF's 60 pF MOS
+capacitor in 20 fingers of 77 um instead of 77 fingers of 20 um (the gate keeps 98.6% of its
+capacitance at 100 MHz at ss, 125 C). The 77 um fingers went in. The rest of the new cost is the
+drivers' output inverters, the switch wells and the input buffers, a few percent each. With the
+new cells the bench would still end near its limit under CI's load, so its wall limit is now the
+30 minutes that signoff allows a run, which keeps it inside CI's time but not inside the 8 CPU
+minutes of a run (startup_cpu in the pending list).

@@ -8,4 +8,4 @@ A DC run of single sg13_hv_pmos devices at l = 2 um on one gate voltage at tt sh
 
 ## Fix
 
-Each slice is drawn 0.099 um narrower than k times the slice unit (0.34, 0.78, 1.66, 3.42 and 6.94 um), so the slices' currents are in the binary ratio, and the master's narrow finger is 5.55 um instead of 5.025 um to keep the default code on 0.80 V. The drawing follows the schematic (layout/bias_core.py), and daptrim_bias passed DRC and LVS with it. The second `make trim-law` run read steps of 0.354% to 0.455% and 0.80037 V at code 16 (doc/trim_law.md).
+Each slice is drawn 0.099 um narrower than k times the slice unit (0.34, 0.78, 1.66, 3.42 and 6.94 um), so the slices' currents are in the binary ratio, and the master's narrow finger is 5.55 um instead of 5.025 um to keep the default code on 0.80 V. The drawing follows the schematic (layout/bias_core.py), and daptrim_bias passed DRC and LVS with it. The second `make trim-law` run read steps of 0.354% to 0.455% and 0.80037 V at code 16. The run on the cells of 75c687f, with the input buffers, the new drivers and the switch wells, read 0.353% to 0.454% and 0.79858 V at code 16 (doc/trim_law.md).
