@@ -7,13 +7,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.netlist import defined_subckts, inline, run_ngspice, typical_header, write_spiceinit  # noqa: E402
+from benches.netlist import STDCELLS, defined_subckts, inline, run_ngspice, typical_header, write_spiceinit  # noqa: E402
 from benches.write_decks import bias_nodesets, state_nodesets  # noqa: E402
 from model import dies  # noqa: E402
 from model.trim import DEFAULT_CODE, pick_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MSB, LSB = dies.MSB_CELLS, dies.LSB_UNITS
 
 # One deck writes code 255 on a falling clock edge and code 0 on the next, from an operating

@@ -25,7 +25,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import linearity, model_fs  # noqa: E402
-from benches.netlist import check_enabled, defined_subckts, inline, run_ngspice, trim_pins, write_spiceinit  # noqa: E402
+from benches.netlist import STDCELLS, check_enabled, defined_subckts, inline, run_ngspice, trim_pins, write_spiceinit  # noqa: E402
 from benches.post import window_mean  # noqa: E402
 from benches.write_decks import OPAMP_NODES, SLICE_IN, VOFF_V  # noqa: E402
 from model.dac import Params  # noqa: E402
@@ -35,7 +35,6 @@ from model.spectrum import OVERSAMPLE, own_spur_db, record, sfdr_db, tone_codes 
 from model.trim import DEFAULT_CODE  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # cell files the switching run includes where signoff's netlist lacks them; msb_cell is a parent,
 # so it always comes from here
 CELL_FILES = ("level_shifter", "input_buffer", "clock_buffer", "msb_cell")
