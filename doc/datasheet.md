@@ -110,8 +110,8 @@ their code) and the step bench at ss_hot, in the CI run of 343200b:
 | VOFF sag in a full-scale step (mV) | | 114 | | | at most 400 |
 | VOFF's recovery 4 ns after the step, in Vdiff (LSB) | | 0.065 | | | under 0.1 |
 
-These are the driver bench's rows, which signoff runs at every corner. A separate run of the driver
-bench at ss_hot on the cells of 75c687f read the common node move at 4.73 mV.
+These are the driver bench's rows, which signoff runs at every corner. The step bench's own common node move, in
+the same run at ss_hot, reads 4.73 mV (schematic, bias core drawn).
 
 ## Power-up, supervision and enable
 
@@ -131,7 +131,7 @@ logic; after EN rises the bias restarts by itself, because the op-amp's tail is 
 resistor and has no zero-current state. With VDDD removed while VDDA stays up, the reset
 powers the macro down on its own.
 
-The start-up cases of the startup and supply_loss benches and the reset's own bench, from the CI run of 343200b (every block as its schematic with the routed wire loads, the bias core extracted from its drawing in the start-up cases; the analog part below the logic for a and b, the whole macro for d; a: EN falls and rises with both supplies up; b: VDDA ramps from 0 in 1 us with VDDD and EN up; d: VDDD removed while running, the clock stopped high first). Over 30 fixed-seed mismatch samples at each of tt, ss_cold and ff_cold the release level spans 2.669 to 2.909 V, the hysteresis stays above 126 mV and the delay within 0.31 to 0.72 us (the reset's own bench, `signoff sim` of the reset's cell as committed; the note on the release over mismatch in the cold gives the runs).699 to 2.880 V (sigma 47 mV), the hysteresis 146 to 158 mV and the delay 0.42 to 0.44 us. Case c (VDDD ramping with VDDA up, on the whole macro) is in doc/supply_order.md, from a run before the reset's comparator was enlarged: it settles 0.827 us (tt) and 1.127 us (ss_hot) after VDDD passes 90%, and at ss_cold and ff_cold the simulator stopped.
+The start-up cases of the startup and supply_loss benches and the reset's own bench, from the CI run of 343200b (every block as its schematic with the routed wire loads, the bias core extracted from its drawing in the start-up cases; the analog part below the logic for a and b, the whole macro for d; a: EN falls and rises with both supplies up; b: VDDA ramps from 0 in 1 us with VDDD and EN up; d: VDDD removed while running, the clock stopped high first). Over 30 fixed-seed mismatch samples at each of tt, ss_cold and ff_cold the release level spans 2.669 to 2.909 V, the hysteresis stays above 126 mV and the delay within 0.31 to 0.72 us (the reset's own bench on its schematic, in the CI run of 343200b; the note on the release over mismatch in the cold gives the runs that found the failure it fixes).699 to 2.880 V (sigma 47 mV), the hysteresis 146 to 158 mV and the delay 0.42 to 0.44 us. Case c (VDDD ramping with VDDA up, on the whole macro) is in doc/supply_order.md, from a run before the reset's comparator was enlarged: it settles 0.827 us (tt) and 1.127 us (ss_hot) after VDDD passes 90%, and at ss_cold and ff_cold the simulator stopped.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
