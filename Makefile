@@ -6,13 +6,13 @@ YOSYS ?= yosys
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: setup build logic layout layout-png decks check-decks typical test crossings trim-yield trim-law supply-order
+.PHONY: setup build logic layout pex layout-png decks check-decks typical test crossings trim-yield trim-law supply-order
 
 # set-up: Python packages the benches, model and tests import
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
 
-build: logic layout check-decks
+build: logic layout pex check-decks
 
 # whole-macro decks come from their generator
 decks:
@@ -38,15 +38,27 @@ build/logic/dac_logic.spice: build/logic/dac_logic.json logic/spice_netlist.py
 	$(PYTHON) logic/spice_netlist.py $< --cells $(STDCELL)/spice/sg13g2_stdcell.spice \
 		--top dac_logic --ports CLK EN D THM THL -o $@
 
-# drawn bias core (the GDS stays in build/)
-layout: build/gds/bias_core.gds
+# drawn bias core and current array (the GDS stays in build/)
+layout: build/gds/bias_core.gds build/gds/current_array.gds
 
 build/gds/bias_core.gds: layout/bias_core.py
 	$(PYTHON) layout/bias_core.py $@
 
-# the committed picture of it, made by layout/plot.py
-layout-png: build/gds/bias_core.gds
-	$(PYTHON) layout/plot.py $< doc/img/bias_core_layout.png
+build/gds/current_array.gds: layout/current_array.py model/array_order.py
+	$(PYTHON) layout/current_array.py $@
+
+# the array's extraction as the whole-macro benches simulate it: Magic's, through signoff, with
+# the switch wells' junctions that Magic's rules leave out and the common nodes named by site
+pex: build/pex/current_array.spice
+
+build/pex/current_array.spice: build/gds/current_array.gds cells/current_array.spice cells/unit_cell.spice layout/pex.py
+	signoff extract signoff/daptrim_array.toml current_array
+	$(PYTHON) layout/pex.py build/extracted/current_array.spice $@
+
+# the committed pictures of them, made by layout/plot.py
+layout-png: build/gds/bias_core.gds build/gds/current_array.gds
+	$(PYTHON) layout/plot.py build/gds/bias_core.gds doc/img/bias_core_layout.png
+	$(PYTHON) layout/plot.py build/gds/current_array.gds doc/img/current_array_layout.png
 
 # tests
 test: build

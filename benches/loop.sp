@@ -1,5 +1,5 @@
 * daptrim bias loop, Tian probe at the follower gate
-.include $ROOT/cells/msb_cell.spice
+.include $ROOT/cells/current_array.spice
 .include $ROOT/cells/voff_buffer.spice
 
 * supplies and reference
@@ -16,36 +16,8 @@ XCORE vdda_core vssa vref vdda vdda vssa vssa vssa vssa drive gate vbp vbc outp 
 
 * array at code 255, off gates on VOFF from its own buffer
 XVOFF vdda vssa vbp vdda voff voff_buffer
-XM00 vdda vbp vbc vssa voff outp outn msb_cell
-XM01 vdda vbp vbc vssa voff outp outn msb_cell
-XM02 vdda vbp vbc vssa voff outp outn msb_cell
-XM03 vdda vbp vbc vssa voff outp outn msb_cell
-XM04 vdda vbp vbc vssa voff outp outn msb_cell
-XM05 vdda vbp vbc vssa voff outp outn msb_cell
-XM06 vdda vbp vbc vssa voff outp outn msb_cell
-XM07 vdda vbp vbc vssa voff outp outn msb_cell
-XM08 vdda vbp vbc vssa voff outp outn msb_cell
-XM09 vdda vbp vbc vssa voff outp outn msb_cell
-XM10 vdda vbp vbc vssa voff outp outn msb_cell
-XM11 vdda vbp vbc vssa voff outp outn msb_cell
-XM12 vdda vbp vbc vssa voff outp outn msb_cell
-XM13 vdda vbp vbc vssa voff outp outn msb_cell
-XM14 vdda vbp vbc vssa voff outp outn msb_cell
-XL00 vdda vbp vbc vssa voff outp outn unit_cell
-XL01 vdda vbp vbc vssa voff outp outn unit_cell
-XL02 vdda vbp vbc vssa voff outp outn unit_cell
-XL03 vdda vbp vbc vssa voff outp outn unit_cell
-XL04 vdda vbp vbc vssa voff outp outn unit_cell
-XL05 vdda vbp vbc vssa voff outp outn unit_cell
-XL06 vdda vbp vbc vssa voff outp outn unit_cell
-XL07 vdda vbp vbc vssa voff outp outn unit_cell
-XL08 vdda vbp vbc vssa voff outp outn unit_cell
-XL09 vdda vbp vbc vssa voff outp outn unit_cell
-XL10 vdda vbp vbc vssa voff outp outn unit_cell
-XL11 vdda vbp vbc vssa voff outp outn unit_cell
-XL12 vdda vbp vbc vssa voff outp outn unit_cell
-XL13 vdda vbp vbc vssa voff outp outn unit_cell
-XL14 vdda vbp vbc vssa voff outp outn unit_cell
+XARRAY vdda vssa vbp vbc vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa voff voff voff voff voff voff voff voff voff voff voff voff voff voff voff vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa voff voff voff voff voff voff voff voff voff voff voff voff voff voff voff
++ outp outn current_array
 * estimated wiring of the bias lines from the core to the array
 CWBP vbp vssa 200f
 CWBC vbc vssa 200f

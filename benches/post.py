@@ -10,6 +10,10 @@ from scipy.integrate import trapezoid
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model.array_order import unit_node  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
 from benches.write_decks import (CLOCK_START_NS, PERIOD_NS, SUPPLY_EVENT, TAIL, WARMUP,  # noqa: E402
                                  sine_codes, step_codes, walk_codes)
 from model.measure import (crossings, line_error_lsb, read_wrdata, settling_time,  # noqa: E402
@@ -398,11 +402,11 @@ BENCHES = {
     "sine": (sine_figures, {"clk": "v(clk)", "outp": "v(outp)", "outn": "v(outn)",
                             "current_vdda": "i(vvdda)", "current_vddd": "i(vvddd)"}),
     "codes": (codes_figures, {"clk": "v(clk)", "outp": "v(outp)", "outn": "v(outn)",
-                              "msb_common": "v(xdut.xanalog.xcm00.xu00.com)",
-                              "lsb_common": "v(xdut.xanalog.xcl00.com)"}),
+                              "msb_common": f"v(xdut.xanalog.xarray.{unit_node('msb', 0, 'com')})",
+                              "lsb_common": f"v(xdut.xanalog.xarray.{unit_node('lsb', 0, 'com')})"}),
     "step": (step_figures, {"clk": "v(clk)", "outp": "v(outp)", "outn": "v(outn)",
                             "cka": "v(xdut.xanalog.cka)", "swp": "v(xdut.xanalog.swpm14)",
-                            "swn": "v(xdut.xanalog.swnm14)", "common": "v(xdut.xanalog.xcm14.xu00.com)",
+                            "swn": "v(xdut.xanalog.swnm14)", "common": f"v(xdut.xanalog.xarray.{unit_node('msb', 14, 'com')})",
                             "voff": "v(xdut.xanalog.voff)"}),
 }
 SUPPLIES = {"vdd": "SIGNOFF_VDD", "vddd": "SIGNOFF_VDDD"}

@@ -14,16 +14,8 @@ XMC com VBC src VDDA sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.
 XSP OUTP SWP com com sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSN OUTN SWN com com sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* switch well to substrate
-* The kit's diode library has no n-well-to-substrate diode (dantenna and dpantenna are diffusion
-* junctions, ddnwpsub a deep n-well), and the SG13G2 Process Specification gives no n-well
-* junction capacitance (section 2.17, Parasitic Capacitances). The junction is in the kit's
-* bipolar models instead, as the collector-base junction of the pnpMPA, n-well base over
-* substrate collector (HBT model library, pnpMPA section): 0.97 fF/um2 at 0 V, vjc 0.58 V,
-* mjc 0.3, with no perimeter term. We hold it fixed at the node's 1.1 V, 0.70 fF/um2 or 12.7 fF
-* for the 4 um by 4.5 um well, because a bipolar instance would add three inner nodes to each
-* of the 255 units. The cell has no substrate port, so it goes to ground, which every deck
-* ties to VSSA.
-CWELL com 0 12.7f
+* The switch well's junction to the substrate (10.6 fF at 1.1 V for the drawn well) is not in
+* this schematic, because LVS can't match an ideal capacitor. layout/pex.py adds it to the
+* drawn array's extraction, which the whole-macro benches simulate.
 
 .ends unit_cell

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""A PNG of the drawn bias core: python3 layout/plot.py build/gds/bias_core.gds doc/img/bias_core_layout.png"""
+"""A PNG of a drawn block: python3 layout/plot.py build/gds/bias_core.gds doc/img/bias_core_layout.png"""
 import sys
 
 import klayout.db as db
@@ -40,7 +40,7 @@ def main(gds, png):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"bias core as drawn, {box.width() / 1000:.0f} um x {box.height() / 1000:.0f} um")
+    axes.set_title(f"{top.name.replace('_', ' ')} as drawn, {box.width() / 1000:.0f} um x {box.height() / 1000:.0f} um")
     axes.legend(loc="upper left", fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(png, dpi=90)

@@ -101,6 +101,28 @@ def unit_sigma(currents):
     return float(np.std(currents, ddof=1) / np.mean(currents))
 
 
+def segment_sigma(msb_cells, lsb_units):
+    """sigma(I)/I of one unit from the drawn array's segment currents.
+
+    An MSB cell sums 16 units, so its mean unit current I_m / 16 scatters with sigma / 4 and
+    counts 16 times in the pooled variance
+
+        sigma^2 = (sum_l (I_l - I)^2 + sum_m 16 (I_m / 16 - I)^2) / 29,   I = I_total / 255
+
+    over the 15 LSB units and 15 MSB cells, relative to the mean unit current I.
+    """
+    msb_cells = np.asarray(msb_cells, dtype=float)
+    lsb_units = np.asarray(lsb_units, dtype=float)
+    if msb_cells.shape != (MSB_CELLS,) or lsb_units.shape != (LSB_UNITS,):
+        raise ValueError(f"need {MSB_CELLS} MSB cell and {LSB_UNITS} LSB unit currents")
+    both = np.concatenate([msb_cells, lsb_units])
+    if not np.all(np.isfinite(both)) or np.any(both <= 0):
+        raise ValueError("a segment current is not a positive number")
+    mean = (msb_cells.sum() + lsb_units.sum()) / (MSB_CELLS * UNITS_PER_MSB + LSB_UNITS)
+    squares = np.sum((lsb_units - mean) ** 2) + UNITS_PER_MSB * np.sum((msb_cells / UNITS_PER_MSB - mean) ** 2)
+    return float(np.sqrt(squares / (MSB_CELLS + LSB_UNITS - 1)) / mean)
+
+
 def read_record(path):
     """Unit currents of a mismatch record: one current in amperes a line, '#' lines are comments."""
     path = Path(path)

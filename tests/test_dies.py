@@ -143,3 +143,76 @@ def test_thermometer_splits_the_code_into_msb_cells_and_lsb_units():
     assert lsb.tolist() == [1] * 10 + [0] * 5
     msb, lsb = dies.thermometer(np.array([0, 255]))
     assert msb.sum(axis=1).tolist() == [0, 15] and lsb.sum(axis=1).tolist() == [0, 15]
+
+
+# the drawn array's segment currents
+
+def test_segment_sigma_of_known_currents():
+    # LSB units at +-1%, MSB cells exact: the pooled variance holds the LSB units alone
+    lsb = np.array([1.01, 0.99] * 7 + [1.0])
+    msb = np.full(dies.MSB_CELLS, 16.0)
+    assert dies.segment_sigma(msb, lsb) == pytest.approx(np.sqrt(14e-4 / 29), rel=1e-9)
+
+
+def test_segment_sigma_weights_an_msb_cell_by_its_sixteen_units():
+    # one MSB cell 1.6% high is a unit mean 0.1% high, counted 16 times
+    msb = np.full(dies.MSB_CELLS, 16.0)
+    msb[3] = 16.0 * 1.001
+    lsb = np.ones(dies.LSB_UNITS)
+    mean = (msb.sum() + lsb.sum()) / 255
+    squares = 14 * 16 * (1 - mean) ** 2 + 16 * (1.001 - mean) ** 2 + 15 * (1 - mean) ** 2
+    assert dies.segment_sigma(msb, lsb) == pytest.approx(np.sqrt(squares / 29) / mean, rel=1e-9)
+    # the same deviation on one LSB unit counts once
+    msb[3], lsb[3] = 16.0, 1.001
+    assert dies.segment_sigma(msb, lsb) < 0.3 * np.sqrt(squares / 29)
+
+
+@pytest.mark.parametrize("msb, lsb", [(np.full(14, 16.0), np.ones(15)),
+                                      (np.full(15, 16.0), np.ones(16)),
+                                      (np.full(15, 16.0), np.r_[np.ones(14), -1.0]),
+                                      (np.full(15, 16.0), np.r_[np.ones(14), np.nan])])
+def test_segment_sigma_refuses_a_bad_record(msb, lsb):
+    with pytest.raises(ValueError):
+        dies.segment_sigma(msb, lsb)
+
+
+def sweep(tmp_path, points):
+    path = tmp_path / "segments.dat"
+    path.write_text(" v-sweep i(vop)\n" + "".join(f"{p:.8e} {c:.8e}\n" for p, c in points))
+    return path
+
+
+def test_array_bench_reads_each_segment_above_the_base(tmp_path):
+    points = [(0, 1e-10)] + [(n, 16e-6 * (16 if n <= 15 else 1) + n * 1e-9) for n in range(1, 31)]
+    base, currents = bench.segment_currents(sweep(tmp_path, points[::-1]))
+    assert base == pytest.approx(1e-10)
+    assert currents["M0"] == pytest.approx(256e-6 + 1e-9 - 1e-10)
+    assert currents["M14"] == pytest.approx(256e-6 + 15e-9 - 1e-10)
+    assert currents["L0"] == pytest.approx(16e-6 + 16e-9 - 1e-10)
+    assert currents["L14"] == pytest.approx(16e-6 + 30e-9 - 1e-10)
+
+
+def test_array_bench_fails_on_a_missing_point(tmp_path):
+    points = [(n, 1e-5) for n in range(31) if n != 17]
+    with pytest.raises(ValueError, match="17"):
+        bench.segment_currents(sweep(tmp_path, points))
+
+
+def test_array_bench_fails_on_a_garbled_point(tmp_path):
+    path = sweep(tmp_path, [(n, 1e-5) for n in range(31)])
+    path.write_text(path.read_text() + "3.5 1e-5\n")
+    with pytest.raises(ValueError):
+        bench.segment_currents(path)
+
+
+def test_array_deck_steers_each_segment_alone():
+    text = bench.array_deck("* header", "* cells")
+    assert "dc vsel 0 30 1" in text
+    # segment 4 is MSB cell 3: its SWP line goes low when VSEL stands at 4
+    assert "BM3 onm3 0 V = abs(V(sel) - 4) < 0.5 ? 1 : -1" in text
+    assert "Sswpm3lo swpm3 0 onm3 0 line_switch" in text
+    assert "Sswpm3hi swpm3 voff 0 onm3 line_switch" in text
+    assert "Sswnm3lo swnm3 0 0 onm3 line_switch" in text
+    assert "Sswnl14hi swnl14 voff onl14 0 line_switch" in text
+    ports = [line for line in text.splitlines() if line.startswith("XARRAY")][0].split()[1:-1]
+    assert len(ports) == 66 and ports[-2:] == ["op", "mid"] and ports[4] == "swpm0" and ports[34] == "swpl0"

@@ -189,15 +189,15 @@ def codes_record(error_lsb=0.2):
     codes = walk_codes()
     t, columns = clocked_record(codes, error_lsb, 381)
     msb, lsb = (np.array(post.deck_codes(list(levels))) for levels in common_levels(codes))
-    columns["v(xdut.xanalog.xcm00.xu00.com)"] = staircase(t, msb, 1.0 * NS, 0.3 * NS)
-    columns["v(xdut.xanalog.xcl00.com)"] = staircase(t, lsb, 1.0 * NS, 0.3 * NS)
+    columns[post.BENCHES["codes"][1]["msb_common"]] = staircase(t, msb, 1.0 * NS, 0.3 * NS)
+    columns[post.BENCHES["codes"][1]["lsb_common"]] = staircase(t, lsb, 1.0 * NS, 0.3 * NS)
     return t, columns
 
 
 def run_codes(t, columns):
     return post.codes_figures(t, columns["v(clk)"], columns["v(outp)"], columns["v(outn)"],
-                              columns["v(xdut.xanalog.xcm00.xu00.com)"],
-                              columns["v(xdut.xanalog.xcl00.com)"], VDDD)
+                              columns[post.BENCHES["codes"][1]["msb_common"]],
+                              columns[post.BENCHES["codes"][1]["lsb_common"]], VDDD)
 
 
 @pytest.mark.parametrize("error_lsb", [0.2, 0.45])
@@ -281,14 +281,14 @@ def step_record(tau_rise, tau_fall, sag_rise=0.30, sag_fall=0.20, glitch_rise=0.
                "v(outn)": outn, "v(xdut.xanalog.cka)": np.interp(t, cka_times, cka_values),
                "v(xdut.xanalog.swpm14)": np.interp(t, gate_times, swp_values),
                "v(xdut.xanalog.swnm14)": np.interp(t, gate_times, VDD + 1.0 - swp_values),
-               "v(xdut.xanalog.xcm14.xu00.com)": common, "v(xdut.xanalog.voff)": voff}
+               post.BENCHES["step"][1]["common"]: common, "v(xdut.xanalog.voff)": voff}
     return t, columns
 
 
 def run_step(t, columns):
     return post.step_figures(t, columns["v(clk)"], columns["v(outp)"], columns["v(outn)"],
                              columns["v(xdut.xanalog.cka)"], columns["v(xdut.xanalog.swpm14)"],
-                             columns["v(xdut.xanalog.swnm14)"], columns["v(xdut.xanalog.xcm14.xu00.com)"],
+                             columns["v(xdut.xanalog.swnm14)"], columns[post.BENCHES["step"][1]["common"]],
                              columns["v(xdut.xanalog.voff)"], VDD, VDDD)
 
 
