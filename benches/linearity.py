@@ -9,7 +9,9 @@ run prints sigma_pct, and the model draws its dies with that sigma(I)/I.
     python3 benches/linearity.py          255 unit cells
     python3 benches/linearity.py array    the current array, drawn or not
 
-With `array`, the bench runs the array cell as it is in the macro. Its units share OUTP and
+With `array`, the bench runs the array cell as it is in the macro, on the bias core from the
+run's netlist; the VOFF buffer and the pins' input buffers and shifters come from their
+schematics where the netlist lacks them. Its units share OUTP and
 OUTN, so each of the 15 MSB cells and 15 LSB units is steered to OUTP alone in turn, its
 gate lines switched between VSSA and the VOFF buffer's rail, and the pooled sigma of one
 unit comes from those 30 segment currents.
@@ -19,9 +21,11 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-from benches.netlist import ENABLE_PRINT, TRIM_INPUTS, check_enabled, control_pins, run_ngspice, write_spiceinit  # noqa: E402
+from benches.netlist import (ENABLE_PRINT, TRIM_INPUTS, check_enabled, control_pins, defined_subckts, inline,  # noqa: E402
+                             run_ngspice, write_spiceinit)
 from model.dies import LSB_UNITS, MSB_CELLS, inl_dnl, linearity, read_record, segment_sigma, unit_sigma, worst  # noqa: E402
 from model.trim import DEFAULT_CODE  # noqa: E402
 
@@ -144,7 +148,14 @@ def unit_currents(path):
     return currents
 
 
+# cells that feed the array's bias and the core's pins, taken as schematics when the run's
+# netlist lacks them
+FEEDERS = ("bias_opamp", "voff_buffer", "input_buffer", "level_shifter")
+
+
 def array_main(workdir, header, cells, seed):
+    defined = defined_subckts(cells)
+    cells = "\n".join([cells] + [inline(ROOT / f"cells/{name}.spice", defined) for name in FEEDERS])
     check_enabled(run_ngspice(workdir, "array", array_deck(header, cells)))
     base, currents = segment_currents(workdir / "segments.dat")
     msb = [currents[f"M{cell}"] for cell in range(MSB_CELLS)]

@@ -421,6 +421,15 @@ follow in later work, with their own findings.
        small and its recovery slope 4 ns after the edge leaves 0.065 LSB (notes on the
        driver's routed loads and the VOFF buffer's recovery).
      - driver bench at four corners; step bench at ss_hot
+   * - 47
+     - A gradient budget of a tenth of a row-by-row order can't be met along the rows, where a
+       row-by-row order is already immune, and its bowl figure depends on where its LSB row sits.
+     - a budget that can never be met
+     - The drawn order (model/array_order.py) holds at most 0.1 LSB of INL for each 1% term, the
+       linear one over twelve directions. The gradient bench prints the drawn order beside a
+       row-by-row and a raster order of the places: 0.025, 0.449 and 0.127 LSB for the linear
+       gradient, 0.010, 0.120 and 0.012 LSB for the bowl.
+     - gradient bench, rows gradient_linear_inl and gradient_bowl_inl
    * - 48
      - A VDDD-good level of 0.7 V releases before the level shifters work at ss_cold (about
        0.78 V), so with a slow VDDD ramp ENA follows a stale or random EN shifter.
@@ -445,3 +454,14 @@ follow in later work, with their own findings.
        macro, is ``make supply-order`` and its results are in the supply-order page. A corner of
        the startup bench still takes over 8 CPU minutes (pending row startup_cpu).
      - startup and supply_loss benches at four corners; ``make supply-order``
+   * - 51
+     - A unit takes its gate voltage from VBP, referred to the master's VDDA, so it moves by
+       2 dV/Vov, about 0.44% a millivolt. A linear VDDA drop of 3.5 mV across a fixed MSB order
+       gives about 0.5 LSB of INL, and no deck or model carried rail resistance.
+     - INL can pass CI and fail on silicon
+     - The drawn array takes VDDA on a Metal5 strap over every column and a TopMetal1 strap over
+       every row, fed from both sides. The gradient bench solves that mesh with the kit's sheet
+       resistances and the array current, refers it to the grid's centre, where the master's
+       source ties, and moves each unit by its sensitivity from a block run (0.38 to 0.53% a
+       millivolt): the drop is 0.04 to 0.05 mV and the drawn order's INL from it under 0.001 LSB.
+     - gradient bench at four corners, row gradient_vdda_inl

@@ -20,7 +20,7 @@ from pathlib import Path
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 SOURCES = {"schematic": "schematic", "extracted": "extracted core", "model": "model"}
 # benches whose row is read from the model, fed by block runs
-MODEL_BENCHES = {"linearity", "spectrum"}
+MODEL_BENCHES = {"linearity", "spectrum", "gradient"}
 INSTANCE = re.compile(r"^\s*x\S*\s+(.*)$", re.IGNORECASE)
 CELL_FILES = "cells"
 

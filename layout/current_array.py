@@ -38,6 +38,11 @@ VDDA_WELL = (0.0, -0.42, 5.87, 12.82)
 SWITCH_WELL = (7.67, -0.42, 11.38, 3.62)
 SWITCH_WELL_UM = (round(SWITCH_WELL[2] - SWITCH_WELL[0], 3), round(SWITCH_WELL[3] - SWITCH_WELL[1], 3))
 
+# a dummy's Metal1 ties: its source's drain strip to the VDDA well tie, over the source's gate,
+# and its common node's tie to that strip
+DUMMY_BRIDGE = (1.3, 6.0, 3.75, 6.3)
+DUMMY_COMMON = (3.7, 0.2, 5.1, 0.5)
+
 # row tracks on Metal2, centre y in the site
 GATE_TRACKS = [2.65 + 0.62 * k for k in range(14)]
 GATE_WIDTH = 0.22
@@ -107,9 +112,9 @@ def row_lines(row):
     """The gate lines of one drawn row, bottom first: [(net, track y, switch, [columns])].
 
     MSB pairs come first, then the LSB units'. A full-scale step moves every SWP line one way and
-    every SWN line the other, so the SWP lines take the lower half of the tracks and the SWN
-    lines the upper half, in the opposite order: neighbours mostly move together, and only a
-    cell's own pair meets across the middle. A half of fewer lines than tracks spreads them out.
+    every SWN line the other, so the SWP lines take one half of the tracks and the SWN lines the
+    other, in the opposite order: neighbours mostly move together, and only a cell's own pair
+    meets across the middle. A half of fewer lines than tracks spreads them out.
     """
     pairs = {}
     for col in range(1, SITES - 1):
@@ -122,10 +127,14 @@ def row_lines(row):
     if len(ordered) > half:
         raise ValueError(f"row {row} needs {len(ordered)} gate line pairs, more than the {half} a half holds")
     spread = [round(k * (half - 1) / max(len(ordered) - 1, 1)) for k in range(len(ordered))]
+    # Every other block row trades the halves, so that each cell's SWP and SWN lines meet the
+    # site's bias nets in equal measure and a full-scale step kicks VBP by no net charge.
+    low, high = ("switch_p", "switch_n") if (row - 1) // array_order.BLOCK % 2 == 0 else ("switch_n", "switch_p")
     lines = []
     for index, (swp, swn, cols) in enumerate(ordered):
-        lines.append((swp, GATE_TRACKS[spread[index]], "switch_p", cols))
-        lines.append((swn, GATE_TRACKS[len(GATE_TRACKS) - 1 - spread[index]], "switch_n", cols))
+        nets = {"switch_p": swp, "switch_n": swn}
+        lines.append((nets[low], GATE_TRACKS[spread[index]], low, cols))
+        lines.append((nets[high], GATE_TRACKS[len(GATE_TRACKS) - 1 - spread[index]], high, cols))
     return sorted(lines, key=lambda line: line[1])
 
 
@@ -263,6 +272,11 @@ def main(out):
                     spur(x0, y0, name, VDDA_TRACK)
                 rect(top, "Metal2", x0 + STACK_X - 0.22, y0 + OUTPUT_VIA1 - 0.1,
                      x0 + OUTPUT_X["OUTN"] + 0.145, y0 + OUTPUT_VIA1 + 0.2)
+                # Inner nodes on VDDA too, so every dummy device is shorted and no node floats:
+                # the source's drain strip across the source to its well tie, the common node's
+                # tie along the bottom to that strip.
+                rect(top, "Metal1", x0 + DUMMY_BRIDGE[0], y0 + DUMMY_BRIDGE[1], x0 + DUMMY_BRIDGE[2], y0 + DUMMY_BRIDGE[3])
+                rect(top, "Metal1", x0 + DUMMY_COMMON[0], y0 + DUMMY_COMMON[1], x0 + DUMMY_COMMON[2], y0 + DUMMY_COMMON[3])
 
     left_end = GATE_RISER_X0 - GATE_RISER_PITCH * len(MSB_NETS) - 0.4
     riser_x = {net: GATE_RISER_X0 - GATE_RISER_PITCH * k for k, net in enumerate(MSB_NETS)}

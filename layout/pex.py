@@ -11,8 +11,10 @@ collector (HBT model library, pnpMPA section): 0.97 fF/um2 at 0 V, vjc 0.58 V, m
 no perimeter term. We hold it fixed at the common node's 1.1 V above the substrate, over the
 drawn well of layout/current_array.py.
 
-The switches are the extraction's only 0.45 um devices and their body is the well, so every
-such body net is a common node, dummies too. Magic names most of them by the well's lower left
+The dummies have every terminal on VDDA, so they carry no current and no charge, and their
+devices are left out, which saves a fifth of a start-up deck's CPU. The switches are the
+extraction's only 0.45 um devices and their body is the well, so every other such body net is
+a common node. Magic names most of them by the well's lower left
 corner (well_20_85_n0_42 is x 20.85, y -0.42 um), because the sixteen units of an MSB cell
 can't be told apart by their wiring; the site follows from that corner.
 
@@ -43,6 +45,18 @@ SITE_NAME = re.compile(r"^xu(r\d\dc\d\d)_com$")
 def junction_ff(area_um2):
     """Junction capacitance of an n-well of that area at WELL_V of reverse bias."""
     return area_um2 * ZERO_BIAS_FF_UM2 / (1 + WELL_V / BUILT_IN_V) ** GRADING
+
+
+def drop_shorted(text):
+    """The netlist without its devices whose four terminals sit on one net, and their count."""
+    kept, dropped = [], 0
+    for line in text.splitlines(keepends=True):
+        fields = line.split()
+        if len(fields) >= 6 and fields[0].upper().startswith("X") and len(set(fields[1:5])) == 1:
+            dropped += 1
+            continue
+        kept.append(line)
+    return "".join(kept), dropped
 
 
 def switch_wells(text):
@@ -84,6 +98,7 @@ def complete(text, area_um2, pitch=PITCH, well=SWITCH_WELL, sites=SITES):
     """Magic's netlist with its common nodes named xuR05C12_com and a junction on each."""
     if re.search(rf"^{ADDED}\d", text, re.MULTILINE):
         raise ValueError("the netlist already holds well junctions")
+    text, dropped = drop_shorted(text)
     wells = switch_wells(text)
     if not wells:
         raise ValueError("the netlist holds no switch")
@@ -103,7 +118,8 @@ def complete(text, area_um2, pitch=PITCH, well=SWITCH_WELL, sites=SITES):
 
     body = re.sub(r"[^\s=]+", rename, text[:ends[0]])
     value = junction_ff(area_um2)
-    lines = [f"* switch well junctions, {area_um2:.2f} um2 at {WELL_V} V each (layout/pex.py)"]
+    lines = [f"* {dropped} shorted dummy devices left out; switch well junctions, {area_um2:.2f} um2 "
+             f"at {WELL_V} V each (layout/pex.py)"]
     lines += [f"{ADDED}{index} {names[net]} {SUBSTRATE} {value:.3f}f" for index, net in enumerate(wells)]
     return body + "\n".join(lines) + "\n" + text[ends[0]:], len(wells), value
 

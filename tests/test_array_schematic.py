@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from model import array_order  # noqa: E402
 
 SCHEMATIC = ROOT / "cells/current_array.spice"
-DUMMY_NETS = ["VDDA"] * 7
+DUMMY = ["VDDA", "unit_dummy"]
 
 
 def logical_lines(text):
@@ -24,7 +24,7 @@ def logical_lines(text):
 
 
 def unit_instances(text):
-    """Instance name to its seven nets, for every unit_cell instance of the array's subcircuit."""
+    """Instance name to its nets and cell, for every instance of the array's subcircuit."""
     found = {}
     inside = False
     for line in logical_lines(text):
@@ -36,20 +36,20 @@ def unit_instances(text):
         elif fields[0].lower() == ".ends":
             inside = False
         elif inside and fields[0].upper().startswith("X"):
-            if fields[-1] != "unit_cell" or len(fields) != 9:
-                raise ValueError(f"{fields[0]} is not a unit_cell instance with seven nets")
+            if (fields[-1], len(fields)) not in (("unit_cell", 9), ("unit_dummy", 3)):
+                raise ValueError(f"{fields[0]} is neither a unit_cell with seven nets nor a unit_dummy on one")
             if fields[0] in found:
                 raise ValueError(f"{fields[0]} appears twice")
-            found[fields[0]] = fields[1:8]
+            found[fields[0]] = fields[1:]
     return found
 
 
 def expected_nets(kind, index):
     if kind == "msb":
-        return ["VDDA", "VBP", "VBC", f"SWPM{index}", f"SWNM{index}", "OUTP", "OUTN"]
+        return ["VDDA", "VBP", "VBC", f"SWPM{index}", f"SWNM{index}", "OUTP", "OUTN", "unit_cell"]
     if kind == "lsb":
-        return ["VDDA", "VBP", "VBC", f"SWPL{index}", f"SWNL{index}", "OUTP", "OUTN"]
-    return DUMMY_NETS
+        return ["VDDA", "VBP", "VBC", f"SWPL{index}", f"SWNL{index}", "OUTP", "OUTN", "unit_cell"]
+    return DUMMY
 
 
 def mismatches(found):
@@ -115,5 +115,7 @@ def test_catches_a_missing_and_an_extra_instance():
 def test_refuses_a_garbled_instance():
     with pytest.raises(ValueError):
         unit_instances(".subckt current_array VDDA\nXUR01C01 VDDA VBP unit_cell\n.ends\n")
+    with pytest.raises(ValueError):
+        unit_instances(".subckt current_array VDDA\nXUR00C00 VDDA VDDA unit_dummy\n.ends\n")
     with pytest.raises(ValueError):
         array_order.role(18, 0)

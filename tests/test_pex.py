@@ -72,3 +72,13 @@ def test_refuses_no_switch_two_subcircuits_or_a_second_pass():
     done, _, _ = pex.complete(one, 10.0, **GRID)
     with pytest.raises(ValueError, match="already holds"):
         pex.complete(done, 10.0, **GRID)
+
+
+def test_leaves_out_shorted_dummies_only():
+    dummy = [f"X7{k} VDDA VDDA VDDA VDDA {SWITCH}" for k in range(2)] + [f"X80 VDDA VDDA VDDA VDDA {SOURCE}"]
+    # a device with three terminals on VDDA and one elsewhere is no dummy
+    partial = f"X90 src VDDA VDDA VDDA {SOURCE}"
+    out, wells, _ = pex.complete(netlist(*pair("well_12_00_19_50"), *dummy, partial), 10.0, **GRID)
+    assert wells == 1
+    assert "X70 " not in out and "X71 " not in out and "X80 " not in out and "X90 src" in out
+    assert "3 shorted dummy devices left out" in out

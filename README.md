@@ -9,8 +9,8 @@ cancels. A 5-bit static trim, picked once at typical, takes out what remains.
 
 ```
  D[7:0] --> input register --> 4-to-15 MSB decoder --+         VDDA domain (3.0 to 3.6 V)
- CLK ---->  (VDDD, stdcells)   4-to-15 LSB decoder --+--> 30 input buffers and level shifters --> 30 latched drivers --> 15 MSB cells (16 units)
- EN ----->  EN synchroniser                          |         ^ CKA, VOFF                                            15 LSB cells (1 unit)
+ CLK ---->  (VDDD, stdcells)   4-to-15 LSB decoder --+--> 30 input buffers and level shifters --> 30 latched drivers --> current array: 15 MSB cells (16 units)
+ EN ----->  EN synchroniser                          |         ^ CKA, VOFF                                            and 15 LSB units, 16 x 16 sites
                                                      +-- CLK input buffer and level shifter --> clock buffer --+             | VBP, VBC
  TRIM[4:0], EN --> input buffers and level shifters --+                                                                     |
  VREF --> op-amp --> NMOS follower -+--> cascoded PMOS mirror master with trim slices ----------------------+
@@ -70,9 +70,18 @@ Figures from `.ci/run` on a clean clone of commit 343200b with an empty HOME on 
 
 The start-up cases are in the datasheet's Power-up section.
 
-The bias core is drawn (`make layout`, picture in `doc/img/bias_core_layout.png`): 51516 um2 and
-1347 fF of wiring capacitance, DRC clean and matched by LVS in `signoff/daptrim_bias.toml`,
-which also holds loop_pm on the drawn core alone (81.3 deg). `make trim-yield` was last run on commit 393b762, whose cells are not recorded, and not on the cells of this run; there all 40 fixed-seed samples stayed within 2% at every corner and supply pair (doc/trim_yield.md). The trim steps between neighbouring codes lie within 0.353% to 0.454% of 0.80 V at tt (doc/trim_law.md).
+The bias core and the current array are drawn (`make layout`, pictures in `doc/img/`). The bias
+core takes 51516 um2 with 1347 fF of wiring capacitance, DRC clean and matched by LVS in
+`signoff/daptrim_bias.toml`, which also holds loop_pm on the drawn core alone. The array takes
+62446 um2, 16 by 16 unit sites in a ring of dummies, in the symmetric switching order of
+`model/array_order.py`. `signoff/daptrim_array.toml` holds it DRC clean, matched by LVS, with inl
+from a mismatch run of its extracted units on the drawn bias core, and a planted crossing of two
+MSB cells' gate lines that LVS must catch. The gradient rows hold the drawn order under a 1%
+linear gradient, a 1% bowl and the drop across the drawn VDDA grid; the datasheet gives it beside
+a row-by-row and a raster order. `make trim-yield` was last run on commit 393b762, whose cells
+are not recorded, and not on the cells of this run; there all 40 fixed-seed samples stayed within
+2% at every corner and supply pair (doc/trim_yield.md). The trim steps between neighbouring codes
+lie within 0.353% to 0.454% of 0.80 V at tt (doc/trim_law.md), a run on the schematic array.
 
 ## Pins
 

@@ -15,8 +15,8 @@ and the analog part from 3.3 V.
 
 ```
  D[7:0] --> input register --> 4-to-15 MSB decoder --+         VDDA domain (3.0 to 3.6 V)
- CLK ---->  (VDDD, stdcells)   4-to-15 LSB decoder --+--> 30 input buffers and level shifters --> 30 latched drivers --> 15 MSB cells (16 units)
- EN ----->  EN synchroniser                          |         ^ CKA, VOFF                                            15 LSB cells (1 unit)
+ CLK ---->  (VDDD, stdcells)   4-to-15 LSB decoder --+--> 30 input buffers and level shifters --> 30 latched drivers --> current array: 15 MSB cells (16 units)
+ EN ----->  EN synchroniser                          |         ^ CKA, VOFF                                            and 15 LSB units, 16 x 16 sites
                                                      +-- CLK input buffer and level shifter --> clock buffer --+             | VBP, VBC
  TRIM[4:0], EN --> input buffers and level shifters --+                                                                     |
  VREF --> op-amp --> NMOS follower -+--> cascoded PMOS mirror master with trim slices ----------------------+
@@ -162,6 +162,40 @@ and draw charge from the output through the gate-drain overlap: -7.4 mV in the s
 ss_hot. The same glitch, smaller because IB is still coming up, is the start-up floor below, and
 at VDDD loss the reset's write of code 0 dips the outputs likewise.
 
+## Current array
+
+The 255 unit cells sit in one drawn array of 16 by 16 sites inside a ring of dummy units, 18 by
+18 sites of 13.18 by 12.75 um (layout/current_array.py, 260.4 by 239.8 um with its edge risers and
+buses). The grid is 16 blocks of 4 by 4 sites. MSB cell k takes the same place in every block, so
+its 16 units span the whole array, and the sixteenth place of every block holds the 15 LSB units
+and one dummy. The places and their switching order are one table, model/array_order.py, which the
+drawing, the schematic's test and the model read. The MSB order keeps the running sum of the
+places' offsets close to the straight line to its end in every direction, and the LSB units take
+the blocks in pairs about the centre.
+
+| order | linear 1%, worst of 12 directions (LSB) | bowl 1% (LSB) | VDDA drop (LSB) |
+|---|---|---|---|
+| drawn | 0.0246 | 0.0102 | 0.00024 |
+| row by row | 0.449 | 0.120 | 0.00065 |
+| raster of the places | 0.127 | 0.0117 | 0.00012 |
+
+The table is the gradient bench at tt (model, unit supply sensitivity 0.449% a millivolt from a
+block run on the drawn bias core). A gradient is 1% of the unit current from the grid's centre to
+its corner. The VDDA drop is solved on the drawn straps (a Metal5 strap over every column and a
+TopMetal1 strap over every row, fed from both sides) with 4 mA drawn at the units and the master's
+source tied at the centre, and it is at most 0.05 mV. The project holds the drawn order at most
+0.1 LSB for each term.
+
+Each row carries its own gate lines on Metal2, the SWP lines in one half of the row's tracks and
+the SWN lines in the other, the halves traded in every other block row, so a full-scale step
+moves neighbouring lines together and puts no net charge on VBP. OUTP and OUTN run down every
+column as a balanced pair. The extraction holds 10.3 pF of wiring: 151 to 272 fF on an MSB gate
+line, 14 to 55 fF on an LSB line, 509 and 504 fF on OUTP and OUTN, and 2.8 and 2.6 pF on VBP and
+VBC, most of them to VDDA. Magic's rules leave out the n-well's capacitance, so `make pex` adds
+each switch well's junction (10.6 fF) and names each common node by its site (layout/pex.py). The
+whole-macro benches simulate that netlist. The dummies have every terminal on VDDA, and their
+devices are left out of it.
+
 ## Specifications
 
 Figures from `.ci/run` on a clean clone of commit 343200b with an empty HOME on 2026-12-24 (8 cores, 42 minutes 3 seconds of wall time, 296.6 minutes of CPU). That run ended `SIGNOFF OPEN` for daptrim and `SIGNOFF PASS` for daptrim_bias: startup_peak, startup_floor and supply_loss_floor are unmet and stand in `signoff/pending` with their reasons. The simulated column says, for each row, whether it comes from the model or the schematic and which drawn blocks its bench held: the bias core is simulated as extracted from its drawing (capacitance only), and every other block as its schematic with the planned array's routed wire loads (0.3 pF on each MSB gate line, 30 fF on each LSB line, 0.7 pF on each output line). inl, dnl and sfdr come from the model fed by block runs at the same corner and seed; the logic rows from Icarus and the kit's OpenROAD flow. Ranges are over the supply pairs and seeds of a corner, and for the four mismatch rows over 30 fixed-seed samples at each corner they name. The table is written by `python3 doc/results.py` from that run's values.
@@ -234,7 +268,13 @@ The curves are drawn by `python3 doc/plots.py` from the spec folder of the CI ru
 ## Layout
 
 The bias core is drawn (layout/bias_core.py): 51516 um2, 1347 fF of wiring capacitance in its
-extraction, DRC clean in the kit's KLayout deck and matched to its schematic by LVS. The other
-blocks are simulated as schematics with the planned array's routed wire loads.
+extraction, DRC clean in the kit's KLayout deck and matched to its schematic by LVS. The current
+array is drawn (layout/current_array.py): 62446 um2, DRC clean and matched by LVS in
+`signoff/daptrim_array.toml`, which also holds inl on the drawn array's extracted units alone.
+The drivers, level shifters, clock buffer, VOFF buffer and power-on reset are simulated as
+schematics, with estimated wiring on the reset line, the bias lines from the core to the array
+and the output lines from the array to the pins.
 
 ![The drawn bias core](img/bias_core_layout.png)
+
+![The drawn current array](img/current_array_layout.png)
