@@ -14,7 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.netlist import ENABLE_PRINT, TRIM_INPUTS, check_enabled, control_pins, run_ngspice, write_spiceinit  # noqa: E402
+from benches.netlist import ENABLE_PRINT, biased_core, check_enabled, run_ngspice, write_spiceinit  # noqa: E402
 from model.gradient import bowl_inl, drawn_geometry, linear_inl, orders, vdda_inl  # noqa: E402
 from model.trim import DEFAULT_CODE  # noqa: E402
 
@@ -28,14 +28,7 @@ SLOPE_AGREEMENT = 0.05
 def deck(header, cells):
     return "\n".join([
         "gradient: unit current against its own VDDA", header, cells, "",
-        "VVDDA vdda 0 {vdd}",
-        "VREF vref_src 0 1.2", "RREF vref_src vref 1k",
-        f"VMID mid 0 {MID_SWING}",
-        *control_pins(DEFAULT_CODE),
-        "XVOFF vdda 0 vbp ena voff voff_buffer",
-        "",
-        "* bias core at the default trim code, its loop closed, its terminations on mid-swing",
-        f"XBIAS vdda 0 vref ena {TRIM_INPUTS} drive drive vbp vbc mid mid bias_core",
+        *biased_core(DEFAULT_CODE, MID_SWING),
         "",
         "* the unit on into OUTP, its source supply stepped from the core's",
         "VSTEP vunit vdda 0",

@@ -24,7 +24,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.netlist import (ENABLE_PRINT, TRIM_INPUTS, check_enabled, control_pins, defined_subckts, inline,  # noqa: E402
+from benches.netlist import (ENABLE_PRINT, biased_core, check_enabled, defined_subckts, inline,  # noqa: E402
                              run_ngspice, write_spiceinit)
 from model.dies import LSB_UNITS, MSB_CELLS, inl_dnl, linearity, read_record, segment_sigma, unit_sigma, worst  # noqa: E402
 from model.trim import DEFAULT_CODE  # noqa: E402
@@ -36,14 +36,7 @@ RECORD = "unit_currents.txt"
 
 def deck(header, cells, extra_control=()):
     lines = ["linearity: unit-cell mismatch run", header, cells, "",
-             "VVDDA vdda 0 {vdd}",
-             "VREF vref_src 0 1.2", "RREF vref_src vref 1k",
-             f"VMID mid 0 {MID_SWING}",
-             *control_pins(DEFAULT_CODE),
-             "XVOFF vdda 0 vbp ena voff voff_buffer",
-             "",
-             "* bias core at the default trim code, its loop closed, its terminations on mid-swing",
-             f"XBIAS vdda 0 vref ena {TRIM_INPUTS} drive drive vbp vbc mid mid bias_core",
+             *biased_core(DEFAULT_CODE, MID_SWING),
              "",
              "* every unit on into its own OUTP source, OUTN on the common mid-swing node"]
     for unit in range(UNITS):
@@ -75,14 +68,7 @@ def line_of(segment, polarity):
 
 def array_deck(header, cells):
     lines = ["linearity: mismatch run of the current array", header, cells, "",
-             "VVDDA vdda 0 {vdd}",
-             "VREF vref_src 0 1.2", "RREF vref_src vref 1k",
-             f"VMID mid 0 {MID_SWING}",
-             *control_pins(DEFAULT_CODE),
-             "XVOFF vdda 0 vbp ena voff voff_buffer",
-             "",
-             "* bias core at the default trim code, its loop closed, its terminations on mid-swing",
-             f"XBIAS vdda 0 vref ena {TRIM_INPUTS} drive drive vbp vbc mid mid bias_core",
+             *biased_core(DEFAULT_CODE, MID_SWING),
              "",
              "* the array, OUTP into its own source at mid-swing, OUTN on the common node",
              "XARRAY " + " ".join(array_ports()) + " current_array",

@@ -150,6 +150,20 @@ def control_pins(code):
 
 
 TRIM_INPUTS = "trim4_a trim3_a trim2_a trim1_a trim0_a"
+
+
+def biased_core(code, mid_swing):
+    """Supply, VREF through 1 kohm, EN and a trim code through their pins, the VOFF buffer and
+    the bias core, its loop closed and its terminations on a mid-swing node `mid`, for a static
+    block bench of units."""
+    return ["VVDDA vdda 0 {vdd}",
+            "VREF vref_src 0 1.2", "RREF vref_src vref 1k",
+            f"VMID mid 0 {mid_swing}",
+            *control_pins(code),
+            "XVOFF vdda 0 vbp ena voff voff_buffer",
+            "",
+            "* bias core at the default trim code, its loop closed, its terminations on mid-swing",
+            f"XBIAS vdda 0 vref ena {TRIM_INPUTS} drive drive vbp vbc mid mid bias_core"]
 ENABLE_PRINT = "print v(vdda) v(ena)"
 
 

@@ -419,8 +419,11 @@ follow in later work, with their own findings.
        skewed inverters a side into an 8u pull-down and a 6u pass device, and VOFF has 64 pF
        (a 4 pF MIM over 60 pF of fingered NMOS gate) on a 64u follower, so a step's sag stays
        small and its recovery slope 4 ns after the edge leaves 0.065 LSB (notes on the
-       driver's routed loads and the VOFF buffer's recovery).
-     - driver bench at four corners; step bench at ss_hot
+       driver's routed loads and the VOFF buffer's recovery). The drawn array replaced the
+       estimates: 151 to 272 fF on an MSB line and about 0.5 pF on each output line, with
+       each row's SWP and SWN lines in separate halves of its tracks so that a full-scale step
+       moves neighbours together (notes on the gate lines' coupling and on the bias kick).
+     - driver bench at four corners; step bench at ss_hot on the drawn array
    * - 47
      - A gradient budget of a tenth of a row-by-row order can't be met along the rows, where a
        row-by-row order is already immune, and its bowl figure depends on where its LSB row sits.

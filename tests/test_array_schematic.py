@@ -8,19 +8,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import array_order  # noqa: E402
+from tests.test_cell_ports import logical_lines  # noqa: E402
 
 SCHEMATIC = ROOT / "cells/current_array.spice"
 DUMMY = ["VDDA", "unit_dummy"]
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def unit_instances(text):

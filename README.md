@@ -21,23 +21,23 @@ cancels. A 5-bit static trim, picked once at typical, takes out what remains.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 343200b with an empty HOME on 2026-12-24 (8 cores, 42 minutes 3 seconds of wall time, 296.6 minutes of CPU). That run ended `SIGNOFF OPEN` for daptrim and `SIGNOFF PASS` for daptrim_bias: startup_peak, startup_floor and supply_loss_floor are unmet and stand in `signoff/pending` with their reasons. The simulated column says, for each row, whether it comes from the model or the schematic and which drawn blocks its bench held: the bias core is simulated as extracted from its drawing (capacitance only), and every other block as its schematic with the planned array's routed wire loads (0.3 pF on each MSB gate line, 30 fF on each LSB line, 0.7 pF on each output line). inl, dnl and sfdr come from the model fed by block runs at the same corner and seed; the logic rows from Icarus and the kit's OpenROAD flow. Ranges are over the supply pairs and seeds of a corner, and for the four mismatch rows over 30 fixed-seed samples at each corner they name. The table is written by `python3 doc/results.py` from that run's values.
+Figures from `.ci/run` on a clean clone of commit 54c8300 with an empty HOME on 2026-12-24 (8 cores, 79 minutes 10 seconds of wall time, 466 minutes of CPU). That run ended `SIGNOFF FAIL` for daptrim, because the startup bench passed signoff's 30-minute run limit at all four corners and its four rows (startup, startup_peak, startup_floor, enable_low_current) got no value, and `SIGNOFF PASS` for daptrim_array and daptrim_bias. Those rows and supply_loss_floor stand in `signoff/pending` with their reasons; it is not a signed-off run. The simulated column says, for each row, whether it comes from the model or the schematic and which drawn blocks its bench held: the bias core and the current array are simulated as extracted from their drawings (capacitance only; the array with its switch wells' junctions, layout/pex.py), and every other block as its schematic, with estimated wiring on the reset line, the bias lines from the core to the array and the output lines from the array to the pins. The driver bench keeps the planned 0.3 pF and 30 fF line loads on its own unit cells. inl, dnl and sfdr come from the model fed by block runs at the same corner and seed; the logic rows from Icarus and the kit's OpenROAD flow. Ranges are over the supply pairs and seeds of a corner, and for the four mismatch rows over 30 fixed-seed samples at each corner they name. The table is written by `python3 doc/results.py` from that run's values.
 
 | row | limit | unit | simulated | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
-| fs_trimmed | 0.784 to 0.816 | V | schematic, bias core drawn | 0.7986 | 0.7997 to 0.7998 | 0.7979 | 0.7973 | met |
-| fs_untrimmed | 0.776 to 0.824 | V | schematic, bias core drawn | 0.7986 | 0.7997 to 0.7998 | 0.7979 | 0.7973 | stretch, met |
-| model_fs | at most 1 | % | schematic, bias core drawn | 0.0548 | 0.0553 | 0.0392 | 0.0711 | met |
+| fs_trimmed | 0.784 to 0.816 | V | schematic, bias core and current array drawn | 0.799 | 0.8003 | 0.7984 to 0.7985 | 0.7977 | met |
+| fs_untrimmed | 0.776 to 0.824 | V | schematic, bias core and current array drawn | 0.799 | 0.8003 | 0.7984 to 0.7985 | 0.7977 | stretch, met |
+| model_fs | at most 1 | % | schematic, bias core and current array drawn | 0.0005 | 0.0171 | 0.0286 | 0.0232 | met |
 | inl | at most 0.5 | LSB | model, bias core drawn | 0.1305 to 0.1336 | 0.1139 to 0.1171 | 0.1498 to 0.1526 | 0.144 to 0.147 | met |
 | dnl | at most 0.3 | LSB | model, bias core drawn | 0.0924 to 0.096 | 0.0807 to 0.0842 | 0.1061 to 0.1097 | 0.102 to 0.1057 | met |
-| sfdr | at least 58 | dB | model, bias core drawn | 67.4 to 67.41 | 67.41 to 67.42 | 67.42 to 67.43 | 67.41 to 67.42 | met |
-| sfdr_stretch | at least 64 | dB | model, bias core drawn | 67.4 to 67.41 | 67.41 to 67.42 | 67.42 to 67.43 | 67.41 to 67.42 | stretch, met |
-| settle | at most 6 | ns | schematic, bias core drawn |  | 3.617 |  |  | met |
-| loop_pm | at least 55 | deg | schematic, bias core drawn | 82.62 | 81.27 | 83.64 | 83.52 | met |
-| startup | at most 10 | us | schematic, bias core drawn | 0.8429 | 1.528 | 1.217 | 0.547 | met |
-| function_typ | at most 0.5 | LSB | schematic, bias core drawn | 0.02137 |  |  |  | met |
-| power | at most 36 | mW | schematic, bias core drawn | 19.49 |  |  |  | met |
-| function | at most 0.5 | LSB | schematic, bias core drawn | 0.07193 | 0.07046 | 0.09046 | 0.06823 | met |
+| sfdr | at least 58 | dB | model, bias core drawn | 67.4 | 67.42 | 67.42 to 67.43 | 67.41 to 67.42 | met |
+| sfdr_stretch | at least 64 | dB | model, bias core drawn | 67.4 | 67.42 | 67.42 to 67.43 | 67.41 to 67.42 | stretch, met |
+| settle | at most 6 | ns | schematic, bias core and current array drawn |  | 3.898 |  |  | met |
+| loop_pm | at least 55 | deg | schematic, bias core and current array drawn | 82.62 | 81.27 | 83.64 | 83.52 | met |
+| startup | at most 10 | us | none | no value | no value | no value | no value | no value: its run failed |
+| function_typ | at most 0.5 | LSB | schematic, bias core and current array drawn | 0.04957 |  |  |  | met |
+| power | at most 36 | mW | schematic, bias core and current array drawn | 19.38 |  |  |  | met |
+| function | at most 0.5 | LSB | schematic, bias core and current array drawn | 0.07444 | 0.07222 | 0.09391 | 0.07445 | met |
 | logic_bench | at most 0 |  | configured | 0 |  |  |  | met |
 | logic_reset | at most 0 |  | configured | 0 |  |  |  | met |
 | flow_violations | at most 0 |  | configured | 0 |  |  |  | met |
@@ -45,11 +45,14 @@ Figures from `.ci/run` on a clean clone of commit 343200b with an empty HOME on 
 | hold_slack_slow | at least 0 | ns | configured | 0.2666 |  |  |  | met |
 | setup_slack_fast | at least 0 | ns | configured | 1.34 |  |  |  | met |
 | hold_slack_fast | at least 0 | ns | configured | 0.1823 |  |  |  | met |
-| on_gate_level | at most 10 | mV | schematic, bias core drawn | 0.1906 | 0.6654 | 0.1272 | 0.05421 | met |
-| common_node_move | at most 5 | mV | schematic, bias core drawn | 0.569 | 4.726 | 0.546 | 0.283 | met |
+| on_gate_level | at most 10 | mV | schematic, bias core drawn | 0.01728 | 0.379 | 0.02404 | 0.01981 | met |
+| common_node_move | at most 5 | mV | schematic, bias core drawn | 0.334 | 0.231 | 0.234 | 0.536 | met |
 | off_switch_margin | at least 0.3 | V | schematic, bias core drawn | 0.4766 | 0.3922 | 0.5255 | 0.5262 | met |
-| voff_sag | at most 400 | mV | schematic, bias core drawn | 72.45 | 60.91 | 71.62 | 87.87 | met |
-| voff_recovery | at most 0.1 | LSB | schematic, bias core drawn |  | 0.06458 |  |  | met |
+| voff_sag | at most 400 | mV | schematic, bias core drawn | 72.36 | 60.88 | 71.54 | 87.79 | met |
+| voff_recovery | at most 0.1 | LSB | schematic, bias core and current array drawn |  | 0.0302 |  |  | met |
+| gradient_linear_inl | at most 0.1 | LSB | model, bias core drawn | 0.02456 |  |  |  | met |
+| gradient_bowl_inl | at most 0.1 | LSB | model, bias core drawn | 0.01023 |  |  |  | met |
+| gradient_vdda_inl | at most 0.1 | LSB | model, bias core drawn | 0.000242 | 0.00024 | 0.00033 | 0.000225 | met |
 | reset_release | 2.55 to 2.95 | V | schematic | 2.795 | 2.765 | 2.796 | 2.812 | met |
 | reset_hysteresis | at least 50 | mV | schematic | 149.8 | 131.9 | 164.6 | 153.6 | met |
 | reset_vddd_margin | at least 0 | V | schematic | 0.1708 | 0.1874 | 0.1195 | 0.1749 | met |
@@ -59,14 +62,14 @@ Figures from `.ci/run` on a clean clone of commit 343200b with an empty HOME on 
 | reset_vddd_margin_mismatch | at least 0 | V | schematic | 0.1565 to 0.1884 |  | 0.104 to 0.1368 | 1.32e-05 to 0.1951 | met |
 | reset_delay_mismatch | 0.2 to 1 | us | schematic | 0.421 to 0.442 |  | 0.681 to 0.716 | 0.312 to 0.331 | met |
 | reset_current | at most 30 | uA | schematic | 13.61 | 11.75 | 8.894 | 17.8 | met |
-| unit_headroom | at most 1.9 | V | schematic, bias core drawn | 1.063 | 1.067 | 1.141 | 1.029 | met |
+| unit_headroom | at most 1.9 | V | schematic, bias core and current array drawn | 1.063 | 1.067 | 1.14 | 1.029 | met |
 | level_shifter_flip | at least 1 |  | schematic, bias core drawn | 1 | 1 | 1 | 1 | met |
-| startup_peak | at most 0.44 | V | schematic, bias core drawn | 0.5232 | 0.5387 | 0.5522 | 0.5037 | pending |
-| startup_floor | at least 0 | V | schematic, bias core drawn | -0.0002364 | -0.0002207 | -0.0003808 | -0.000269 | pending |
-| supply_loss_peak | at most 0.44 | V | schematic, bias core drawn | 0.4027 | 0.4014 | 0.4009 | 0.422 | met |
-| supply_loss_floor | at least 0 | V | schematic, bias core drawn | -0.007898 | -0.006438 | -0.01305 | -0.008849 | pending |
-| enable_low_current | at most 50 | uA | schematic, bias core drawn | 32.96 | 34.04 | 27.86 | 36.51 | met |
-| vddd_loss_current | at most 50 | uA | schematic, bias core drawn | 11.35 | 10.52 | 6.812 | 14.18 | met |
+| startup_peak | at most 0.44 | V | none | no value | no value | no value | no value | pending |
+| startup_floor | at least 0 | V | none | no value | no value | no value | no value | pending |
+| supply_loss_peak | at most 0.44 | V | schematic, bias core and current array drawn | 0.4032 | 0.4014 | 0.4009 | 0.4312 | met |
+| supply_loss_floor | at least 0 | V | schematic, bias core and current array drawn | -0.007141 | -0.005992 | -0.009251 | -0.00434 | pending |
+| enable_low_current | at most 50 | uA | none | no value | no value | no value | no value | no value: its run failed |
+| vddd_loss_current | at most 50 | uA | schematic, bias core and current array drawn | 11.35 | 10.53 | 6.815 | 14.19 | met |
 
 The start-up cases are in the datasheet's Power-up section.
 
