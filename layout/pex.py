@@ -28,7 +28,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from layout.current_array import PITCH, SWITCH_WELL, SWITCH_WELL_UM  # noqa: E402
-from model.array_order import SITES, site_name  # noqa: E402
+from model.array_order import SITES, node_name, site_name  # noqa: E402
 
 ZERO_BIAS_FF_UM2 = 0.97
 BUILT_IN_V = 0.58
@@ -105,7 +105,7 @@ def complete(text, area_um2, pitch=PITCH, well=SWITCH_WELL, sites=SITES):
     ends = [match.start() for match in re.finditer(r"^\.ends\b", text, re.MULTILINE)]
     if len(ends) != 1:
         raise ValueError("the netlist must hold exactly one subcircuit")
-    names = {net: f"xu{site_of(net, pitch, well, sites).lower()}_com" for net in wells}
+    names = {net: node_name(site_of(net, pitch, well, sites), "com") for net in wells}
     if len(set(names.values())) != len(names):
         raise ValueError("two common nodes fall on one site")
     taken = set(re.findall(r"\S+", text)) - set(names)

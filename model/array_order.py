@@ -85,9 +85,14 @@ def first_site(kind, index):
     raise ValueError(f"no site holds {kind} {index}")
 
 
+def node_name(site, node):
+    """An inner node of the unit at a site, as the array's extraction names it (xur02c02_com)."""
+    return f"xu{site.lower()}_{node}"
+
+
 def unit_node(kind, index, node):
-    """An inner node of the first unit of a segment, as the array's drawing labels it (xur02c02_com)."""
-    return f"xu{first_site(kind, index).lower()}_{node}"
+    """An inner node of the first unit of a segment."""
+    return node_name(first_site(kind, index), node)
 
 
 def position(row, col):
