@@ -1,4 +1,4 @@
-power-on reset, a slow VDDA ramp up and down, then a VDDD ramp of 100 us with VDDA up
+power-on reset, a VDDA ramp of 1 ms up and 1 ms down, then a VDDD ramp of 100 us with VDDA up
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4

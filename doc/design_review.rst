@@ -468,3 +468,9 @@ follow in later work, with their own findings.
        source ties, and moves each unit by its sensitivity from a block run (0.38 to 0.53% a
        millivolt): the drop is 0.04 to 0.05 mV and the drawn order's INL from it under 0.001 LSB.
      - gradient bench at four corners, row gradient_vdda_inl
+   * - 52
+     - The reset's levels, read in a 1 ms VDDA ramp, and case a, after 150 ns of EN low, were
+       stated unconditionally.
+     - misleads power-up and enable
+     - Datasheet, README and pending list state both conditions.
+     - documents only

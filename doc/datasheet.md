@@ -123,7 +123,7 @@ a half-width input device, so it flips only after every real shifter can. While 
 bias core, the VOFF buffer and the clock buffer are powered down (VBP at VDDA, VOFF at VSSA, CKA
 parked low), and every driver latch, master and slave, is held at code 0; the reset gates each master's
 write clock rather than overpowering it, because without VDDD the clock shifter holds CKA high.
-A VDDA dip below the release level resets the macro, and it starts again as after a ramp.
+A VDDA dip below the re-assert level resets the macro, and it starts again as after a ramp.
 
 The output is defined from the first falling CLK edge after the reset releases, which writes the
 code that the logic holds; the clock may run throughout. EN low powers the bias down (VBP to
@@ -132,7 +132,15 @@ logic; after EN rises the bias restarts by itself, because the op-amp's tail is 
 resistor and has no zero-current state. With VDDD removed while VDDA stays up, the reset
 powers the macro down on its own.
 
-The start-up cases of the startup and supply_loss benches and the reset's own bench, from the CI run of 343200b (every block as its schematic with the routed wire loads, the bias core extracted from its drawing in the start-up cases; the analog part below the logic for a and b, the whole macro for d; a: EN falls and rises with both supplies up; b: VDDA ramps from 0 in 1 us with VDDD and EN up; d: VDDD removed while running, the clock stopped high first). Over 30 fixed-seed mismatch samples at each of tt, ss_cold and ff_cold the release level spans 2.669 to 2.909 V, the hysteresis stays above 126 mV and the delay within 0.31 to 0.72 us (the reset's own bench on its schematic, in the CI run of 343200b; the note on the release over mismatch in the cold gives the runs that found the failure it fixes). Case c (VDDD ramping with VDDA up, on the whole macro) is in doc/supply_order.md, from a run before the reset's comparator was enlarged: it settles 0.827 us (tt) and 1.127 us (ss_hot) after VDDD passes 90%, and at ss_cold and ff_cold the simulator stopped.
+The reset's release and re-assert levels, and the hysteresis between them, here and in the
+Specifications table, are read from RSTA while VDDA ramps from 0 to its level in 1 ms and back in
+1 ms, so they include the comparator's lag at that rate and are not its static thresholds. The
+static hysteresis is the divider's 2.5% of the release level, which its switched resistor adds
+once VDDA is good, smaller than the hysteresis in the table. In a faster VDDA ramp the reset
+releases at a higher VDDA than the table's release level, and later after VDDA passes its static
+trip than the table's delay, which is read on a VDDD ramp with VDDA already up.
+
+The start-up cases of the startup and supply_loss benches and the reset's own bench, from the CI run of 343200b (every block as its schematic with the routed wire loads, the bias core extracted from its drawing in the start-up cases; the analog part below the logic for a and b, the whole macro for d; a: EN held low for 150 ns from a running state, then rising, with both supplies up; b: VDDA ramps from 0 in 1 us with VDDD and EN up; d: VDDD removed while running, the clock stopped high first). Over 30 fixed-seed mismatch samples at each of tt, ss_cold and ff_cold the release level spans 2.669 to 2.909 V, the hysteresis stays above 126 mV and the delay within 0.31 to 0.72 us (the reset's own bench on its schematic, in the CI run of 343200b; the note on the release over mismatch in the cold gives the runs that found the failure it fixes). Case c (VDDD ramping with VDDA up, on the whole macro) is in doc/supply_order.md, from a run before the reset's comparator was enlarged: it settles 0.827 us (tt) and 1.127 us (ss_hot) after VDDD passes 90%, and at ss_cold and ff_cold the simulator stopped.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -155,7 +163,7 @@ The start-up cases of the startup and supply_loss benches and the reset's own be
 | reset: delay from both good (us) | 0.433 | 0.487 | 0.691 | 0.316 |
 | reset: standing current (uA) | 13.6 | 11.8 | 8.9 | 17.8 |
 
-The supply-ramp case peaks above the plan's 0.44 V because VBC rides up to VDDA with VBP during the ramp and has about 0.65 V to come down at release (note on the start-up excursion).
+The supply-ramp case peaks above the plan's 0.44 V because VBC rides up to VDDA with VBP during the ramp and has about 0.65 V to come down at release (note on the start-up excursion). Case a's settling and largest output hold for its 150 ns of EN low only: after a longer power-down, EN's return overshoots above 0.44 V as case b does and settles more slowly than case a's figure.
 
 Every full-scale write pulls the rising output briefly below VSSA, because the on gates fall
 through the off part of their swing, about 1.0 V from VOFF to VSSA, before their switches conduct,

@@ -43,8 +43,9 @@ longer comes off its upper rail as the loop closes. But the supply-ramp case (st
 the clock running from the start) then peaked at 0.540 V at ss_hot, worse than before. VBC rests
 on XMBC, which can only pull it up, and the 10 pF to VBP carries it up with VBP and VDDA through
 the whole ramp, so at release it sat near VDDA and had 0.65 V to come down: the state that fix 1
-above had taken out of the enable case. After an EN fall VBC starts from its operating level and
-only rises to a threshold below VDDA, which is why case a peaks lower (0.43 V at every corner).
+above had taken out of the enable case. In case a's 150 ns of EN low VBC starts from its operating
+level and only rises to a threshold below VDDA, which is why case a peaks lower (0.43 V at every
+corner); EN's return after a longer power-down peaks above 0.44 V too.
 
 4. A pull-down on VBC while ENA is low (XMRC in the bias core, a PMOS with ENA on its gate, off
    when ENA is high), so that VBC rests where XMBC holds it at that current. At 0.5u/10u case b
