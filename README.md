@@ -101,10 +101,11 @@ lie within 0.353% to 0.454% of 0.80 V at tt (doc/trim_law.md), a run on the sche
 
 A power-on reset supervises both supplies: while VDDA is below its release level (2.55 to 2.95 V,
 read in a 1 ms VDDA ramp with the comparator's lag; a faster ramp releases at a higher VDDA and
-later) or VDDD is too low for the level shifters, and for a delay after both are good, it powers
-the bias down and holds every driver at code 0. The output is defined from the first falling
-CLK edge after the reset releases; the clock may run throughout. With VDDD removed while VDDA stays up,
-the reset powers the macro down on its own (datasheet, Power-up, supervision and enable).
+later than the stated delay) or VDDD is too low for the level shifters, and for a delay after
+both are good, it powers the bias down and holds every driver at code 0. The output is defined
+from the first falling CLK edge after the reset releases; the clock may run throughout. With
+VDDD removed while VDDA stays up, the reset powers the macro down on its own (datasheet,
+Power-up, supervision and enable).
 
 ## Set-up
 
